@@ -1,0 +1,56 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+CELLS := nfet_u4 nfet_u8 pfet_u4
+GDS := $(CELLS:%=build/gds/%.gds)
+SPICE := $(CELLS:%=build/spice/%.spice)
+SOURCES := $(wildcard resin/*.py resin/cells/*.py)
+FLOOR_CORNERS := tt:1.2:27 ss:1.08:-40 ff:1.32:125
+
+.PHONY: all test cells clean
+.DELETE_ON_ERROR:
+
+all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt
+
+cells: $(GDS) $(SPICE)
+
+build/gds/%.gds build/spice/%.spice &: $(SOURCES)
+	$(PYTHON) -m resin build $*
+
+# signoff's last line is its verdict, and only PASS or OPEN lets the build go on
+build/signoff/primitives.verdict: $(GDS) $(SPICE) signoff/primitives.toml signoff/pending benches/units.sp benches/units_post.py
+	@mkdir -p $(@D)
+	$(SIGNOFF) run signoff/primitives.toml | tee build/signoff/primitives.txt; \
+	status=$${PIPESTATUS[0]}; verdict=$$(tail -n 1 build/signoff/primitives.txt); \
+	echo "$$verdict" > $@; \
+	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) exit 1 ;; esac
+
+build/signoff/sampler.verdict: signoff/sampler.toml signoff/pending
+	@mkdir -p $(@D)
+	$(SIGNOFF) run signoff/sampler.toml | tee build/signoff/sampler.txt; \
+	status=$${PIPESTATUS[0]}; verdict=$$(tail -n 1 build/signoff/sampler.txt); \
+	echo "$$verdict" > $@; \
+	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) exit 1 ;; esac
+
+# contact resistance floor of a w 1 um nfet finger, plain ngspice at three corners
+build/reports/licon_floor.txt: benches/licon_floor.sp
+	@mkdir -p build/reports/floor
+	for corner in $(FLOOR_CORNERS); do \
+	  set -- $$(echo $$corner | tr ':' ' '); \
+	  sed -e '1a .lib "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" '$$1 \
+	      -e '1a .temp '$$3 -e 's/^\.param vdd=.*/.param vdd='$$2'/' $< > build/reports/floor/$$1.sp; \
+	  (cd build/reports/floor && ngspice -b $$1.sp > $$1.out 2>&1) || exit 1; \
+	  value=$$(sed -n 's/^floor_loss_pct = //p' build/reports/floor/$$1.out); \
+	  [ -n "$$value" ] || { echo "no floor_loss_pct at $$1" >&2; exit 1; }; \
+	  echo "$$1 vdd=$$2 temp=$$3 floor_loss_pct = $$value"; \
+	done > $@
+	cat $@
+
+test: cells
+	$(PYTHON) -m pytest -q
+	rm -f build/signoff/*.verdict
+	$(MAKE) all
+
+clean:
+	rm -rf build

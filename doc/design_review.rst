@@ -1,0 +1,155 @@
+Design review
+=============
+
+The sampler is the input sampling network of the third-order CIFF modulator of
+Table III in the design report (ECE 627 Project: Design of a High-Speed
+Delta-Sigma A/D Converter). It holds bootstrapped input and sum-side switches
+and the b1, c1 and DAC capacitor arrays. Before any design work, three
+reviewers read the requirements and the architecture, each looking for one
+kind of failure (ordinary operation, limits and mode changes, and budgets).
+Their eight findings are listed below with the failing case each reviewer
+showed, the fix now in the architecture, and the test or run that must cover
+it. The ninth row comes from a second review, described in the last section.
+
+On this first landing no row is closed, because every covering test belongs to
+a later part of the work. The rows stay listed on ``signoff/pending`` under
+their keys until their tests run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 13 22 7 22 15 7
+
+   * - Key
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - ``resin:review:sum_switch_drive``
+     - The sum-side switch does not conduct with a plain clock.
+     - With its gate at VDD and its source at vcm, the switch sees Vgs = 0.54 V
+       at ss, 1.08 V, -40 C, below a threshold of about 0.73 V. A 5 um device
+       then measures about 4.1 Mohm.
+     - High
+     - One shared bootstrap driver lifts the sum-side gates to vcm + VDD while
+       tracking. Ron x W is then 1.9 to 2.8 kohm um at ss and 1.08 V.
+     - The Ron table of the sizing report in part 4 and the schematic benches
+       at ss_lv_cold in part 5.
+     - Open
+   * - ``resin:review:held_output_read``
+     - Benches that read the in-side plates pass a block that stores no charge.
+     - After the sum plates open, the main switch settles xp to vin again. A
+       bench reading v(xp) - v(xn) gave -99.7 dBc while the voltage across the
+       c1 arrays stood at -31 dBc.
+     - High
+     - The thd, settling and mc benches read the voltage across each array,
+       differenced between the sides, and thd reports the worse array.
+     - The thd and settling benches in part 5, with a planted case whose
+       sum-side switch never closes, which must fail both rows.
+     - Open
+   * - ``resin:review:ci_budget``
+     - The CI budget rested on an untimed THD run.
+     - At a 10 ps step a THD run on the extracted sampler would take over
+       100 s, so 62 runs would exceed 60 wall minutes on 2 cores.
+     - High
+     - The THD transient uses a 50 ps maximum step and reltol = 1e-4, must
+       agree with a 10 ps run within 1 dB at tt, and must take at most 45 s on
+       one core. The budget is about 40 wall minutes on 2 cores.
+     - The timed THD run and the 10 ps comparison on the first extracted
+       sampler in part 6, and the CI wall time in every closing note after it.
+     - Open
+   * - ``resin:review:loop_coefficients``
+     - The block's arrays do not realise the loop of Table III.
+     - Sampling the input on both arrays gives an input coefficient of 28/22
+       instead of 8/22. Feedback through the DAC array gives c1 = 0.30, which
+       moves the NTF poles to \|z\| = 1.08.
+     - Medium
+     - The loop takes b1 from the b1 array, c1 from the c1 array and the DAC
+       weights from the DAC units. It prints the realised coefficients and NTF
+       poles beside Table III.
+     - The loop report's coefficient and pole table in part 8, and a loop test
+       with c1 = 0.30 that must report instability.
+     - Open
+   * - ``resin:review:dac_parasitic_budget``
+     - The DAC ratio limit had no parasitic budget.
+     - The 0.1 % limit is 25 aF on a 25 fF unit. A strap exit leaves the end
+       units 56 aF low, and one drive crossing under a met3 summing route adds
+       about 50 aF.
+     - Medium
+     - The spread of each element's extracted coupling to its common plate is
+       held within 10 aF by construction, with one mirrored plate template,
+       straps run on across the dummy ring and drive routes kept shielded or
+       off the summing layers.
+     - The extracted coupling spread on the DAC array cell alone in part 2,
+       and again after routing in part 3.
+     - Open
+   * - ``resin:review:ron_budget``
+     - The main switch Ron budget was twice optimistic.
+     - A 6 um switch measures 301 to 366 ohm at ss, 1.08 V, -40 C, against a
+       budget of 100 to 150 ohm. Narrow fingers raise it further.
+     - Medium
+     - The main switch is about 12 um in fingers of at least 1 um. Ron comes
+       from the device curve at every corner with the (1 - alpha) vin term,
+       and HD2 under mismatch has its own budget of -70 dBc at 3 sigma.
+     - The sizing code against an ngspice sweep within 20 % in part 4, and the
+       mc_yield row with its 500-sample target in part 7.
+     - Open
+   * - ``resin:review:router_reach``
+     - The summing plates were out of the router's reach.
+     - The capm plate is contacted only through met4, and the router works on
+       met1 to met3. With met3 on the input side, the router could not reach
+       the nets that set the ratios.
+     - Medium
+     - The met3 plates face the summing side and are routed with matched
+       lengths and shields, while the array generator draws xp and the DAC
+       drives on met4.
+     - The routed array cells signed off in the primitives configuration in
+       part 3.
+     - Open
+   * - ``resin:review:schematic_landing``
+     - The locked pending list blocked schematic-level landings.
+     - A locked row sampler:spec:thd does not cover the schematic item
+       thd/schematic, and only tool rows may be added to a locked list, so the
+       schematic benches would fail CI.
+     - Medium
+     - The locked rows for the binding specification rows end in a wildcard
+       (sampler:spec:thd*), and the lead removes each once it is met.
+     - The schematic benches landing with SIGNOFF OPEN in part 5.
+     - Open
+   * - ``resin:review:dac_summing_coupling``
+     - The DAC ratio bench misses charge coupled into the other plates of the
+       summing node.
+     - A 50 aF coupling from the drive of dacp0 into a b1p strap makes unit 0
+       about 0.17 % heavy against its side's mean. A bench that reads only sump
+       sees no error.
+     - Medium
+     - Each driven plate's weight is the charge into every plate on its
+       summing node during transfer, less the charge into the opposite side's
+       plates. The dac_ratio bench and the loop both use these weights.
+     - The dac bench in parts 5 and 6 and the loop in part 8, with a planted
+       50 aF coupling from one drive into b1p that must fail dac_ratio.
+     - Open, not built yet
+
+Charge coupled into the summing node
+------------------------------------
+
+This case came from a reader of the architecture and the specification. It was
+found by reading, and nothing was simulated for it. The dac_ratio bench, as the
+specification states it, counts only the AC charge from each driven DAC plate
+into its own common plate (sump or sumn). In the integrator, b1p joins sump at
+the same summing node, so any charge that a DAC drive couples into b1p or c1p
+also adds to that unit's weight. Suppose the met4 drive of dacp0 crosses a b1p
+met3 strap and adds 50 aF, while the other drives cross nothing. The routing
+rule allows this, because met4 is off the summing layer. Unit 0 is then about
+0.2 % heavy against 25 fF, or about 0.17 % against its side's mean, which is
+over the 0.1 % limit. A bench that reads only sump sees no error, and the loop
+model would miss it too, because it takes its weights from the same units.
+
+We adopt the following rule for the parts not built yet, which are the dac
+bench in parts 5 and 6 and the loop in part 8. The weight of each driven plate
+is the charge into every plate that shares its summing node during transfer,
+less the charge into the opposite side's plates. On the p side these are sump,
+b1p and c1p, less sumn, b1n and c1n. The dac_ratio bench and the loop both use
+these weights. A planted case with one 50 aF coupling from a drive into b1p
+must then fail dac_ratio.

@@ -1,0 +1,63 @@
+"""Closed p-tap guard ring around a box: tap, li1 and met1, contacted along its length."""
+
+from __future__ import annotations
+
+from resin import tech as kit
+from resin.cells.common import Generated, ParameterError, check_params, need_number
+from resin.layout import Box, Canvas, cut_positions
+
+DEFAULTS = {"box": None, "net": "vss", "width": 0.34}
+
+
+def _side_cuts(canvas: Canvas, layer: str, side: Box, along_x: bool, size: float,
+               space: float, margin: float) -> None:
+    if along_x:
+        yc = (side.y1 + side.y2) / 2
+        for x in cut_positions(side.x1 + margin, side.x2 - margin, size, space):
+            canvas.box(layer, Box(x, yc - size / 2, x + size, yc + size / 2))
+    else:
+        xc = (side.x1 + side.x2) / 2
+        for y in cut_positions(side.y1 + margin, side.y2 - margin, size, space):
+            canvas.box(layer, Box(xc - size / 2, y, xc + size / 2, y + size))
+
+
+def ptap_ring(tech=None, layout=None, name: str | None = None, **params) -> Generated:
+    tech = tech or kit.load()
+    t = tech
+    p = check_params("ptap_ring", params, DEFAULTS)
+    inner = p["box"]
+    if not isinstance(inner, Box):
+        raise ParameterError(f"ptap_ring: box must be a Box around which the ring is drawn, got {inner!r}")
+    if inner.width <= 0 or inner.height <= 0:
+        raise ParameterError(f"ptap_ring: box {inner} has no area")
+    net = p["net"]
+    if not isinstance(net, str) or not net.isidentifier():
+        raise ParameterError(f"ptap_ring: net must be a plain net name, got {net!r}")
+    width = need_number("ptap_ring", "width", p["width"])
+    least = t.licon + 2 * 0.085
+    if width < least:
+        raise ParameterError(
+            f"ptap_ring: width = {width} um is below {least:g} um, the licon ({t.rule('licon')}) "
+            f"with 0.085 um of tap on each side")
+
+    canvas = Canvas.new(tech, name or f"resin_ptap_ring_{net}", layout)
+    outer = inner.grown(width)
+    sides = [
+        (Box(outer.x1, outer.y1, outer.x2, inner.y1), True),
+        (Box(outer.x1, inner.y2, outer.x2, outer.y2), True),
+        (Box(outer.x1, inner.y1, inner.x1, inner.y2), False),
+        (Box(inner.x2, inner.y1, outer.x2, inner.y2), False),
+    ]
+    for side, along_x in sides:
+        canvas.box("tap", side)
+        canvas.box("li1", side)
+        canvas.box("met1", side)
+        canvas.box("psdm", side.grown(t.implant_diff))
+    for side, along_x in sides[:2]:
+        _side_cuts(canvas, "licon1", side, True, t.licon, t.licon_space, t.tap_licon_end)
+        _side_cuts(canvas, "mcon", side, True, t.mcon, t.mcon_space, t.m1_mcon_end)
+    for side, along_x in sides[2:]:
+        _side_cuts(canvas, "licon1", side, False, t.licon, t.licon_space, t.licon_space / 2)
+        _side_cuts(canvas, "mcon", side, False, t.mcon, t.mcon_space, t.mcon_space / 2)
+    canvas.pin(net, "met1", sides[0][0])
+    return Generated(canvas, [net], [])
