@@ -1,0 +1,1 @@
+"""RESIN: SKY130 analog layout primitives drawn with klayout.db."""
