@@ -42,8 +42,9 @@ build/reports/licon_floor.txt: benches/licon_floor.sp
 	      -e '1a .temp '$$3 -e 's/^\.param vdd=.*/.param vdd='$$2'/' $< > build/reports/floor/$$1.sp; \
 	  (cd build/reports/floor && ngspice -b $$1.sp > $$1.out 2>&1) || exit 1; \
 	  value=$$(sed -n 's/^floor_loss_pct = //p' build/reports/floor/$$1.out); \
-	  [ -n "$$value" ] || { echo "no floor_loss_pct at $$1" >&2; exit 1; }; \
-	  echo "$$1 vdd=$$2 temp=$$3 floor_loss_pct = $$value"; \
+	  linear=$$(sed -n 's/^linear_loss_pct = //p' build/reports/floor/$$1.out); \
+	  [ -n "$$value" ] && [ -n "$$linear" ] || { echo "no loss figures at $$1" >&2; exit 1; }; \
+	  echo "$$1 vdd=$$2 temp=$$3 floor_loss_pct = $$value linear_loss_pct = $$linear"; \
 	done > $@
 	cat $@
 
