@@ -13,7 +13,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from resin.cells.common import Device
+from resin.cells.common import Device, check_params, need_count, need_number
 from resin.layout import Box, Canvas, cut_positions, snap_up
 
 
@@ -29,9 +29,38 @@ class FingerPlan:
     contact_columns: int = 1
 
 
+def plan_fingers(generator: str, polarity: str, model: str, length_rule: str,
+                 tech, defaults: dict, params: dict) -> FingerPlan:
+    p = check_params(generator, params, defaults)
+    return FingerPlan(
+        polarity=polarity, model=model,
+        w=need_number(generator, "w", p["w"], tech.rule("gate_width")),
+        l=need_number(generator, "l", p["l"], tech.rule(length_rule)),
+        fingers=need_count(generator, "fingers", p["fingers"], 1),
+        dummies=need_count(generator, "dummies", p["dummies"], 0),
+        contact_columns=need_count(generator, "contacts", p["contacts"], 1))
+
+
 def _column_nets(fingers: int, dummies: int) -> list[str]:
     active = ["s" if k % 2 == 0 else "d" for k in range(fingers + 1)]
     return [active[0]] * dummies + active + [active[-1]] * dummies
+
+
+def _poly_bar(canvas: Canvas, x1: float, x2: float, cut: Box) -> list[float]:
+    """Poly bar joining gates from x1 to x2, with a row of licons at the height of cut."""
+    t = canvas.tech
+    c = t.licon
+    x1, x2 = x1 - t.poly_licon, x2 + t.poly_licon
+    if x2 - x1 < c + 2 * t.poly_licon:
+        grow = snap_up((c + 2 * t.poly_licon - (x2 - x1)) / 2)
+        x1, x2 = x1 - grow, x2 + grow
+    canvas.box("poly", Box(x1, cut.y1 - t.poly_licon_end, x2, cut.y2 + t.poly_licon_end))
+    cuts = cut_positions(x1 + t.poly_licon, x2 - t.poly_licon, c, t.licon_space)
+    for x in cuts:
+        canvas.box("licon1", Box(x, cut.y1, x + c, cut.y2))
+    canvas.box("npc", Box(cuts[0] - t.npc_licon, cut.y1 - t.npc_licon,
+                          cuts[-1] + c + t.npc_licon, cut.y2 + t.npc_licon))
+    return cuts
 
 
 def draw_fingers(canvas: Canvas, plan: FingerPlan) -> tuple[list[Device], Box]:
@@ -126,18 +155,7 @@ def draw_fingers(canvas: Canvas, plan: FingerPlan) -> tuple[list[Device], Box]:
         canvas.box("poly", Box(x, y1, x + l, y2))
 
     # gate bar
-    bar_x1 = gate_x[first] - t.poly_licon
-    bar_x2 = gate_x[last] + l + t.poly_licon
-    if bar_x2 - bar_x1 < c + 2 * t.poly_licon:
-        grow = snap_up((c + 2 * t.poly_licon - (bar_x2 - bar_x1)) / 2)
-        bar_x1, bar_x2 = bar_x1 - grow, bar_x2 + grow
-    canvas.box("poly", Box(bar_x1, gate_cut.y1 - t.poly_licon_end,
-                           bar_x2, gate_cut.y2 + t.poly_licon_end))
-    cuts = cut_positions(bar_x1 + t.poly_licon, bar_x2 - t.poly_licon, c, t.licon_space)
-    for x in cuts:
-        canvas.box("licon1", Box(x, gate_cut.y1, x + c, gate_cut.y2))
-    canvas.box("npc", Box(cuts[0] - t.npc_licon, gate_cut.y1 - t.npc_licon,
-                          cuts[-1] + c + t.npc_licon, gate_cut.y2 + t.npc_licon))
+    cuts = _poly_bar(canvas, gate_x[first], gate_x[last] + l, gate_cut)
     li_x1 = cuts[0] - t.li_licon_end
     li_x2 = cuts[-1] + c + t.li_licon_end
     if (li_x2 - li_x1) * c < t.li_area:
@@ -162,18 +180,7 @@ def draw_fingers(canvas: Canvas, plan: FingerPlan) -> tuple[list[Device], Box]:
         sides = ((range(0, first), 0), (range(last + 1, gates), gates))
         for dummy_range, outer in sides:
             xs = [gate_x[i] for i in dummy_range]
-            px1 = xs[0] - t.poly_licon
-            px2 = xs[-1] + l + t.poly_licon
-            if px2 - px1 < c + 2 * t.poly_licon:
-                grow = snap_up((c + 2 * t.poly_licon - (px2 - px1)) / 2)
-                px1, px2 = px1 - grow, px2 + grow
-            canvas.box("poly", Box(px1, pad_cut.y1 - t.poly_licon_end,
-                                   px2, pad_cut.y2 + t.poly_licon_end))
-            pcuts = cut_positions(px1 + t.poly_licon, px2 - t.poly_licon, c, t.licon_space)
-            for x in pcuts:
-                canvas.box("licon1", Box(x, pad_cut.y1, x + c, pad_cut.y2))
-            canvas.box("npc", Box(pcuts[0] - t.npc_licon, pad_cut.y1 - t.npc_licon,
-                                  pcuts[-1] + c + t.npc_licon, pad_cut.y2 + t.npc_licon))
+            pcuts = _poly_bar(canvas, xs[0], xs[-1] + l, pad_cut)
             ox = col_x[outer]
             lx1 = min(ox - li_w / 2, pcuts[0] - t.li_licon_end)
             lx2 = max(ox + li_w / 2, pcuts[-1] + c + t.li_licon_end)

@@ -3,8 +3,8 @@
 from __future__ import annotations
 
 from resin import tech as kit
-from resin.cells.common import Generated, check_params, need_count, need_number, size_tag
-from resin.cells.fingers import FingerPlan, draw_fingers
+from resin.cells.common import Generated, size_tag
+from resin.cells.fingers import FingerPlan, draw_fingers, plan_fingers
 from resin.layout import Canvas
 
 MODEL = "sky130_fd_pr__nfet_01v8_lvt"
@@ -13,14 +13,7 @@ PORTS = ["d", "g", "s", "b"]
 
 
 def plan(tech, params: dict) -> FingerPlan:
-    p = check_params("nfet_unit", params, DEFAULTS)
-    return FingerPlan(
-        polarity="n", model=MODEL,
-        w=need_number("nfet_unit", "w", p["w"], tech.rule("gate_width")),
-        l=need_number("nfet_unit", "l", p["l"], tech.rule("nmos_l")),
-        fingers=need_count("nfet_unit", "fingers", p["fingers"], 1),
-        dummies=need_count("nfet_unit", "dummies", p["dummies"], 0),
-        contact_columns=need_count("nfet_unit", "contacts", p["contacts"], 1))
+    return plan_fingers("nfet_unit", "n", MODEL, "nmos_l", tech, DEFAULTS, params)
 
 
 def cell_name(p: FingerPlan) -> str:

@@ -3,8 +3,8 @@
 from __future__ import annotations
 
 from resin import tech as kit
-from resin.cells.common import Generated, check_params, need_count, need_number, size_tag
-from resin.cells.fingers import FingerPlan, draw_fingers
+from resin.cells.common import Generated, size_tag
+from resin.cells.fingers import FingerPlan, draw_fingers, plan_fingers
 from resin.layout import Box, Canvas, cut_positions
 
 MODEL = "sky130_fd_pr__pfet_01v8_lvt"
@@ -14,14 +14,7 @@ TAP_GAP = 0.4
 
 
 def plan(tech, params: dict) -> FingerPlan:
-    p = check_params("pfet_unit", params, DEFAULTS)
-    return FingerPlan(
-        polarity="p", model=MODEL,
-        w=need_number("pfet_unit", "w", p["w"], tech.rule("gate_width")),
-        l=need_number("pfet_unit", "l", p["l"], tech.rule("pmos_l")),
-        fingers=need_count("pfet_unit", "fingers", p["fingers"], 1),
-        dummies=need_count("pfet_unit", "dummies", p["dummies"], 0),
-        contact_columns=need_count("pfet_unit", "contacts", p["contacts"], 1))
+    return plan_fingers("pfet_unit", "p", MODEL, "pmos_l", tech, DEFAULTS, params)
 
 
 def cell_name(p: FingerPlan) -> str:
