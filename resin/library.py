@@ -37,6 +37,12 @@ CELLS = {
     "nfet_u4": (nfet_unit, dict(w=1.0, l=0.15, fingers=4, dummies=1, contacts=3), "b"),
     "nfet_u8": (nfet_unit, dict(w=2.0, l=0.15, fingers=8, dummies=1, contacts=3), "b"),
     "pfet_u4": (pfet_unit, dict(w=1.0, l=0.35, fingers=4, dummies=1, contacts=3), "vss"),
+
+    # corners of the parameter space, held to DRC, LVS and extraction only
+    "nfet_min": (nfet_unit, dict(w=0.42, l=0.15, fingers=1, dummies=0, contacts=1), "b"),
+    "nfet_odd": (nfet_unit, dict(w=1.37, l=0.18, fingers=5, dummies=2, contacts=2), "b"),
+    "pfet_long": (pfet_unit, dict(w=0.42, l=1.0, fingers=3, dummies=2, contacts=1), "vss"),
+    "pfet_wide": (pfet_unit, dict(w=3.0, l=0.35, fingers=1, dummies=0, contacts=4), "vss"),
 }
 
 

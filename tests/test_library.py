@@ -6,7 +6,9 @@ import pytest
 
 from resin.library import CELLS, build
 
-PORTS = {"nfet_u4": "d g s b", "nfet_u8": "d g s b", "pfet_u4": "d g s b vss"}
+PORTS = {"nfet_u4": "d g s b", "nfet_u8": "d g s b", "pfet_u4": "d g s b vss",
+         "nfet_min": "d g s b", "nfet_odd": "d g s b", "pfet_long": "d g s b vss",
+         "pfet_wide": "d g s b vss"}
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))

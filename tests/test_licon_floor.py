@@ -25,7 +25,7 @@ def tt_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("floor")
     (folder / "floor.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "floor.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=120)
+                            text=True, timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert result.returncode == 0, result.stdout + result.stderr
     return figures(result.stdout)
 

@@ -20,6 +20,12 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | nfet_u4 | nfet_01v8_lvt, w 1 um, l 0.15 um, 4 fingers, one dummy a side, in a p-tap ring that is its bulk | d g s b |
 | nfet_u8 | nfet_01v8_lvt, w 2 um, l 0.15 um, 8 fingers, one dummy a side, in its p-tap ring | d g s b |
 | pfet_u4 | pfet_01v8_lvt, w 1 um, l 0.35 um, 4 fingers, one dummy a side, own n-well and n-tap, in a p-tap ring on vss | d g s b vss |
+| nfet_min | nfet_01v8_lvt, w 0.42 um, l 0.15 um, 1 finger, no dummies | d g s b |
+| nfet_odd | nfet_01v8_lvt, w 1.37 um, l 0.18 um, 5 fingers, two dummies a side, two licon columns | d g s b |
+| pfet_long | pfet_01v8_lvt, w 0.42 um, l 1 um, 3 fingers, two dummies a side | d g s b vss |
+| pfet_wide | pfet_01v8_lvt, w 3 um, l 0.35 um, 1 finger, no dummies, four licon columns | d g s b vss |
+
+The first three cells are the ones the unit_current row measures, and all three use three licon columns in each source and drain. The last four sit at the corners of the generators' parameter space and are held to DRC, LVS and extraction only.
 
 The generators are `resin/cells/nfet_unit.py`, `resin/cells/pfet_unit.py` and `resin/cells/ptap_ring.py`, with layers and rules of the kit in `resin/tech.py`. `python -m resin build [CELL ...]` writes the layouts and netlists. A bad parameter, such as a pfet shorter than 0.35 um, stops the build with a message that names the parameter and the rule.
 
