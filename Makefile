@@ -12,7 +12,8 @@ FLOOR_CORNERS := tt:1.2:27 ss:1.08:-40 ff:1.32:125
 .PHONY: all test cells clean
 .DELETE_ON_ERROR:
 
-all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt
+all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
+     build/reports/dac_summing_coupling.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -47,6 +48,14 @@ build/reports/licon_floor.txt: benches/licon_floor.sp
 	  [ -n "$$value" ] && [ -n "$$linear" ] || { echo "no loss figures at $$1" >&2; exit 1; }; \
 	  echo "$$1 vdd=$$2 temp=$$3 floor_loss_pct = $$value linear_loss_pct = $$linear"; \
 	done > $@
+	cat $@
+
+# the second review's DAC case, ideal capacitors only
+build/reports/dac_summing_coupling.txt: benches/dac_summing_coupling.sp
+	@mkdir -p build/reports/dac
+	cd build/reports/dac && ngspice -b ../../../$< > run.out 2>&1
+	grep -E '^(own_plate|summing_node)_error_pct = ' build/reports/dac/run.out > $@
+	[ $$(wc -l < $@) -eq 2 ]
 	cat $@
 
 test: cells

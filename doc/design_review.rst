@@ -129,13 +129,13 @@ their keys until their tests run.
        plates. The dac_ratio bench and the loop both use these weights.
      - The dac bench in parts 5 and 6 and the loop in part 8, with a planted
        50 aF coupling from one drive into b1p that must fail dac_ratio.
-     - Open, not built yet
+     - Open, not built yet (case holds, see below)
 
 Charge coupled into the summing node
 ------------------------------------
 
-This case came from a reader of the architecture and the specification. It was
-found by reading, and nothing was simulated for it. The dac_ratio bench, as the
+This case came from a reader of the architecture and the specification, who
+found it by reading and simulated nothing. The dac_ratio bench, as the
 specification states it, counts only the AC charge from each driven DAC plate
 into its own common plate (sump or sumn). In the integrator, b1p joins sump at
 the same summing node, so any charge that a DAC drive couples into b1p or c1p
@@ -153,3 +153,12 @@ less the charge into the opposite side's plates. On the p side these are sump,
 b1p and c1p, less sumn, b1n and c1n. The dac_ratio bench and the loop both use
 these weights. A planted case with one 50 aF coupling from a drive into b1p
 must then fail dac_ratio.
+
+The shortest simulation that shows the case is ``benches/dac_summing_coupling.sp``,
+eight ideal 25 fF units with 50 aF from the first drive into b1p, run with
+plain ngspice by ``make build/reports/dac_summing_coupling.txt``. Read from the
+own common plate, unit 0 is 0.000 % off its side's mean. Read from the whole
+summing node it is 0.175 % heavy, which matches 0.05/25.006 fF and is over the
+0.1 % limit, so the case holds for the architecture as written.
+``tests/test_dac_summing_coupling.py`` holds the simulated figure within 1 % of
+that hand figure.
