@@ -158,7 +158,8 @@ The shortest simulation that shows the case is ``benches/dac_summing_coupling.sp
 eight ideal 25 fF units with 50 aF from the first drive into b1p, run with
 plain ngspice by ``make build/reports/dac_summing_coupling.txt``. Read from the
 own common plate, unit 0 is 0.000 % off its side's mean. Read from the whole
-summing node it is 0.175 % heavy, which matches 0.05/25.006 fF and is over the
-0.1 % limit, so the case holds for the architecture as written.
+summing node it is 0.175 % heavy, which matches the hand figure of 25.05 fF
+against a mean of 25.006 fF and is over the 0.1 % limit, so the case holds for
+the architecture as written.
 ``tests/test_dac_summing_coupling.py`` holds the simulated figure within 1 % of
 that hand figure.
