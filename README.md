@@ -8,7 +8,7 @@ Two commands do all the set-up and work.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`), the contact floor report, and runs `signoff run` on both configurations |
+| `make` | builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`), runs `signoff run` on both configurations, and writes the two study reports in `build/reports/` |
 | `make test` | runs the unit tests and then both signoff configurations, as CI does |
 
 The project needs the `signoff` command, the sign-off tool installed on the design machines, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 with `klayout`, `numpy` and `pytest` is used, and `.ci/run` installs the Python packages itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows that are listed in `signoff/pending`, and the build treats it as a success so that work can land, but it is not a sign-off.
@@ -31,4 +31,4 @@ The generators are `resin/cells/nfet_unit.py`, `resin/cells/pfet_unit.py` and `r
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, with the reason. CI prints it on every run. The review of the architecture and its open findings are in `doc/design_review.rst`, and the unit transistor wiring loss study is in `doc/unit_current.rst`.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, with the reason. CI prints it on every run. The review of the architecture and its open findings are in `doc/design_review.rst`, and the unit transistor wiring loss study is in `doc/unit_current.rst`. The study decks `benches/licon_floor.sp` and `benches/dac_summing_coupling.sp` run in plain ngspice, outside signoff, and their reports back those two documents.
