@@ -24,7 +24,7 @@ def main(argv=None) -> int:
             overrides = {} if args.contacts is None else {"contacts": args.contacts}
             cell = build(name, Path(args.out), tech, overrides)
             print(f"{name}: {len(cell.devices)} devices, ports {' '.join(cell.ports)}")
-    except (KitError, ParameterError, KeyError) as error:
+    except (KitError, ParameterError, KeyError, OSError) as error:
         print(f"resin: {error}", file=sys.stderr)
         return 2
     return 0

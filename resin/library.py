@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 from resin import tech as kit
@@ -56,7 +57,13 @@ def build(name: str, out: Path, tech=None, overrides: dict | None = None) -> Gen
     spice = out / "spice" / f"{name}.spice"
     gds.parent.mkdir(parents=True, exist_ok=True)
     spice.parent.mkdir(parents=True, exist_ok=True)
-    cell.canvas.layout.write(str(gds))
-    spice.write_text(f"* {name}: written by resin.library from the cell's parameters\n"
-                     + cell.subckt())
+
+    # write both views aside first, so a failed build leaves the old pair intact
+    gds_new = gds.with_name(f".{name}.new.gds")
+    spice_new = spice.with_name(f".{name}.new.spice")
+    cell.canvas.layout.write(str(gds_new))
+    spice_new.write_text(f"* {name}: written by resin.library from the cell's parameters\n"
+                         + cell.subckt())
+    os.replace(gds_new, gds)
+    os.replace(spice_new, spice)
     return cell

@@ -67,3 +67,12 @@ def test_cli_builds_one_cell(tmp_path):
     result = run_cli("build", "pfet_u4", "--out", str(tmp_path / "out"), cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "out" / "gds" / "pfet_u4.gds").is_file()
+
+
+def test_cli_reports_an_unwritable_build_folder(tmp_path):
+    blocked = tmp_path / "out"
+    blocked.write_text("a file where the build folder should be\n")
+    result = run_cli("build", "nfet_u4", "--out", str(blocked), cwd=tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.startswith("resin: ")
+    assert blocked.read_text() == "a file where the build folder should be\n"

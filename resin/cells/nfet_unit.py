@@ -1,4 +1,4 @@
-"""nfet_01v8_lvt unit: fingers with dummies on each side."""
+"""nfet_01v8_lvt unit with dummies on each side; its bulk is tied by the ring or tap of the level above."""
 
 from __future__ import annotations
 
