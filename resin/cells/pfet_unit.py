@@ -5,6 +5,7 @@ from __future__ import annotations
 from resin import tech as kit
 from resin.cells.common import Generated, size_tag
 from resin.cells.fingers import FingerPlan, draw_fingers, plan_fingers
+from resin.cells.ptap_ring import TAP_SIDE
 from resin.layout import Box, Canvas, cut_positions
 
 MODEL = "sky130_fd_pr__pfet_01v8_lvt"
@@ -31,7 +32,7 @@ def pfet_unit(tech=None, layout=None, **params) -> Generated:
 
     # n-tap strip left of the diffusion, over the device's height
     c = t.licon
-    tap_width = c + 2 * 0.085
+    tap_width = c + 2 * TAP_SIDE
     x2 = -TAP_GAP
     x1 = x2 - tap_width
     tap = canvas.box("tap", Box(x1, drawn.y1, x2, drawn.y2))

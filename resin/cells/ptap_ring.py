@@ -8,6 +8,9 @@ from resin.layout import Box, Canvas, cut_positions
 
 DEFAULTS = {"box": None, "net": "vss", "width": 0.34}
 
+# tap beside a licon, across a tap strip or ring
+TAP_SIDE = 0.085
+
 
 def _side_cuts(canvas: Canvas, layer: str, side: Box, along_x: bool, size: float,
                space: float, margin: float) -> None:
@@ -34,11 +37,11 @@ def ptap_ring(tech=None, layout=None, name: str | None = None, **params) -> Gene
     if not isinstance(net, str) or not net.isidentifier():
         raise ParameterError(f"ptap_ring: net must be a plain net name, got {net!r}")
     width = need_number("ptap_ring", "width", p["width"])
-    least = t.licon + 2 * 0.085
+    least = t.licon + 2 * TAP_SIDE
     if width < least:
         raise ParameterError(
             f"ptap_ring: width = {width} um is below {least:g} um, the licon ({t.rule('licon')}) "
-            f"with 0.085 um of tap on each side")
+            f"with {TAP_SIDE} um of tap on each side")
 
     canvas = Canvas.new(tech, name or f"resin_ptap_ring_{net}", layout)
     outer = inner.grown(width)
