@@ -21,17 +21,12 @@ build/gds/%.gds build/spice/%.spice &: $(SOURCES)
 	$(PYTHON) -m resin build $*
 
 # signoff's last line is its verdict, and only PASS or OPEN lets the build go on
-build/signoff/primitives.verdict: $(GDS) $(SPICE) signoff/primitives.toml signoff/pending benches/units.sp benches/units_post.py
-	@mkdir -p $(@D)
-	$(SIGNOFF) run signoff/primitives.toml | tee build/signoff/primitives.txt; \
-	status=$${PIPESTATUS[0]}; verdict=$$(tail -n 1 build/signoff/primitives.txt); \
-	echo "$$verdict" > $@; \
-	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) exit 1 ;; esac
+build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units_post.py
 
-build/signoff/sampler.verdict: signoff/sampler.toml signoff/pending
+build/signoff/%.verdict: signoff/%.toml signoff/pending
 	@mkdir -p $(@D)
-	$(SIGNOFF) run signoff/sampler.toml | tee build/signoff/sampler.txt; \
-	status=$${PIPESTATUS[0]}; verdict=$$(tail -n 1 build/signoff/sampler.txt); \
+	$(SIGNOFF) run $< | tee build/signoff/$*.txt; \
+	status=$${PIPESTATUS[0]}; verdict=$$(tail -n 1 build/signoff/$*.txt); \
 	echo "$$verdict" > $@; \
 	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) exit 1 ;; esac
 

@@ -44,7 +44,7 @@ op
 let gmb = (-i(vr) - $id) / 1e-3
 
 * first-order loss: the source resistor lowers vgs and vbs, both resistors lower vds
-let rcon = 185 / 3
+let rcon = @rs[resistance]
 let drop = ($gm + gmb) * rcon + $gds * 2 * rcon
 let linear = 100 * drop / (1 + drop)
 let id_ua = $id * 1e6
