@@ -15,6 +15,15 @@ from resin.layout import Canvas
 RING_CLEARANCE = 0.55
 
 
+def label_ports(top: Canvas) -> None:
+    """Label each net once in the top cell, on the first pin offered for it."""
+    labelled = set()
+    for pin in top.pins:
+        if pin.net not in labelled:
+            top.label(pin.net, pin.layer, pin.box)
+            labelled.add(pin.net)
+
+
 def ringed(tech, name: str, unit_maker, unit_params: dict, ring_net: str) -> Generated:
     top = Canvas.new(tech, name)
     unit = unit_maker(tech, top.layout, **unit_params)
@@ -22,28 +31,31 @@ def ringed(tech, name: str, unit_maker, unit_params: dict, ring_net: str) -> Gen
     ring = ptap_ring(tech, top.layout, name=f"{name}_ring", net=ring_net,
                      box=unit.canvas.bbox().grown(RING_CLEARANCE))
     top.place(ring.canvas)
-
-    labelled = set()
-    for pin in top.pins:
-        if pin.net not in labelled:
-            top.label(pin.net, pin.layer, pin.box)
-            labelled.add(pin.net)
+    label_ports(top)
     ports = list(unit.ports) + [n for n in ring.ports if n not in unit.ports]
     return Generated(top, ports, unit.devices)
 
 
+def in_ptap_ring(maker, params: dict, ring_net: str):
+    """A cell builder: the generator's cell inside a p-tap ring on ring_net."""
+    def make(tech, name: str, overrides: dict) -> Generated:
+        return ringed(tech, name, maker, {**params, **overrides}, ring_net)
+    return make
+
+
 # Three licon columns in every source and drain gave the least wiring loss of one
 # to four columns after extraction (doc/unit_current.rst).
+# Each entry builds the named top cell, labelled, from the kit and a dict of parameter overrides.
 CELLS = {
-    "nfet_u4": (nfet_unit, dict(w=1.0, l=0.15, fingers=4, dummies=1, contacts=3), "b"),
-    "nfet_u8": (nfet_unit, dict(w=2.0, l=0.15, fingers=8, dummies=1, contacts=3), "b"),
-    "pfet_u4": (pfet_unit, dict(w=1.0, l=0.35, fingers=4, dummies=1, contacts=3), "vss"),
+    "nfet_u4": in_ptap_ring(nfet_unit, dict(w=1.0, l=0.15, fingers=4, dummies=1, contacts=3), "b"),
+    "nfet_u8": in_ptap_ring(nfet_unit, dict(w=2.0, l=0.15, fingers=8, dummies=1, contacts=3), "b"),
+    "pfet_u4": in_ptap_ring(pfet_unit, dict(w=1.0, l=0.35, fingers=4, dummies=1, contacts=3), "vss"),
 
     # corners of the parameter space, held to DRC, LVS and extraction only
-    "nfet_min": (nfet_unit, dict(w=0.42, l=0.15, fingers=1, dummies=0, contacts=1), "b"),
-    "nfet_odd": (nfet_unit, dict(w=1.37, l=0.18, fingers=5, dummies=2, contacts=2), "b"),
-    "pfet_long": (pfet_unit, dict(w=0.42, l=1.0, fingers=3, dummies=2, contacts=1), "vss"),
-    "pfet_wide": (pfet_unit, dict(w=3.0, l=0.35, fingers=1, dummies=0, contacts=4), "vss"),
+    "nfet_min": in_ptap_ring(nfet_unit, dict(w=0.42, l=0.15, fingers=1, dummies=0, contacts=1), "b"),
+    "nfet_odd": in_ptap_ring(nfet_unit, dict(w=1.37, l=0.18, fingers=5, dummies=2, contacts=2), "b"),
+    "pfet_long": in_ptap_ring(pfet_unit, dict(w=0.42, l=1.0, fingers=3, dummies=2, contacts=1), "vss"),
+    "pfet_wide": in_ptap_ring(pfet_unit, dict(w=3.0, l=0.35, fingers=1, dummies=0, contacts=4), "vss"),
 }
 
 
@@ -51,8 +63,7 @@ def build(name: str, out: Path, tech=None, overrides: dict | None = None) -> Gen
     if name not in CELLS:
         raise KeyError(f"no cell {name!r}; RESIN builds {', '.join(CELLS)}")
     tech = tech or kit.load()
-    maker, params, ring_net = CELLS[name]
-    cell = ringed(tech, name, maker, {**params, **(overrides or {})}, ring_net)
+    cell = CELLS[name](tech, name, overrides or {})
     gds = out / "gds" / f"{name}.gds"
     spice = out / "spice" / f"{name}.spice"
     gds.parent.mkdir(parents=True, exist_ok=True)

@@ -91,6 +91,36 @@ _RULES = {
     "m2_via": Rule(0.055, "m2.4", "met2 enclosure of via"),
     "m2_via_end": Rule(0.085, "m2.5", "met2 enclosure of via on two adjacent edges"),
     "m2_area": Rule(0.0676, "m2.6", "minimum met2 area (um2)"),
+    # via2 and met3
+    "via2": Rule(0.2, "via2.1a", "via2 size"),
+    "via2_space": Rule(0.2, "via2.2", "via2 spacing"),
+    "m2_via2": Rule(0.04, "via2.4", "met2 enclosure of via2"),
+    "m2_via2_end": Rule(0.085, "via2.5", "met2 enclosure of via2 on two adjacent edges"),
+    "m3_width": Rule(0.3, "m3.1", "minimum met3 width"),
+    "m3_space": Rule(0.3, "m3.2", "minimum met3 spacing"),
+    "m3_via2": Rule(0.065, "m3.4", "met3 enclosure of via2"),
+    "m3_area": Rule(0.24, "m3.6", "minimum met3 area (um2)"),
+    # via3 and met4
+    "via3": Rule(0.2, "via3.1", "via3 size"),
+    "via3_space": Rule(0.2, "via3.2", "via3 spacing"),
+    "m3_via3": Rule(0.06, "via3.4", "met3 enclosure of via3"),
+    "m3_via3_end": Rule(0.09, "via3.5", "met3 enclosure of via3 on two adjacent edges"),
+    "m4_width": Rule(0.3, "m4.1", "minimum met4 width"),
+    "m4_space": Rule(0.3, "m4.2", "minimum met4 spacing"),
+    "m4_via3": Rule(0.065, "m4.3", "met4 enclosure of via3"),
+    "m4_area": Rule(0.24, "m4.4a", "minimum met4 area (um2)"),
+    # MIM capacitor
+    "capm_width": Rule(1.0, "capm.1", "minimum capm width"),
+    "capm_space": Rule(0.84, "capm.2a", "minimum capm spacing"),
+    "capm_plate_space": Rule(1.2, "capm.2b", "spacing of a met3 bottom plate to other met3"),
+    "m3_capm": Rule(0.14, "capm.3", "met3 enclosure of capm"),
+    "capm_via3": Rule(0.14, "capm.4", "capm enclosure of via3"),
+    "capm_via3_space": Rule(0.14, "capm.5", "capm spacing to via3"),
+    "capm_m3_space": Rule(0.5, "capm.11", "capm spacing to met3 not under it"),
+    # deep n-well
+    "dnwell_width": Rule(3.0, "dnwell.1", "minimum dnwell width"),
+    "dnwell_space": Rule(6.3, "dnwell.2", "minimum dnwell spacing"),
+    "dnwell_nwell_hole": Rule(1.03, "nwell.6", "dnwell enclosure of a hole in n-well"),
 }
 
 # layers drawn by RESIN, by the kit's names
@@ -101,6 +131,9 @@ _LAYERS = (
     ("li1", "drawing"), ("li1", "label"), ("mcon", "drawing"),
     ("met1", "drawing"), ("met1", "label"), ("met1", "pin"),
     ("via", "drawing"), ("met2", "drawing"), ("met2", "label"), ("met2", "pin"),
+    ("via2", "drawing"), ("met3", "drawing"), ("met3", "label"), ("met3", "pin"),
+    ("via3", "drawing"), ("met4", "drawing"), ("met4", "label"), ("met4", "pin"),
+    ("capm", "drawing"), ("dnwell", "drawing"), ("pwell", "drawing"),
 )
 
 GRID = 0.005

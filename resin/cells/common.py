@@ -29,6 +29,19 @@ class Device:
 
 
 @dataclass
+class Capacitor:
+    name: str
+    model: str
+    top: str
+    bottom: str
+    w: float
+    l: float
+
+    def line(self) -> str:
+        return f"X{self.name} {self.top} {self.bottom} {self.model} w={self.w:g} l={self.l:g}"
+
+
+@dataclass
 class Generated:
     """A drawn cell and the subcircuit written from the same parameters."""
 
