@@ -7,12 +7,14 @@ from pathlib import Path
 
 from resin import tech as kit
 from resin.cells.common import Generated
+from resin.cells.deep_nwell import deep_nwell
 from resin.cells.nfet_unit import nfet_unit
+from resin.cells.nwell_ring import DEFAULTS as NRING_DEFAULTS
+from resin.cells.nwell_ring import least_well, nwell_ring
 from resin.cells.pfet_unit import pfet_unit
-from resin.cells.ptap_ring import ptap_ring
+from resin.cells.ptap_ring import DEFAULTS as PTAP_DEFAULTS
+from resin.cells.ptap_ring import RING_CLEARANCE, ptap_ring
 from resin.layout import Canvas
-
-RING_CLEARANCE = 0.55
 
 
 def label_ports(top: Canvas) -> None:
@@ -24,15 +26,26 @@ def label_ports(top: Canvas) -> None:
             labelled.add(pin.net)
 
 
-def ringed(tech, name: str, unit_maker, unit_params: dict, ring_net: str) -> Generated:
+def ringed(tech, name: str, unit_maker, unit_params: dict, ring_net: str,
+           guard_net: str | None = None) -> Generated:
     top = Canvas.new(tech, name)
     unit = unit_maker(tech, top.layout, **unit_params)
     top.place(unit.canvas)
-    ring = ptap_ring(tech, top.layout, name=f"{name}_ring", net=ring_net,
-                     box=unit.canvas.bbox().grown(RING_CLEARANCE))
+    core = unit.canvas.bbox().grown(RING_CLEARANCE)
+    ring = ptap_ring(tech, top.layout, name=f"{name}_ring", net=ring_net, box=core)
     top.place(ring.canvas)
-    label_ports(top)
     ports = list(unit.ports) + [n for n in ring.ports if n not in unit.ports]
+
+    # n-well guard ring, its well clear of the p-tap ring
+    if guard_net is not None:
+        width = NRING_DEFAULTS["width"]
+        gap = tech.ptap_nwell + least_well(tech, width)
+        guard = nwell_ring(tech, top.layout, name=f"{name}_guard", net=guard_net,
+                           box=core.grown(PTAP_DEFAULTS["width"] + gap))
+        top.place(guard.canvas)
+        ports += [n for n in guard.ports if n not in ports]
+
+    label_ports(top)
     return Generated(top, ports, unit.devices)
 
 
@@ -40,6 +53,22 @@ def in_ptap_ring(maker, params: dict, ring_net: str):
     """A cell builder: the generator's cell inside a p-tap ring on ring_net."""
     def make(tech, name: str, overrides: dict) -> Generated:
         return ringed(tech, name, maker, {**params, **overrides}, ring_net)
+    return make
+
+
+def in_nwell_ring(maker, params: dict, ring_net: str, guard_net: str):
+    """A cell builder: the generator's cell in its p-tap ring, inside an n-well guard ring on guard_net."""
+    def make(tech, name: str, overrides: dict) -> Generated:
+        return ringed(tech, name, maker, {**params, **overrides}, ring_net, guard_net)
+    return make
+
+
+def over_deep_nwell(device: dict):
+    """A cell builder: an nfet unit in an isolated p-well over deep n-well."""
+    def make(tech, name: str, overrides: dict) -> Generated:
+        cell = deep_nwell(tech, None, name, device={**device, **overrides})
+        label_ports(cell.canvas)
+        return cell
     return make
 
 
@@ -56,6 +85,11 @@ CELLS = {
     "nfet_odd": in_ptap_ring(nfet_unit, dict(w=1.37, l=0.18, fingers=5, dummies=2, contacts=2), "b"),
     "pfet_long": in_ptap_ring(pfet_unit, dict(w=0.42, l=1.0, fingers=3, dummies=2, contacts=1), "vss"),
     "pfet_wide": in_ptap_ring(pfet_unit, dict(w=3.0, l=0.35, fingers=1, dummies=0, contacts=4), "vss"),
+
+    # guard rings, each around the device it guards
+    "nfet_u4_nring": in_nwell_ring(nfet_unit, dict(w=1.0, l=0.15, fingers=4, dummies=1, contacts=3),
+                                   "b", "vdd"),
+    "nfet_dnw": over_deep_nwell(dict(w=1.0, l=0.15, fingers=4, dummies=1, contacts=3)),
 }
 
 

@@ -121,6 +121,7 @@ _RULES = {
     "dnwell_width": Rule(3.0, "dnwell.1", "minimum dnwell width"),
     "dnwell_space": Rule(6.3, "dnwell.2", "minimum dnwell spacing"),
     "dnwell_nwell_hole": Rule(1.03, "nwell.6", "dnwell enclosure of a hole in n-well"),
+    "nwell_dnwell": Rule(0.4, "nwell.5a", "n-well enclosure of the dnwell edge"),
 }
 
 # layers drawn by RESIN, by the kit's names

@@ -8,7 +8,8 @@ from resin.library import CELLS, build
 
 PORTS = {"nfet_u4": "d g s b", "nfet_u8": "d g s b", "pfet_u4": "d g s b vss",
          "nfet_min": "d g s b", "nfet_odd": "d g s b", "pfet_long": "d g s b vss",
-         "pfet_wide": "d g s b vss"}
+         "pfet_wide": "d g s b vss", "nfet_u4_nring": "d g s b vdd",
+         "nfet_dnw": "d g s pwell nring vss"}
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
