@@ -85,7 +85,8 @@ def deep_nwell(tech=None, layout=None, name: str | None = None, **params) -> Gen
     canvas.place(guard.canvas)
     ports = ["d", "g", "s", PWELL, NRING]
 
-    # substrate tie outside
+    # Keep the substrate tie, so LVS sees pwell and the substrate as two nets and a
+    # lost dnwell shows as a short. Without it a cell with no dnwell at all passes LVS.
     if substrate is not None:
         nwell_outer = hole.grown(2 * well + width)
         tie = ptap_ring(tech, canvas.layout, name=f"{canvas.cell.name}_{substrate}",
