@@ -37,7 +37,7 @@ def _dnwell_box(generator: str, tech, least: Box, size) -> Box:
         raise ParameterError(f"{generator}: size {width:g} x {height:g} um is below {floor}")
     if width < least.width - 1e-9 or height < least.height - 1e-9:
         raise ParameterError(
-            f"{generator}: size {width:g} x {height:g} um is below {least.width:g} x {least.height:g} um, "
+            f"{generator}: size {width:g} x {height:g} um does not reach {least.width:g} x {least.height:g} um, "
             f"the least dnwell that holds the device and its p-tap ring with the n-well ring inside "
             f"the dnwell edge ({tech.rule('dnwell_nwell_hole')}) and "
             f"{tech.rule('ptap_nwell')}")
