@@ -4,6 +4,8 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide
+RING_CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide
+MIM_CELLS :=
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := $(wildcard resin/*.py resin/cells/*.py)
@@ -13,7 +15,7 @@ FLOOR_CORNERS := tt:1.2:27 ss:1.08:-40 ff:1.32:125
 .DELETE_ON_ERROR:
 
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
-     build/reports/dac_summing_coupling.txt
+     build/reports/dac_summing_coupling.txt build/reports/checks.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -51,6 +53,13 @@ build/reports/dac_summing_coupling.txt: benches/dac_summing_coupling.sp
 	cd build/reports/dac && ngspice -b ../../../$< > run.out 2>&1
 	grep -E '^(own_plate|summing_node)_error_pct = ' build/reports/dac/run.out > $@
 	[ $$(wc -l < $@) -eq 2 ]
+	cat $@
+
+# ring and centroid checks on every built cell
+build/reports/checks.txt: $(GDS) $(wildcard resin/checks/*.py)
+	@mkdir -p $(@D)
+	$(PYTHON) -m resin.checks $(RING_CELLS:%=--expect-ring %) $(MIM_CELLS:%=--expect-mim %) $(GDS) > $@ \
+	  || { cat $@; exit 1; }
 	cat $@
 
 test: cells

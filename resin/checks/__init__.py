@@ -1,0 +1,1 @@
+"""Own layout checks on built GDS files: closed guard rings and centred capacitor groups."""

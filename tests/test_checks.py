@@ -1,0 +1,371 @@
+import io
+import os
+import shutil
+import subprocess
+import sys
+from contextlib import redirect_stdout
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from resin.checks.__main__ import main
+from resin.checks.centroid import LIMIT, find_array
+from resin.checks.rings import find_rings
+from resin.library import build
+from synthetic_layouts import (CORE, capacitor_array, draw, new_cell, ring_cell, ringed_map,
+                               tap_strip_cell, text, write)
+
+ROOT = Path(__file__).parents[1]
+FAULTS = ROOT / "tests" / "faults"
+
+
+def run_check(*args) -> tuple[int, str]:
+    out = io.StringIO()
+    with redirect_stdout(out):
+        status = main([str(a) for a in args])
+    return status, out.getvalue()
+
+
+# rings
+
+def test_closed_ring_passes(sky130):
+    rings = find_rings(*ring_cell(sky130), sky130)
+    assert len(rings) == 1
+    ring = rings[0]
+    assert ring.passed, ring.problems
+    assert ring.kind == "p-tap"
+    assert ring.holes == 1
+    assert ring.least_width == pytest.approx(0.34)
+    assert (ring.box.left, ring.box.bottom, ring.box.right, ring.box.top) == pytest.approx(
+        (-0.34, -0.34, 4.34, 3.34))
+
+
+def test_ring_open_by_one_grid_step_fails(sky130):
+    rings = find_rings(*ring_cell(sky130, gap=0.005), sky130)
+    assert len(rings) == 1
+    assert not rings[0].passed
+    assert "not one closed loop (0 holes)" in rings[0].problems
+
+
+def test_ring_meeting_only_at_corners_fails(sky130, tmp_path):
+    gds = write(ring_cell(sky130, corners_only=True)[0], tmp_path / "corners.gds")
+    status, out = run_check("--expect-ring", "ring_case", gds)
+    assert status == 1
+    assert "loop narrows to 0.000 um, below difftap.1" in out
+
+
+@pytest.mark.parametrize("width, passes", [(0.145, False), (0.15, True)])
+def test_ring_just_below_the_least_tap_width_fails(sky130, width, passes):
+    ring, = find_rings(*ring_cell(sky130, widths=(0.34, 0.34, width, 0.34)), sky130)
+    assert ring.least_width == pytest.approx(width)
+    assert ring.passed is passes
+
+
+@pytest.mark.parametrize("left, right", [(0.34, 0.5), (0.5, 0.34)])
+def test_least_width_is_the_narrower_side(sky130, left, right):
+    ring, = find_rings(*ring_cell(sky130, widths=(left, 0.6, right, 0.6)), sky130)
+    assert ring.passed
+    assert ring.least_width == pytest.approx(0.34)
+
+
+@pytest.mark.parametrize("bottom, top", [(0.35, 0.45), (0.45, 0.35)])
+def test_least_width_across_top_and_bottom(sky130, bottom, top):
+    ring, = find_rings(*ring_cell(sky130, widths=(0.6, bottom, 0.6, top)), sky130)
+    assert ring.least_width == pytest.approx(0.35)
+
+
+def test_content_through_the_ring_fails(sky130):
+    ring, = find_rings(*ring_cell(sky130, content=(1.0, 1.0, 5.0, 2.0)), sky130)
+    assert not ring.passed
+    assert any(p.startswith("content outside the hole") for p in ring.problems)
+
+
+def test_ntap_ring_is_named_by_its_implant(sky130):
+    ring, = find_rings(*ring_cell(sky130, implant="nsdm"), sky130)
+    assert ring.kind == "n-tap"
+    assert ring.passed
+
+
+def test_ring_without_implant_fails(sky130):
+    ring, = find_rings(*ring_cell(sky130, implant=None), sky130)
+    assert ring.kind == "untyped"
+    assert not ring.passed
+
+
+def test_tap_strip_is_not_a_ring(sky130):
+    assert find_rings(*tap_strip_cell(sky130), sky130) == []
+
+
+def test_pfet_cell_has_one_ptap_ring(sky130, tmp_path):
+    build("pfet_u4", tmp_path, sky130)
+    status, out = run_check("--expect-ring", "pfet_u4", tmp_path / "gds" / "pfet_u4.gds")
+    assert status == 0, out
+    assert "ring 1 p-tap" in out
+    assert "ring 2" not in out
+
+
+def copy_of_package(tmp_path: Path) -> Path:
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "resin", copy / "resin",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+def in_copy(copy: Path, *args) -> subprocess.CompletedProcess:
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    return subprocess.run([sys.executable, *args], cwd=copy, env=env,
+                          capture_output=True, text=True)
+
+
+def apply_patch(copy: Path, patch: Path) -> None:
+    result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("planted", [False, True])
+def test_ring_segment_fault(tmp_path, planted):
+    copy = copy_of_package(tmp_path)
+    if planted:
+        apply_patch(copy, FAULTS / "ring_segment.patch")
+    built = in_copy(copy, "-m", "resin", "build", "nfet_u4", "--out", "out")
+    assert built.returncode == 0, built.stderr
+    checked = in_copy(copy, "-m", "resin.checks", "--expect-ring", "nfet_u4", "out/gds/nfet_u4.gds")
+    if planted:
+        assert checked.returncode == 1, checked.stdout
+        assert "not one closed loop" in checked.stdout
+    else:
+        assert checked.returncode == 0, checked.stdout
+
+
+def test_fault_patches_say_they_are_deliberate():
+    for patch in FAULTS.glob("*.patch"):
+        assert "deliberate test bug" in patch.read_text().splitlines()[0], patch.name
+
+
+# MIM groups
+
+def array_case(sky130, **options):
+    return find_array(*capacitor_array(sky130, ringed_map(CORE), **options), sky130)
+
+
+def groups_of(array) -> dict:
+    return {g.name: g for g in array.groups}
+
+
+def test_common_centroid_array_passes(sky130):
+    array = array_case(sky130)
+    assert array.passed, [array.problems] + [(g.name, g.problems) for g in array.groups]
+    assert array.units == 90
+    counts = {name: g.units for name, g in groups_of(array).items()}
+    assert counts == {"b1p": 8, "c1p": 20, "b1n": 8, "c1n": 20, "dummy": 34}
+    assert array.worst.error == pytest.approx(0.0, abs=1e-9)
+    assert (array.centre.x, array.centre.y) == pytest.approx((19.0, 17.0))
+
+
+def test_swapped_b1_and_c1_units_fail(sky130):
+    rows = ringed_map(CORE)
+    rows[1][5], rows[1][6] = rows[1][6], rows[1][5]
+    assert (rows[1][5], rows[1][6]) == ("c1p", "b1p")
+    array = find_array(*capacitor_array(sky130, rows), sky130)
+    groups = groups_of(array)
+    assert not array.passed
+    # one pitch of 4 um over 8 and over 20 units
+    assert groups["b1p"].error == pytest.approx(4.0 / 8)
+    assert groups["c1p"].error == pytest.approx(4.0 / 20)
+    assert not groups["b1p"].passed and not groups["c1p"].passed
+    assert groups["b1n"].passed and groups["c1n"].passed
+    assert array.worst.name == "b1p"
+
+
+# b1p has 8 units, so moving one of them by d moves its centroid by d / 8
+@pytest.mark.parametrize("error, passes", [(LIMIT + 0.00025, False), (LIMIT - 0.00025, True)])
+def test_centroid_just_past_and_inside_the_limit(sky130, error, passes):
+    array = array_case(sky130, moves={(1, 5): (0.0, 8 * error)})
+    group = groups_of(array)["b1p"]
+    assert group.error == pytest.approx(error, abs=1e-6)
+    assert group.passed is passes
+    assert array.passed is passes
+
+
+def test_centroid_error_is_a_distance(sky130):
+    array = array_case(sky130, moves={(1, 5): (0.048, 0.064)})
+    assert groups_of(array)["b1p"].error == pytest.approx(0.010, abs=1e-6)
+
+
+@pytest.mark.parametrize("b1_move, c1_move, worst", [
+    (0.16, 0.6, "c1p"),     # 0.02 um against 0.03 um
+    (0.24, 0.4, "b1p"),     # 0.03 um against 0.02 um
+])
+def test_worst_group_in_both_orders(sky130, b1_move, c1_move, worst):
+    array = array_case(sky130, moves={(1, 5): (0.0, b1_move), (1, 1): (0.0, c1_move)})
+    assert array.worst.name == worst
+    assert array.worst.error == pytest.approx(0.03, abs=1e-6)
+
+
+def test_unlabelled_group_fails(sky130):
+    array = array_case(sky130, unlabelled=("c1n",))
+    assert not array.passed
+    unnamed = [g for g in array.groups if g.name == "?"]
+    assert len(unnamed) == 1 and unnamed[0].units == 20
+    assert not unnamed[0].passed
+
+
+def test_label_off_metal_fails(sky130):
+    layout, cell = capacitor_array(sky130, ringed_map(CORE))
+    text(layout, cell, sky130, "met3", "c1n", -30.0, -30.0)
+    array = find_array(layout, cell, sky130)
+    assert not array.passed
+    assert any("label c1n" in p and "lies on no met3" in p for p in array.problems)
+
+
+def test_two_names_on_one_plate_net_fail(sky130):
+    layout, cell = capacitor_array(sky130, ringed_map(CORE))
+    text(layout, cell, sky130, "met3", "b1p", 1.0, 1.0)
+    array = find_array(layout, cell, sky130)
+    assert not array.passed
+    assert "b1p,dummy" in groups_of(array)
+
+
+def test_label_on_the_drawing_layer_names_a_group(sky130):
+    layout, cell = capacitor_array(sky130, ringed_map(CORE), unlabelled=("b1n",))
+    text(layout, cell, sky130, "met3", "b1n", -0.5, -2.0, purpose="drawing")
+    array = find_array(layout, cell, sky130)
+    assert array.passed
+    assert groups_of(array)["b1n"].units == 8
+
+
+def test_top_plate_vias_over_capm_keep_plates_apart(sky130):
+    with_top = array_case(sky130, top_plate=True)
+    without = array_case(sky130, top_plate=False)
+    assert [g.name for g in with_top.groups] == [g.name for g in without.groups]
+    assert len(with_top.groups) == 5
+
+
+def two_plates(sky130, labels=("a", None), joined=False, top_plate=False):
+    """Two units on plates of their own, with a via3 beside each unit on its plate."""
+    layout, cell = new_cell("pair")
+    for x, plate, via, label in ((0.0, (-0.14, 3.0), 2.5, labels[0]),
+                                 (6.0, (5.0, 8.14), 5.3, labels[1])):
+        draw(layout, cell, sky130, "capm", (x, 0.0, x + 2.0, 2.0))
+        draw(layout, cell, sky130, "met3", (plate[0], -0.14, plate[1], 2.14))
+        draw(layout, cell, sky130, "via3", (via, 1.0, via + 0.2, 1.2))
+        if top_plate:
+            draw(layout, cell, sky130, "via3", (x + 0.9, 0.9, x + 1.1, 1.1))
+        if label:
+            text(layout, cell, sky130, "met3", label, plate[0] + 0.5, 0.5)
+    if top_plate:
+        draw(layout, cell, sky130, "met4", (0.0, 0.0, 8.0, 0.6))
+        for x in (0.0, 6.0):
+            draw(layout, cell, sky130, "met4", (x + 0.8, 0.0, x + 1.2, 1.2))
+    if joined:
+        draw(layout, cell, sky130, "met4", (2.4, 0.9, 5.6, 1.3))
+    return find_array(layout, cell, sky130)
+
+
+def test_via3_away_from_capm_joins_met3_to_met4(sky130):
+    apart = two_plates(sky130)
+    assert sorted(g.name for g in apart.groups) == ["?", "a"]
+    joined = two_plates(sky130, joined=True)
+    assert [(g.name, g.units) for g in joined.groups] == [("a", 2)]
+    assert joined.passed
+
+
+def test_via3_over_capm_keeps_the_plates_apart(sky130):
+    array = two_plates(sky130, labels=("a", "b"), top_plate=True)
+    assert sorted((g.name, g.units) for g in array.groups) == [("a", 1), ("b", 1)]
+
+
+def test_one_name_on_two_nets_fails(sky130):
+    array = two_plates(sky130, labels=("a", "a"))
+    assert [g.name for g in array.groups] == ["a", "a"]
+    assert not any(g.passed for g in array.groups)
+    assert "name a labels 2 separate plate nets" in array.groups[0].problems
+
+
+def test_capm_without_plate_fails(sky130):
+    layout, cell = capacitor_array(sky130, ringed_map(CORE))
+    draw(layout, cell, sky130, "capm", (100.0, 100.0, 102.0, 102.0))
+    array = find_array(layout, cell, sky130)
+    assert not array.passed
+    assert any("has no met3 plate" in p for p in array.problems)
+
+
+def test_cell_without_capm_has_no_array(sky130):
+    assert find_array(*ring_cell(sky130), sky130) is None
+
+
+# command line
+
+def test_cli_prints_groups_and_worst(sky130, tmp_path):
+    gds = write(capacitor_array(sky130, ringed_map(CORE), moves={(1, 5): (0.0, 0.04)})[0],
+                tmp_path / "array.gds")
+    status, out = run_check("--expect-mim", "array_case", gds)
+    assert status == 0, out
+    assert "group b1p, 8 units, centroid error 0.0050 um against 0.01 um, PASS" in out
+    assert "worst centroid error 0.0050 um (b1p)" in out
+    assert out.rstrip().endswith("checks PASS, 1 of 1 files pass")
+
+
+def test_cli_fails_an_off_centre_group(sky130, tmp_path):
+    gds = write(capacitor_array(sky130, ringed_map(CORE), moves={(1, 5): (0.0, 0.16)})[0],
+                tmp_path / "array.gds")
+    status, out = run_check(gds)
+    assert status == 1
+    assert "off the array centre" in out
+
+
+def test_cli_file_without_ring_or_capacitor_passes(sky130, tmp_path):
+    layout, cell = new_cell("bare")
+    gds = write(layout, tmp_path / "bare.gds")
+    status, out = run_check(gds)
+    assert status == 0
+    assert "no guard ring" in out and "no MIM capacitor" in out
+    status, out = run_check("--expect-mim", "bare", gds)
+    assert status == 1
+
+
+def test_cli_expected_cell_must_be_among_the_files(sky130, tmp_path):
+    gds = write(ring_cell(sky130)[0], tmp_path / "ring.gds")
+    status, out = run_check("--expect-ring", "ring_cas", gds)
+    assert status == 2
+
+
+def test_cli_missing_file_fails(tmp_path):
+    status, out = run_check(tmp_path / "absent.gds")
+    assert status == 2
+    assert "no such file, FAIL" in out
+
+
+def test_cli_garbled_files_fail(sky130, tmp_path):
+    whole = Path(write(ring_cell(sky130)[0], tmp_path / "whole.gds")).read_bytes()
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(whole[: len(whole) // 2])
+    text_file = tmp_path / "text.gds"
+    text_file.write_text("HEADER 600\nBGNLIB\n")
+    for path in (cut, text_file):
+        status, out = run_check(path)
+        assert status == 2, path.name
+        assert "not a readable layout" in out
+
+
+def test_cli_needs_exactly_one_top_cell(tmp_path):
+    empty = db.Layout()
+    empty.write(str(tmp_path / "empty.gds"))
+    two = db.Layout()
+    two.create_cell("first")
+    two.create_cell("second")
+    two.write(str(tmp_path / "two.gds"))
+    status, out = run_check(tmp_path / "empty.gds", tmp_path / "two.gds")
+    assert status == 2
+    assert "holds no cell" in out
+    assert "has 2 top cells (first, second)" in out
+
+
+def test_cli_one_bad_file_among_good_ones_fails(sky130, tmp_path):
+    good = write(ring_cell(sky130)[0], tmp_path / "ring.gds")
+    status, out = run_check(good, tmp_path / "absent.gds")
+    assert status == 2
+    assert "ring_case PASS" in out
+    assert "checks FAIL, 1 of 2 files pass" in out
