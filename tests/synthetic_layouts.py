@@ -92,11 +92,13 @@ def tap_strip_cell(tech):
 
 
 def capacitor_array(tech, rows: list[list[str]], moves: dict | None = None,
-                    unlabelled: tuple = (), top_plate: bool = True, name: str = "array_case"):
+                    unlabelled: tuple = (), top_plate: bool = True, placed: bool = False,
+                    name: str = "array_case"):
     """An array of capm units, one met3 plate each, joined per group by met2 tracks and a met3 bus.
 
     rows[r][c] names the group of the unit at column c and row r. moves maps (r, c)
-    to a shift (dx, dy) of that unit in um. Each column has one met2 track per
+    to a shift (dx, dy) of that unit in um. With placed, every capm and plate is an
+    instance of one unit cell. Each column has one met2 track per
     group, under that group's plates, and each track ends on its group's met3 bus
     below the array, where the group's label sits.
     """
@@ -106,14 +108,21 @@ def capacitor_array(tech, rows: list[list[str]], moves: dict | None = None,
     assert len(groups) * TRACK_PITCH <= UNIT + PLATE, "too many groups for one column"
     columns = len(rows[0])
 
+    unit_cell = layout.create_cell("unit")
+    draw(layout, unit_cell, tech, "capm", (0.0, 0.0, UNIT, UNIT))
+    draw(layout, unit_cell, tech, "met3", (-PLATE, -PLATE, UNIT + PLATE, UNIT + PLATE))
+
     # units with their plates and top plate contacts
     reach = {}
     for r, row in enumerate(rows):
         for c, group in enumerate(row):
             dx, dy = moves.get((r, c), (0.0, 0.0))
             x, y = c * PITCH + dx, r * PITCH + dy
-            draw(layout, cell, tech, "capm", (x, y, x + UNIT, y + UNIT))
-            draw(layout, cell, tech, "met3", (x - PLATE, y - PLATE, x + UNIT + PLATE, y + UNIT + PLATE))
+            if placed:
+                cell.insert(db.DCellInstArray(unit_cell.cell_index(), db.DTrans(db.DVector(x, y))))
+            else:
+                draw(layout, cell, tech, "capm", (x, y, x + UNIT, y + UNIT))
+                draw(layout, cell, tech, "met3", (x - PLATE, y - PLATE, x + UNIT + PLATE, y + UNIT + PLATE))
             if top_plate:
                 middle = UNIT / 2
                 draw(layout, cell, tech, "via3", (x + middle - VIA / 2, y + middle - VIA / 2,
@@ -148,6 +157,8 @@ def capacitor_array(tech, rows: list[list[str]], moves: dict | None = None,
     if top_plate:
         draw(layout, cell, tech, "met4", (-0.5, -0.5, columns * PITCH, len(rows) * PITCH))
         text(layout, cell, tech, "met4", "top", 0.0, 0.0)
+    if not placed:
+        layout.delete_cell(unit_cell.cell_index())
     return layout, cell
 
 

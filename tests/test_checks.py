@@ -1,5 +1,6 @@
 import io
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -139,6 +140,34 @@ def test_ring_segment_fault(tmp_path, planted):
         assert checked.returncode == 0, checked.stdout
 
 
+MIM_ARRAY = ROOT / "resin" / "cells" / "mim_array.py"
+GROUP_LINE = re.compile(r"^  group (\S+), (\d+) units, centroid error ([0-9.]+) um against 0.01 um, (PASS|FAIL)$",
+                        re.MULTILINE)
+
+
+@pytest.mark.parametrize("planted", [False, True])
+def test_centroid_swap_fault(tmp_path, planted):
+    assert MIM_ARRAY.is_file(), "resin/cells/mim_array.py, the b1/c1 array generator, is not in this tree"
+    copy = copy_of_package(tmp_path)
+    if planted:
+        patch = FAULTS / "centroid_swap.patch"
+        assert patch.is_file(), "tests/faults/centroid_swap.patch is not in this tree"
+        apply_patch(copy, patch)
+    built = in_copy(copy, "-m", "resin", "build", "mim_b1c1", "--out", "out")
+    assert built.returncode == 0, built.stderr
+    checked = in_copy(copy, "-m", "resin.checks", "--expect-mim", "mim_b1c1", "out/gds/mim_b1c1.gds")
+    groups = {name: (int(units), verdict) for name, units, _, verdict in GROUP_LINE.findall(checked.stdout)}
+    assert {name: groups.get(name, (0, ""))[0] for name in ("b1p", "c1p", "b1n", "c1n")} == \
+        {"b1p": 8, "c1p": 20, "b1n": 8, "c1n": 20}, checked.stdout
+    if planted:
+        assert checked.returncode == 1, checked.stdout
+        assert "off the array centre" in checked.stdout
+        failed = {name[:2] for name, (_, verdict) in groups.items() if verdict == "FAIL"}
+        assert {"b1", "c1"} <= failed, checked.stdout
+    else:
+        assert checked.returncode == 0, checked.stdout
+
+
 def test_fault_patches_say_they_are_deliberate():
     for patch in FAULTS.glob("*.patch"):
         assert "deliberate test bug" in patch.read_text().splitlines()[0], patch.name
@@ -162,6 +191,15 @@ def test_common_centroid_array_passes(sky130):
     assert counts == {"b1p": 8, "c1p": 20, "b1n": 8, "c1n": 20, "dummy": 34}
     assert array.worst.error == pytest.approx(0.0, abs=1e-9)
     assert (array.centre.x, array.centre.y) == pytest.approx((19.0, 17.0))
+
+
+def test_placed_units_are_read_through_the_hierarchy(sky130, tmp_path):
+    gds = write(capacitor_array(sky130, ringed_map(CORE), placed=True,
+                                moves={(1, 5): (0.0, 0.04)})[0], tmp_path / "placed.gds")
+    status, out = run_check("--expect-mim", "array_case", gds)
+    assert status == 0, out
+    assert "MIM array of 90 units, centre 19.000 17.000 um" in out
+    assert "group b1p, 8 units, centroid error 0.0050 um" in out
 
 
 def test_swapped_b1_and_c1_units_fail(sky130):
@@ -369,3 +407,9 @@ def test_cli_one_bad_file_among_good_ones_fails(sky130, tmp_path):
     assert status == 2
     assert "ring_case PASS" in out
     assert "checks FAIL, 1 of 2 files pass" in out
+
+
+def test_cli_refuses_a_missing_kit(sky130, tmp_path):
+    gds = write(ring_cell(sky130)[0], tmp_path / "ring.gds")
+    status, out = run_check("--kit", "nokit", gds)
+    assert status == 2

@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from resin.checks.gds import layer_index
+from resin.checks.gds import layer_index, region
 
 LIMIT = 0.01
 
@@ -52,7 +52,7 @@ class Array:
         return not self.problems and all(g.passed for g in self.groups)
 
 
-def _texts(layout: db.Layout, top: db.Cell, index: int):
+def _texts(top: db.Cell, index: int):
     for shape in top.shapes(index).each():
         if shape.is_text():
             text = shape.dtext
@@ -61,11 +61,7 @@ def _texts(layout: db.Layout, top: db.Cell, index: int):
 
 def find_array(layout: db.Layout, top: db.Cell, tech) -> Array | None:
     """Groups of the capm units in top, or None when the cell holds no capm."""
-    def index(name, purpose="drawing"):
-        return layer_index(layout, tech, name, purpose)
-
-    capm_index = index("capm")
-    if db.Region(top.begin_shapes_rec(capm_index)).is_empty():
+    if region(layout, top, tech, "capm").is_empty():
         return None
 
     # work on a flat copy, so that every net and label lives in one circuit
@@ -76,12 +72,9 @@ def find_array(layout: db.Layout, top: db.Cell, tech) -> Array | None:
     cell.flatten(True)
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, cell, []))
-    met2 = l2n.make_polygon_layer(flat.layer(*tech.layer("met2")), "met2")
-    via2 = l2n.make_polygon_layer(flat.layer(*tech.layer("via2")), "via2")
-    met3 = l2n.make_polygon_layer(flat.layer(*tech.layer("met3")), "met3")
-    via3 = l2n.make_polygon_layer(flat.layer(*tech.layer("via3")), "via3")
-    met4 = l2n.make_polygon_layer(flat.layer(*tech.layer("met4")), "met4")
-    capm = l2n.make_polygon_layer(flat.layer(*tech.layer("capm")), "capm")
+    met2, via2, met3, via3, met4, capm = (
+        l2n.make_polygon_layer(layer_index(flat, tech, name), name)
+        for name in ("met2", "via2", "met3", "via3", "met4", "capm"))
     via3_capm = via3 & capm
     via3_plain = via3 - capm
     l2n.register(via3_capm, "via3_capm")
@@ -104,7 +97,7 @@ def find_array(layout: db.Layout, top: db.Cell, tech) -> Array | None:
     names = defaultdict(set)
     for metal, layer in (("met3", met3), ("met4", met4)):
         for purpose in ("label", "drawing"):
-            for text, at in _texts(flat, cell, flat.layer(*tech.layer(metal, purpose))):
+            for text, at in _texts(cell, layer_index(flat, tech, metal, purpose)):
                 net = l2n.probe_net(layer, at)
                 if net is None:
                     problems.append(f"label {text} at {at.x:.3f} {at.y:.3f} um lies on no {metal}")
@@ -112,7 +105,7 @@ def find_array(layout: db.Layout, top: db.Cell, tech) -> Array | None:
                     names[net.cluster_id].add(text)
 
     # units and their bottom plates
-    units = list(db.Region(cell.begin_shapes_rec(flat.layer(*tech.layer("capm")))).each_merged())
+    units = list(region(flat, cell, tech, "capm").each_merged())
     area = units[0].bbox()
     for unit in units[1:]:
         area += unit.bbox()
