@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide
+# cells that must hold a guard ring, and those that must hold a MIM array
 RING_CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide
 MIM_CELLS :=
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -13,7 +13,7 @@ VIA = 0.2
 BUS = 0.6
 BUS_PITCH = 1.2
 
-# point-symmetric 8 x 7 core in a ring of dummies, as the b1/c1 array is planned
+# point-symmetric 8 x 7 core of b1 and c1 units, ringed by dummies
 CODES = {"B": "b1p", "C": "c1p", "b": "b1n", "c": "c1n", "d": "dummy"}
 CORE = [
     "C c C c B C c b",
