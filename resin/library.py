@@ -6,7 +6,9 @@ import os
 from pathlib import Path
 
 from resin import tech as kit
+from resin.cells.abba_pair import abba_pair
 from resin.cells.common import Generated
+from resin.cells.mirror import mirror
 from resin.cells.nfet_unit import nfet_unit
 from resin.cells.pfet_unit import pfet_unit
 from resin.cells.ptap_ring import ptap_ring
@@ -50,6 +52,12 @@ CELLS = {
     "nfet_u4": in_ptap_ring(nfet_unit, dict(w=1.0, l=0.15, fingers=4, dummies=1, contacts=3), "b"),
     "nfet_u8": in_ptap_ring(nfet_unit, dict(w=2.0, l=0.15, fingers=8, dummies=1, contacts=3), "b"),
     "pfet_u4": in_ptap_ring(pfet_unit, dict(w=1.0, l=0.35, fingers=4, dummies=1, contacts=3), "vss"),
+
+    # matched devices
+    "nmirror_1to4": in_ptap_ring(mirror, dict(polarity="n", w=1.0, l=0.5, ratio=4, units=1,
+                                              fingers=2, dummies=1, contacts=3), "b"),
+    "npair_abba": in_ptap_ring(abba_pair, dict(polarity="n", w=1.0, l=0.5, fingers=2,
+                                               dummies=1, contacts=3), "b"),
 
     # corners of the parameter space, held to DRC, LVS and extraction only
     "nfet_min": in_ptap_ring(nfet_unit, dict(w=0.42, l=0.15, fingers=1, dummies=0, contacts=1), "b"),

@@ -1,19 +1,20 @@
-"""Multi-finger MOS array with dummies, shared by the nfet and pfet units.
+"""Multi-finger MOS row with dummies, shared by the unit, mirror and pair generators.
 
 Gates run vertically over one diffusion strip. Every source and drain column
 is contacted over the whole finger width and carried on its own met1 strip up
-to a met2 strap, drain strap first and source strap above it. The active gates
-join in a poly bar below the strip, contacted to a met1 gate bar. Each dummy
-gate is tied to the diffusion column beside it, which carries the same net as
-the outer active column, so every dummy is off with drain, gate and source on
-one net.
+to a met2 strap, drain straps first and the source strap above them. The
+active gates join either in one poly bar below the strip, contacted to a met1
+gate bar, or in one poly strap per unit, each dropped in met1 across every
+met2 gate bus. Each dummy gate is tied to the diffusion column beside it,
+which carries the same net as the outer active column, so every dummy is off
+with drain, gate and source on one net.
 """
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
-from resin.cells.common import Device, check_params, need_count, need_number
+from resin.cells.common import Device, ParameterError, check_params, need_count, need_number
 from resin.layout import Box, Canvas, cut_positions, snap_up
 
 
@@ -27,6 +28,18 @@ class FingerPlan:
     dummies: int
     strap_vias: int = 2
     contact_columns: int = 1
+
+
+@dataclass
+class Row:
+    """The net of every diffusion column and gate of a row, left to right."""
+
+    columns: list
+    gates: list            # None for a dummy
+    drains: list           # drain straps, bottom to top
+    source: str = "s"
+    units: list = field(default_factory=list)   # (first, last) gate of each separately strapped unit
+    buses: list = field(default_factory=list)   # gate buses, top to bottom
 
 
 def plan_fingers(generator: str, polarity: str, model: str, length_rule: str,
@@ -46,6 +59,35 @@ def _column_nets(fingers: int, dummies: int) -> list[str]:
     return [active[0]] * dummies + active + [active[-1]] * dummies
 
 
+def unit_row(plan: FingerPlan) -> Row:
+    gates = [None] * plan.dummies + ["g"] * plan.fingers + [None] * plan.dummies
+    return Row(_column_nets(plan.fingers, plan.dummies), gates, ["d"])
+
+
+def unit_order_row(order: list[str], fingers: int, dummies: int, source: str = "s",
+                   gate_of=None) -> Row:
+    """A row of units of an even finger count, each S D S ... S around its own drain.
+
+    order names each unit's drain net; gate_of maps a drain net to its gate net,
+    and with it every unit gets its own gate strap."""
+    columns = [source]
+    gates = []
+    units = []
+    for drain in order:
+        first = dummies + len(gates)
+        for k in range(fingers):
+            columns.append(drain if k % 2 == 0 else source)
+            gates.append(gate_of[drain] if gate_of else "g")
+        units.append((first, dummies + len(gates) - 1))
+    columns = [source] * dummies + columns + [source] * dummies
+    gates = [None] * dummies + gates + [None] * dummies
+    drains = list(dict.fromkeys(sorted(order)))
+    if gate_of is None:
+        return Row(columns, gates, drains, source)
+    buses = [gate_of[d] for d in drains]
+    return Row(columns, gates, drains, source, units, buses)
+
+
 def _poly_bar(canvas: Canvas, x1: float, x2: float, cut: Box) -> list[float]:
     """Poly bar joining gates from x1 to x2, with a row of licons at the height of cut."""
     t = canvas.tech
@@ -63,11 +105,44 @@ def _poly_bar(canvas: Canvas, x1: float, x2: float, cut: Box) -> list[float]:
     return cuts
 
 
+def _gate_pad(canvas: Canvas, cuts: list[float], cut: Box) -> Box:
+    """li1, mcons and a met1 bar over a row of poly licons."""
+    t = canvas.tech
+    c = t.licon
+    li_x1 = cuts[0] - t.li_licon_end
+    li_x2 = cuts[-1] + c + t.li_licon_end
+    if (li_x2 - li_x1) * c < t.li_area:
+        grow = snap_up((t.li_area / c - (li_x2 - li_x1)) / 2 + 0.005)
+        li_x1, li_x2 = li_x1 - grow, li_x2 + grow
+    canvas.box("li1", Box(li_x1, cut.y1, li_x2, cut.y2))
+    mcons = cut_positions(li_x1, li_x2, t.mcon, t.mcon_space)
+    for x in mcons:
+        canvas.box("mcon", Box(x, cut.y1, x + t.mcon, cut.y2))
+    m1_x1 = mcons[0] - t.m1_mcon_end
+    m1_x2 = mcons[-1] + t.mcon + t.m1_mcon_end
+    m1_h = c + 2 * t.m1_mcon
+    if (m1_x2 - m1_x1) * m1_h < t.m1_area:
+        grow = snap_up((t.m1_area / m1_h - (m1_x2 - m1_x1)) / 2 + 0.005)
+        m1_x1, m1_x2 = m1_x1 - grow, m1_x2 + grow
+    return canvas.box("met1", Box(m1_x1, cut.y1 - t.m1_mcon, m1_x2, cut.y2 + t.m1_mcon))
+
+
 def draw_fingers(canvas: Canvas, plan: FingerPlan) -> tuple[list[Device], Box]:
+    return draw_row(canvas, plan, unit_row(plan))
+
+
+def draw_row(canvas: Canvas, plan: FingerPlan, row: Row) -> tuple[list[Device], Box]:
     t = canvas.tech
     w, l = plan.w, plan.l
-    gates = plan.fingers + 2 * plan.dummies
+    gates = len(row.gates)
     c = t.licon
+    active = [i for i, net in enumerate(row.gates) if net is not None]
+    first, last = active[0], active[-1]
+    dummies = first
+    if len(row.columns) != gates + 1 or gates - 1 - last != dummies \
+            or len(active) != last - first + 1:
+        raise ValueError(f"row of {gates} gates with dummies only at its ends, "
+                         f"and one more column, was expected: {row}")
 
     # column and gate pitch
     k = plan.contact_columns
@@ -83,7 +158,7 @@ def draw_fingers(canvas: Canvas, plan: FingerPlan) -> tuple[list[Device], Box]:
     col_x = [end - t.licon_gate - li_w / 2]
     col_x += [gate_x[j - 1] + l + sd / 2 for j in range(1, gates)]
     col_x += [gate_x[-1] + l + t.licon_gate + li_w / 2]
-    nets = _column_nets(plan.fingers, plan.dummies)
+    nets = row.columns
 
     # diffusion, implant, threshold adjust
     diff = canvas.box("diff", Box(0, 0, length, w))
@@ -110,13 +185,21 @@ def draw_fingers(canvas: Canvas, plan: FingerPlan) -> tuple[list[Device], Box]:
     pad_bottom = max(w + polycon_space, li_hi + t.li_space)
     pad_cut = Box(0, pad_bottom, 0, pad_bottom + c)
 
-    # straps
+    # straps, drains first and the source above them
     strap_height = plan.strap_vias * t.via + (plan.strap_vias - 1) * t.via_space + 2 * t.m2_via
-    drain_strap_y = snap_up(max(pad_cut.y2 + t.poly_licon_end, li_hi) + t.m2_space)
-    source_strap_y = drain_strap_y + strap_height + t.m2_space
-    strap_y = {"d": drain_strap_y, "s": source_strap_y}
+    strap_y = {}
+    y = snap_up(max(pad_cut.y2 + t.poly_licon_end, li_hi) + t.m2_space)
+    for net in row.drains + [row.source]:
+        strap_y[net] = y
+        y = y + strap_height + t.m2_space
 
-    via_span = {"d": [], "s": []}
+    def strap_vias(net: str) -> list[float]:
+        y0 = strap_y[net]
+        return cut_positions(y0 + t.m2_via, y0 + strap_height - t.m2_via, t.via, t.via_space)
+
+    # Carry every drain strip up to the top drain strap, so each drain net has
+    # the same met1 whichever strap its vias land on.
+    via_span = {net: [] for net in strap_y}
     for j, x in enumerate(col_x):
         net = nets[j]
         licon_x = cut_positions(x - li_w / 2, x + li_w / 2, c, t.licon_space)
@@ -128,55 +211,42 @@ def draw_fingers(canvas: Canvas, plan: FingerPlan) -> tuple[list[Device], Box]:
         for y in mcon_y:
             for mx in mcon_x:
                 canvas.box("mcon", Box(mx, y, mx + t.mcon, y + t.mcon))
-        y0 = strap_y[net]
-        via_y = cut_positions(y0 + t.m2_via, y0 + strap_height - t.m2_via, t.via, t.via_space)
+        via_y = strap_vias(net)
         via_x = cut_positions(x - via_strip / 2 + t.m1_via, x + via_strip / 2 - t.m1_via,
                               t.via, t.via_space)
-        strip_top = via_y[-1] + t.via + t.m1_via_end
+        reach = strap_vias(row.drains[-1] if net in row.drains else net)
+        strip_top = reach[-1] + t.via + t.m1_via_end
         canvas.box("met1", Box(x - via_strip / 2, strip_bottom, x + via_strip / 2, strip_top))
         for y in via_y:
             for vx in via_x:
                 canvas.box("via", Box(vx, y, vx + t.via, y + t.via))
         via_span[net] += [via_x[0], via_x[-1] + t.via]
 
-    for net in ("d", "s"):
+    drain_span = [x for net in row.drains for x in via_span[net]]
+    for net in row.drains + [row.source]:
         y0 = strap_y[net]
-        strap = canvas.box("met2", Box(min(via_span[net]) - t.m2_via_end, y0,
-                                       max(via_span[net]) + t.m2_via_end, y0 + strap_height))
+        span = drain_span if net in row.drains else via_span[net]
+        strap = canvas.box("met2", Box(min(span) - t.m2_via_end, y0,
+                                       max(span) + t.m2_via_end, y0 + strap_height))
         canvas.pin(net, "met2", strap)
 
     # gates
-    first = plan.dummies
-    last = plan.dummies + plan.fingers - 1
     for i, x in enumerate(gate_x):
-        active = first <= i <= last
-        y1 = gate_cut.y1 - t.poly_licon_end if active else -t.gate_endcap
-        y2 = w + t.gate_endcap if active else pad_cut.y2 + t.poly_licon_end
+        is_active = first <= i <= last
+        y1 = gate_cut.y1 - t.poly_licon_end if is_active else -t.gate_endcap
+        y2 = w + t.gate_endcap if is_active else pad_cut.y2 + t.poly_licon_end
         canvas.box("poly", Box(x, y1, x + l, y2))
 
-    # gate bar
-    cuts = _poly_bar(canvas, gate_x[first], gate_x[last] + l, gate_cut)
-    li_x1 = cuts[0] - t.li_licon_end
-    li_x2 = cuts[-1] + c + t.li_licon_end
-    if (li_x2 - li_x1) * c < t.li_area:
-        grow = snap_up((t.li_area / c - (li_x2 - li_x1)) / 2 + 0.005)
-        li_x1, li_x2 = li_x1 - grow, li_x2 + grow
-    canvas.box("li1", Box(li_x1, gate_cut.y1, li_x2, gate_cut.y2))
-    mcons = cut_positions(li_x1, li_x2, t.mcon, t.mcon_space)
-    for x in mcons:
-        canvas.box("mcon", Box(x, gate_cut.y1, x + t.mcon, gate_cut.y2))
-    m1_x1 = mcons[0] - t.m1_mcon_end
-    m1_x2 = mcons[-1] + t.mcon + t.m1_mcon_end
-    m1_h = c + 2 * t.m1_mcon
-    if (m1_x2 - m1_x1) * m1_h < t.m1_area:
-        grow = snap_up((t.m1_area / m1_h - (m1_x2 - m1_x1)) / 2 + 0.005)
-        m1_x1, m1_x2 = m1_x1 - grow, m1_x2 + grow
-    gate_bar = canvas.box("met1", Box(m1_x1, gate_cut.y1 - t.m1_mcon,
-                                      m1_x2, gate_cut.y2 + t.m1_mcon))
-    canvas.pin("g", "met1", gate_bar)
+    if not row.units:
+        # gate bar
+        cuts = _poly_bar(canvas, gate_x[first], gate_x[last] + l, gate_cut)
+        gate_bar = _gate_pad(canvas, cuts, gate_cut)
+        canvas.pin(row.gates[first], "met1", gate_bar)
+    else:
+        _unit_gate_straps(canvas, row, gate_x, l, gate_cut)
 
     # dummy pads, one bar a side, tied to the outer column
-    if plan.dummies:
+    if dummies:
         sides = ((range(0, first), 0), (range(last + 1, gates), gates))
         for dummy_range, outer in sides:
             xs = [gate_x[i] for i in dummy_range]
@@ -189,11 +259,66 @@ def draw_fingers(canvas: Canvas, plan: FingerPlan) -> tuple[list[Device], Box]:
 
     # devices, finger by finger
     devices = []
-    for k in range(plan.fingers):
-        left, right = nets[first + k], nets[first + k + 1]
-        drain, source = (left, right) if left == "d" else (right, left)
-        devices.append(Device(f"M{k + 1}", plan.model, drain, "g", source, "b", w, l))
-    for k in range(plan.dummies):
+    for k, i in enumerate(active):
+        left, right = nets[i], nets[i + 1]
+        drain, source = (right, left) if left == row.source else (left, right)
+        devices.append(Device(f"M{k + 1}", plan.model, drain, row.gates[i], source, "b", w, l))
+    for k in range(dummies):
         for side, net in (("L", nets[0]), ("R", nets[-1])):
             devices.append(Device(f"D{side}{k + 1}", plan.model, net, net, net, "b", w, l))
     return devices, diff
+
+
+def _unit_gate_straps(canvas: Canvas, row: Row, gate_x: list[float], l: float,
+                      gate_cut: Box) -> None:
+    """One poly strap per unit, each with the same met1 drop across every gate bus."""
+    t = canvas.tech
+    c = t.licon
+    via_strip = t.via + 2 * t.m1_via
+    bus_height = t.via + 2 * t.m2_via
+    pads, all_cuts = [], []
+    for a, b in row.units:
+        x1, x2 = gate_x[a], gate_x[b] + l
+        canvas.box("poly", Box(x1, gate_cut.y1 - t.poly_licon_end, x2, gate_cut.y2 + t.poly_licon_end))
+        cuts = cut_positions(x1 + t.poly_licon, x2 - t.poly_licon, c, t.licon_space)
+        for x in cuts:
+            canvas.box("licon1", Box(x, gate_cut.y1, x + c, gate_cut.y2))
+        pads.append(((x1 + x2) / 2, _gate_pad(canvas, cuts, gate_cut)))
+        all_cuts += cuts
+    canvas.box("npc", Box(min(all_cuts) - t.npc_licon, gate_cut.y1 - t.npc_licon,
+                          max(all_cuts) + c + t.npc_licon, gate_cut.y2 + t.npc_licon))
+
+    # gate buses under the pads
+    top = min(pad.y1 for _, pad in pads)
+    bus_y = {net: top - k * (bus_height + t.m2_space) - bus_height
+             for k, net in enumerate(row.buses)}
+    stub_bottom = min(bus_y.values()) + t.m2_via - t.m1_via_end
+    for (xc, pad), (a, _) in zip(pads, row.units):
+        canvas.box("met1", Box(xc - via_strip / 2, stub_bottom, xc + via_strip / 2, pad.y2))
+        y = bus_y[row.gates[a]] + t.m2_via
+        canvas.box("via", Box(xc - t.via / 2, y, xc + t.via / 2, y + t.via))
+    x1 = min(xc for xc, _ in pads) - t.via / 2 - t.m2_via_end
+    x2 = max(xc for xc, _ in pads) + t.via / 2 + t.m2_via_end
+    for net, y in bus_y.items():
+        bus = canvas.box("met2", Box(x1, y, x2, y + bus_height))
+        canvas.pin(net, "met2", bus)
+
+
+MODELS = {"n": ("sky130_fd_pr__nfet_01v8_lvt", "nmos_l"),
+          "p": ("sky130_fd_pr__pfet_01v8_lvt", "pmos_l")}
+
+
+def plan_units(generator: str, tech, defaults: dict, params: dict) -> tuple[FingerPlan, dict]:
+    """Plan a row of units of an even finger count, of either polarity."""
+    p = check_params(generator, params, defaults)
+    polarity = p["polarity"]
+    if polarity not in MODELS:
+        raise ParameterError(f"{generator}: polarity must be 'n' or 'p', got {polarity!r}")
+    model, length_rule = MODELS[polarity]
+    unit = {key: p[key] for key in ("w", "l", "fingers", "dummies", "contacts")}
+    plan = plan_fingers(generator, polarity, model, length_rule, tech, unit, {})
+    if plan.fingers % 2:
+        raise ParameterError(
+            f"{generator}: fingers = {plan.fingers} must be even, so every unit starts "
+            f"and ends on the shared source")
+    return plan, p

@@ -24,13 +24,19 @@ def cell_name(p: FingerPlan) -> str:
 
 def pfet_unit(tech=None, layout=None, **params) -> Generated:
     tech = tech or kit.load()
-    t = tech
     p = plan(tech, params)
     canvas = Canvas.new(tech, cell_name(p), layout)
     devices, diff = draw_fingers(canvas, p)
+    well_and_tap(canvas, diff)
+    return Generated(canvas, list(PORTS), devices)
+
+
+def well_and_tap(canvas: Canvas, diff: Box) -> None:
+    """n-tap strip left of the drawn row, labelled b, and the n-well over both."""
+    t = canvas.tech
     drawn = canvas.bbox()
 
-    # n-tap strip left of the diffusion, over the device's height
+    # n-tap strip over the device's height
     c = t.licon
     tap_width = c + 2 * TAP_SIDE
     x2 = -TAP_GAP
@@ -58,4 +64,3 @@ def pfet_unit(tech=None, layout=None, **params) -> Generated:
     well = Box(x1 - t.nwell_ntap, min(tap.y1 - t.nwell_ntap, diff.y1 - t.nwell_pdiff),
                diff.x2 + t.nwell_pdiff, max(tap.y2 + t.nwell_ntap, diff.y2 + t.nwell_pdiff))
     canvas.box("nwell", well)
-    return Generated(canvas, list(PORTS), devices)
