@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
-CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nmirror_1to4 npair_abba
+CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nmirror_1to4 pmirror_1to4 npair_abba
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := $(wildcard resin/*.py resin/cells/*.py)
@@ -22,7 +22,7 @@ build/gds/%.gds build/spice/%.spice &: $(SOURCES)
 
 # signoff's last line is its verdict, and only PASS or OPEN lets the build go on
 build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units_post.py \
-    benches/mirror.sp benches/pair.sp
+    benches/mirror.sp benches/mirror_post.py benches/pair.sp
 
 build/signoff/%.verdict: signoff/%.toml signoff/pending
 	@mkdir -p $(@D)

@@ -41,6 +41,7 @@ _RULES = {
     "ptap_nwell": Rule(0.13, "difftap.11", "p-tap to n-well spacing"),
     "nwell_width": Rule(0.84, "nwell.1", "minimum n-well width"),
     "nwell_space": Rule(1.27, "nwell.2a", "minimum n-well spacing"),
+    "ntap_reach": Rule(15.0, "LU.3", "greatest p diffusion to n-tap distance"),
     # implants and threshold adjust
     "implant_width": Rule(0.38, "nsd.1", "minimum nsdm and psdm width"),
     "implant_diff": Rule(0.125, "nsd.5a", "implant enclosure of diff and tap"),

@@ -106,6 +106,7 @@ def test_pfet_pair_has_its_well(sky130):
     (dict(w=0.3), ["w = 0.3", "difftap.2"]),
     (dict(dummies=1.5), ["dummies must be a whole number"]),
     (dict(ratio=2), ["unknown parameter ratio"]),
+    (dict(polarity="p", fingers=10), ["um long", "LU.3"]),
 ])
 def test_bad_parameters(sky130, params, words):
     with pytest.raises(ParameterError) as error:

@@ -8,7 +8,8 @@ from resin.library import CELLS, build
 
 PORTS = {"nfet_u4": "d g s b", "nfet_u8": "d g s b", "pfet_u4": "d g s b vss",
          "nfet_min": "d g s b", "nfet_odd": "d g s b", "pfet_long": "d g s b vss",
-         "pfet_wide": "d g s b vss", "nmirror_1to4": "da db g s b", "npair_abba": "da db ga gb s b"}
+         "pfet_wide": "d g s b vss", "nmirror_1to4": "da db g s b", "pmirror_1to4": "da db g s b vss",
+         "npair_abba": "da db ga gb s b"}
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))

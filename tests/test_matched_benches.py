@@ -10,7 +10,7 @@ import pytest
 from resin.library import CELLS
 
 BENCHES = Path(__file__).parents[1] / "benches"
-PROBE = "@m.xdut.x{name}.msky130_fd_pr__nfet_01v8_lvt[{what}]"
+PROBE = "@m.{instance}.x{name}.m{model}[{what}]"
 
 
 def figures(text):
@@ -45,9 +45,10 @@ def run_deck(folder, deck, netlist, probes=()):
     return figures(result.stdout)
 
 
-def small_signal(devices):
+def small_signal(instance, devices):
     """gm, gmb and gds summed over the named fingers, as ngspice expressions."""
-    return [(what, " + ".join(PROBE.format(name=d.name.lower(), what=what) for d in devices))
+    return [(what, " + ".join(PROBE.format(instance=instance, name=d.name.lower(), model=d.model,
+                                           what=what) for d in devices))
             for what in ("gm", "gmbs", "gds")]
 
 
@@ -57,17 +58,23 @@ def mirror_cell(sky130):
 
 
 @pytest.fixture(scope="module")
+def pmirror_cell(sky130):
+    return CELLS["pmirror_1to4"](sky130, "pmirror_1to4", {})
+
+
+@pytest.fixture(scope="module")
 def pair_cell(sky130):
     return CELLS["npair_abba"](sky130, "npair_abba", {})
 
 
-def test_mirror_schematic_has_no_ratio_error(tmp_path, mirror_cell):
-    found = run_deck(tmp_path, "mirror.sp", mirror_cell.subckt())
-    assert found["ratio_error_pct"] < 1e-6
+def test_mirror_schematic_has_no_ratio_error(tmp_path, mirror_cell, pmirror_cell):
+    found = run_deck(tmp_path, "mirror.sp", mirror_cell.subckt() + pmirror_cell.subckt())
+    assert found["ratio_error_n_pct"] < 1e-6
+    assert found["ratio_error_p_pct"] < 1e-6
     assert found["iref_ua"] == pytest.approx(20)
 
 
-def test_mirror_moves_by_gm_r_with_a_reference_source_resistor(tmp_path, mirror_cell):
+def test_mirror_moves_by_gm_r_with_a_reference_source_resistor(tmp_path, mirror_cell, pmirror_cell):
     # Raise the reference's source by R: the gate rises by Iref R (1 + gmb / (gm + gds)),
     # and the output, whose drain follows the gate, gains R (gm + gmb + gds) of its current.
     r = 10.0
@@ -75,11 +82,12 @@ def test_mirror_moves_by_gm_r_with_a_reference_source_resistor(tmp_path, mirror_
     reference = [d for d in devices if d.d == "da"]
     for d in reference:
         d.s = "sr"
-    netlist = subckt(mirror_cell, devices, [f"Rref sr s {r}"])
-    found = run_deck(tmp_path, "mirror.sp", netlist, small_signal(reference))
+    netlist = subckt(mirror_cell, devices, [f"Rref sr s {r}"]) + pmirror_cell.subckt()
+    found = run_deck(tmp_path, "mirror.sp", netlist, small_signal("xn", reference))
     hand = 100 * r * (found["gm"] + found["gmbs"] + found["gds"])
     assert 0.1 < hand < 1.0
-    assert found["ratio_signed_pct"] == pytest.approx(hand, rel=0.05)
+    assert found["ratio_n_signed_pct"] == pytest.approx(hand, rel=0.05)
+    assert found["ratio_error_p_pct"] < 1e-6
 
 
 def test_pair_schematic_has_no_offset(tmp_path, pair_cell):
@@ -107,7 +115,7 @@ def test_pair_offset_with_a_source_resistor_on_a(tmp_path, pair_cell):
     for d in side_a:
         d.s = "sa"
     netlist = subckt(pair_cell, devices, [f"Ra sa s {r}"])
-    found = run_deck(tmp_path, "pair.sp", netlist, small_signal(side_a))
+    found = run_deck(tmp_path, "pair.sp", netlist, small_signal("xdut", side_a))
     hand = 1e6 * 10e-6 * r * (found["gm"] + found["gmbs"] + found["gds"]) / found["gm"]
     assert 100 < hand < 200
     assert found["offset_signed_uv"] == pytest.approx(hand, rel=0.05)

@@ -109,6 +109,7 @@ def test_pfet_mirror_has_its_well_and_tap(sky130):
     (dict(dummies=-1), ["dummies = -1"]),
     (dict(contacts=0), ["contacts = 0"]),
     (dict(ration=4), ["unknown parameter ration"]),
+    (dict(polarity="p", ratio=6, units=2), ["44.73 um long", "LU.3"]),
 ])
 def test_bad_parameters(sky130, params, words):
     with pytest.raises(ParameterError) as error:

@@ -30,5 +30,5 @@ def abba_pair(tech=None, layout=None, **params) -> Generated:
     row = unit_order_row(ORDER, plan.fingers, plan.dummies, gate_of=GATES)
     devices, diff = draw_row(canvas, plan, row)
     if plan.polarity == "p":
-        well_and_tap(canvas, diff)
+        well_and_tap(canvas, diff, both_ends=True, generator="abba_pair")
     return Generated(canvas, list(PORTS), devices)

@@ -51,5 +51,5 @@ def mirror(tech=None, layout=None, **params) -> Generated:
     row = unit_order_row(order, plan.fingers, plan.dummies)
     devices, diff = draw_row(canvas, plan, row)
     if plan.polarity == "p":
-        well_and_tap(canvas, diff)
+        well_and_tap(canvas, diff, both_ends=True, generator="mirror")
     return Generated(canvas, list(PORTS), devices)
