@@ -58,7 +58,7 @@ CELLS = {
                                               fingers=2, dummies=1, contacts=3), "b"),
     "pmirror_1to4": in_ptap_ring(mirror, dict(polarity="p", w=1.0, l=0.5, ratio=4, units=1,
                                               fingers=2, dummies=1, contacts=3), "vss"),
-    "npair_abba": in_ptap_ring(abba_pair, dict(polarity="n", w=1.0, l=0.5, fingers=2,
+    "npair_abba": in_ptap_ring(abba_pair, dict(polarity="n", w=1.0, l=0.5, fingers=4,
                                                dummies=1, contacts=3), "b"),
 
     # corners of the parameter space, held to DRC, LVS and extraction only
