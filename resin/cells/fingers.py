@@ -54,6 +54,26 @@ def plan_fingers(generator: str, polarity: str, model: str, length_rule: str,
         contact_columns=need_count(generator, "contacts", p["contacts"], 1))
 
 
+MODELS = {"n": ("sky130_fd_pr__nfet_01v8_lvt", "nmos_l"),
+          "p": ("sky130_fd_pr__pfet_01v8_lvt", "pmos_l")}
+
+
+def plan_units(generator: str, tech, defaults: dict, params: dict) -> tuple[FingerPlan, dict]:
+    """Plan a row of units of an even finger count, of either polarity."""
+    p = check_params(generator, params, defaults)
+    polarity = p["polarity"]
+    if polarity not in MODELS:
+        raise ParameterError(f"{generator}: polarity must be 'n' or 'p', got {polarity!r}")
+    model, length_rule = MODELS[polarity]
+    unit = {key: p[key] for key in ("w", "l", "fingers", "dummies", "contacts")}
+    plan = plan_fingers(generator, polarity, model, length_rule, tech, unit, {})
+    if plan.fingers % 2:
+        raise ParameterError(
+            f"{generator}: fingers = {plan.fingers} must be even, so every unit starts "
+            f"and ends on the shared source")
+    return plan, p
+
+
 def _column_nets(fingers: int, dummies: int) -> list[str]:
     active = ["s" if k % 2 == 0 else "d" for k in range(fingers + 1)]
     return [active[0]] * dummies + active + [active[-1]] * dummies
@@ -81,7 +101,7 @@ def unit_order_row(order: list[str], fingers: int, dummies: int, source: str = "
         units.append((first, dummies + len(gates) - 1))
     columns = [source] * dummies + columns + [source] * dummies
     gates = [None] * dummies + gates + [None] * dummies
-    drains = list(dict.fromkeys(sorted(order)))
+    drains = sorted(set(order))
     if gate_of is None:
         return Row(columns, gates, drains, source)
     buses = [gate_of[d] for d in drains]
@@ -303,22 +323,3 @@ def _unit_gate_straps(canvas: Canvas, row: Row, gate_x: list[float], l: float,
         bus = canvas.box("met2", Box(x1, y, x2, y + bus_height))
         canvas.pin(net, "met2", bus)
 
-
-MODELS = {"n": ("sky130_fd_pr__nfet_01v8_lvt", "nmos_l"),
-          "p": ("sky130_fd_pr__pfet_01v8_lvt", "pmos_l")}
-
-
-def plan_units(generator: str, tech, defaults: dict, params: dict) -> tuple[FingerPlan, dict]:
-    """Plan a row of units of an even finger count, of either polarity."""
-    p = check_params(generator, params, defaults)
-    polarity = p["polarity"]
-    if polarity not in MODELS:
-        raise ParameterError(f"{generator}: polarity must be 'n' or 'p', got {polarity!r}")
-    model, length_rule = MODELS[polarity]
-    unit = {key: p[key] for key in ("w", "l", "fingers", "dummies", "contacts")}
-    plan = plan_fingers(generator, polarity, model, length_rule, tech, unit, {})
-    if plan.fingers % 2:
-        raise ParameterError(
-            f"{generator}: fingers = {plan.fingers} must be even, so every unit starts "
-            f"and ends on the shared source")
-    return plan, p
