@@ -1,10 +1,9 @@
-"""Interdigitated 1:N current mirror: reference units in the middle, output units around them.
+"""Interdigitated 1:N current mirror with the reference units in the middle of the row.
 
-Every unit is an even number of fingers around its own drain columns, and
-neighbouring units share a source column. The reference units (drain da) are
-spread evenly and symmetric about the middle of the row, the output units
-(drain db) fill the rest, and dummies close both ends. All active gates join
-in one poly bar. The reference is diode-connected by the level above.
+The reference units (drain da) are spread evenly and symmetric about the
+middle, the output units (drain db) fill the rest, and dummies close both ends.
+All active gates join in one poly bar, and the level above diode-connects the
+reference.
 """
 
 from __future__ import annotations
@@ -23,7 +22,7 @@ PORTS = ["da", "db", "g", "s", "b"]
 
 
 def unit_order(ratio: int, units: int) -> list[str]:
-    """Drain of each unit, left to right: units reference units among ratio x units outputs."""
+    """Drain net of each unit, left to right, for units reference units and ratio times as many outputs."""
     total = units * (ratio + 1)
     middle = (total - 1) / 2
     order = ["db"] * total
