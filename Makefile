@@ -3,9 +3,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
-CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nfet_u4_nring nfet_dnw
+CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nfet_u4_nring nfet_dnw \
+         nmirror_1to4 pmirror_1to4 npair_abba
 # cells that must hold a guard ring, and those that must hold a MIM array
-RING_CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nfet_u4_nring nfet_dnw
+RING_CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nfet_u4_nring nfet_dnw \
+              nmirror_1to4 pmirror_1to4 npair_abba
 MIM_CELLS :=
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
@@ -24,7 +26,8 @@ build/gds/%.gds build/spice/%.spice &: $(SOURCES)
 	$(PYTHON) -m resin build $*
 
 # signoff's last line is its verdict, and only PASS or OPEN lets the build go on
-build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units_post.py
+build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units_post.py \
+    benches/mirror.sp benches/mirror_post.py benches/pair.sp
 
 build/signoff/%.verdict: signoff/%.toml signoff/pending
 	@mkdir -p $(@D)
