@@ -6,6 +6,7 @@ import os
 from pathlib import Path
 
 from resin import tech as kit
+from resin.cells import mim_array as mim
 from resin.cells.common import Generated
 from resin.cells.nfet_unit import nfet_unit
 from resin.cells.pfet_unit import pfet_unit
@@ -36,6 +37,15 @@ def ringed(tech, name: str, unit_maker, unit_params: dict, ring_net: str) -> Gen
     return Generated(top, ports, unit.devices)
 
 
+def array(params: dict):
+    """A cell builder: a MIM array with its ports labelled in the top cell."""
+    def make(tech, name: str, overrides: dict) -> Generated:
+        cell = mim.mim_array(tech, name=name, **{**params, **overrides})
+        label_ports(cell.canvas)
+        return cell
+    return make
+
+
 def in_ptap_ring(maker, params: dict, ring_net: str):
     """A cell builder: the generator's cell inside a p-tap ring on ring_net."""
     def make(tech, name: str, overrides: dict) -> Generated:
@@ -56,6 +66,10 @@ CELLS = {
     "nfet_odd": in_ptap_ring(nfet_unit, dict(w=1.37, l=0.18, fingers=5, dummies=2, contacts=2), "b"),
     "pfet_long": in_ptap_ring(pfet_unit, dict(w=0.42, l=1.0, fingers=3, dummies=2, contacts=1), "vss"),
     "pfet_wide": in_ptap_ring(pfet_unit, dict(w=3.0, l=0.35, fingers=1, dummies=0, contacts=4), "vss"),
+
+    # common-centroid MIM arrays of the sampling network
+    "mim_b1c1": array(mim.B1C1),
+    "mim_dac": array(mim.DAC),
 }
 
 

@@ -8,7 +8,10 @@ from resin.library import CELLS, build
 
 PORTS = {"nfet_u4": "d g s b", "nfet_u8": "d g s b", "pfet_u4": "d g s b vss",
          "nfet_min": "d g s b", "nfet_odd": "d g s b", "pfet_long": "d g s b vss",
-         "pfet_wide": "d g s b vss"}
+         "pfet_wide": "d g s b vss",
+         "mim_b1c1": "xp xn b1p c1p b1n c1n dummy",
+         "mim_dac": " ".join([f"dacp{k}" for k in range(8)] + [f"dacn{k}" for k in range(8)]
+                             + ["sump", "sumn", "dummy"])}
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -23,7 +26,7 @@ def test_build_writes_layout_and_netlist(sky130, tmp_path, name):
 
     # every port labelled once, on metal, in the top cell
     labels = {}
-    for layer in ("met1", "met2"):
+    for layer in ("met1", "met2", "met3", "met4"):
         index = layout.layer(*sky130.layer(layer, "label"))
         for shape in top.shapes(index).each():
             labels.setdefault(shape.text.string, []).append(layer)
