@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
-CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide
+CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide mim_b1c1 mim_dac
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := $(wildcard resin/*.py resin/cells/*.py)
@@ -21,7 +21,8 @@ build/gds/%.gds build/spice/%.spice &: $(SOURCES)
 	$(PYTHON) -m resin build $*
 
 # signoff's last line is its verdict, and only PASS or OPEN lets the build go on
-build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units_post.py
+build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units_post.py \
+    benches/arrays.sp benches/arrays_post.py
 
 build/signoff/%.verdict: signoff/%.toml signoff/pending
 	@mkdir -p $(@D)
