@@ -13,7 +13,7 @@ FLOOR_CORNERS := tt:1.2:27 ss:1.08:-40 ff:1.32:125
 .DELETE_ON_ERROR:
 
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
-     build/reports/dac_summing_coupling.txt
+     build/reports/dac_summing_coupling.txt build/reports/dac_coupling.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -52,6 +52,15 @@ build/reports/dac_summing_coupling.txt: benches/dac_summing_coupling.sp
 	cd build/reports/dac && ngspice -b ../../../$< > run.out 2>&1
 	grep -E '^(own_plate|summing_node)_error_pct = ' build/reports/dac/run.out > $@
 	[ $$(wc -l < $@) -eq 2 ]
+	cat $@
+
+# each DAC drive net's extracted coupling to its common plate, against the 10 aF spread budget
+build/extracted/mim_dac.spice: build/gds/mim_dac.gds build/spice/mim_dac.spice signoff/primitives.toml
+	$(SIGNOFF) extract signoff/primitives.toml mim_dac
+
+build/reports/dac_coupling.txt: build/extracted/mim_dac.spice benches/dac_coupling.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/dac_coupling.py $< > $@
 	cat $@
 
 test: cells
