@@ -1,7 +1,6 @@
 * MIM arrays: b1/c1 ratio and DAC unit charge from an AC drive of the extracted cells
 .param vdd=1.2
 .param vcm={vdd/2}
-.param f=1e6
 
 * b1/c1 array, xp driven, every other net at AC ground
 Vpxp pxp 0 dc {vcm} ac 1

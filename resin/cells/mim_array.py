@@ -28,11 +28,15 @@ STRIP = 0.4         # met4 drive tab
 LINE = 0.5          # met3 group line, met2 joiner, met4 drive line in an inner gap
 LINE_SPACE = 0.3
 TIE = 2.0           # dummy plate to the dummy strap
-VIA_CLEAR = 1.35    # capm to any via2 or via3 on its own plate's met3
 STRAP = 0.8
 DRIVE_LINE = 1.0    # met4 drive line outside the ring
 PAD = 1.0           # met4 end of a drive tab of its own net
 CLEAR = 0.5         # met4 clearance outside the strap
+CUTS = (-0.3, 0.1)  # lower edges of two 0.2 um cuts side by side
+
+# Magic's capm.11 counts a via on a plate's own tab as unrelated metal3, so vias stay 1.34 um off
+VIA_CLEAR = 1.35
+TAB_REACH = VIA_CLEAR + 0.2 + 0.1
 
 
 @dataclass
@@ -209,10 +213,6 @@ def plan(tech, params: dict) -> Plan:
     return result
 
 
-# Magic's capm.11 counts a via on a plate's own tab as unrelated metal3, so vias stay 1.34 um off
-TAB_REACH = VIA_CLEAR + 0.2 + 0.1
-
-
 def channel_height(lines: int, tech) -> float:
     return 2 * (TAB_REACH + tech.m3_space) + lines * LINE + (lines - 1) * LINE_SPACE
 
@@ -250,11 +250,10 @@ def _unit_template(canvas: Canvas, s: float, dummy: bool) -> None:
 
     # Contact the capm plate through a small met4 pad at its centre. Magic counts the fringe of
     # met4 over a capm edge into the bottom plate on top of the model's own, so met4 stays inside.
-    cuts = (-t.via3 - t.via3_space / 2, t.via3_space / 2)
-    for x in cuts:
-        for y in cuts:
+    for x in CUTS:
+        for y in CUTS:
             canvas.box("via3", Box(x, y, x + t.via3, y + t.via3))
-    reach = cuts[1] + t.via3 + t.m4_via3
+    reach = CUTS[1] + t.via3 + t.m4_via3
     canvas.box("met4", Box(-reach, -reach, reach, reach))
 
     edge = -h - t.m3_capm
@@ -263,14 +262,14 @@ def _unit_template(canvas: Canvas, s: float, dummy: bool) -> None:
         canvas.box("met3", Box(-TAB / 2, edge - TIE - 0.05, TAB / 2, edge))
         canvas.box("met4", Box(-STRIP / 2, -h - TAB_REACH, STRIP / 2, 0))
         canvas.box("met4", Box(-TAB / 2, -h - TAB_REACH, TAB / 2, -h - VIA_CLEAR + 0.1))
-        for x in cuts:
+        for x in CUTS:
             canvas.box("via3", Box(x, -h - VIA_CLEAR - t.via3, x + t.via3, -h - VIA_CLEAR))
         return
 
     # met3 tab down to the channel, ending on two via2
     tab_end = -h - TAB_REACH
     canvas.box("met3", Box(-TAB / 2, tab_end, TAB / 2, edge))
-    for x in cuts:
+    for x in CUTS:
         canvas.box("via2", Box(x, tab_end + 0.1, x + t.via2, tab_end + 0.1 + t.via2))
 
     # drive tab straight up out of the plate, then right along the gap to the column gap
@@ -346,7 +345,7 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
     for u in a.units:
         line = lines[(u.row // 2, _line_of(u, a.channels[u.row // 2]))]
         ly = (line.y1 + line.y2) / 2
-        for x in (-0.3, 0.1):
+        for x in CUTS:
             top.box("via2", Box(u.x + x, ly - t.via2 / 2, u.x + x + t.via2, ly + t.via2 / 2))
         if u.row % 2 == 0:
             top.box("met2", Box(u.x - LINK / 2, u.y + tab_reach - 0.4, u.x + LINK / 2, ly + t.via2 / 2 + 0.1))
@@ -401,11 +400,16 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
             drive_lines.setdefault(net, []).append(box)
             top.pin(net, "met4", box)
 
-    # met4 joiners right of the ring, for drive nets on more than one line
+    # met4 joiners right of the ring, for drive nets on more than one line, each further out
     x = strap.x2 + CLEAR
+    spans = []
     for net, boxes in drive_lines.items():
         if len(boxes) < 2:
             continue
+        crossed = [other for other, y1, y2 in spans if any(y1 < b.y1 < y2 for b in boxes)]
+        if crossed:
+            _fail(a.name, f"the met4 joiner of {net} would cross that of {crossed[0]}")
+        spans.append((net, min(b.y1 for b in boxes), max(b.y2 for b in boxes)))
         for b in boxes:
             top.box("met4", Box(b.x2 - STRIP, b.y1, x + DRIVE_LINE, b.y2))
         top.box("met4", Box(x, min(b.y1 for b in boxes), x + DRIVE_LINE, max(b.y2 for b in boxes)))
