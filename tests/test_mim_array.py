@@ -194,3 +194,20 @@ def test_extracted_unit_against_the_model(tmp_path):
     # what the simulation finds above the model is the extracted coupling of that drive net
     coupling_af = dac_coupling.couplings(netlist.read_text())["dacp0"]
     assert (simulated_ff - hand_ff) * 1000 == pytest.approx(coupling_af, abs=2.0)
+
+
+@pytest.mark.parametrize("name,met3,met4", [
+    ("mim_b1c1", {"b1p", "c1p", "b1n", "c1n", "dummy"}, {"xp", "xn"}),
+    ("mim_dac", {"sump", "sumn", "dummy"}, {f"dac{s}{k}" for s in "pn" for k in range(8)}),
+])
+def test_plates_labelled_on_met3_and_drives_on_met4(sky130, tmp_path, name, met3, met4):
+    from resin.library import build
+    build(name, tmp_path, sky130)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / f"{name}.gds"))
+    top = layout.top_cell()
+    found = {}
+    for layer in ("met3", "met4"):
+        index = layout.layer(*sky130.layer(layer, "label"))
+        found[layer] = {shape.text.string for shape in top.shapes(index).each()}
+    assert found == {"met3": met3, "met4": met4}
