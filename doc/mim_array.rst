@@ -21,11 +21,13 @@ every group whose map is point symmetric has its centroid exactly on the
 centre of the capm bounding box.
 
 The dummies use the same plate and pad, with a tie that joins both plates on a
-tab facing out to a met3 strap around the ring. Group lines that appear more
-than once are joined by met2 runs under the left dummy column, and drive lines
-that appear more than once are joined by met4 right of the ring. A channel may
-also hold lines of the dummy net, which run on to the strap and shield the
-summing lines from each other.
+tab facing out to a met2 strap around the ring. The group lines run on across
+the ring over the strap, so each line has an end outside the array on both
+sides for the router. Group lines that appear more than once are joined by met2
+runs under the left dummy column, and drive lines that appear more than once
+are joined by met4 right of the line ends. A channel may also hold lines of the
+dummy net, which drop to the strap where they cross it and shield the summing
+lines from each other.
 
 Two details come from the extraction that signoff uses. Magic reads any via2
 or via3 on a plate's own met3 within 1.34 um of its capm as unrelated metal3
@@ -81,9 +83,9 @@ parasitics = "rc".
      - ff_hot
      - Limit
    * - b1c1_error_pct, worst side (%)
-     - 0.0190
-     - 0.0163
-     - 0.0223
+     - 0.0209
+     - 0.0179
+     - 0.0246
      - 0.1
    * - dac_error_pct, worst unit (%)
      - 0.00000

@@ -27,8 +27,9 @@ LINK = 0.8          # met2 link from a tab to its line
 STRIP = 0.4         # met4 drive tab
 LINE = 0.5          # met3 group line, met2 joiner, met4 drive line in an inner gap
 LINE_SPACE = 0.3
-TIE = 2.0           # dummy plate to the dummy strap
+TIE = 2.0           # dummy plate to the met2 dummy strap
 STRAP = 0.8
+EXIT = 1.0          # group lines beyond the strap, so each has an end on both sides
 DRIVE_LINE = 1.0    # met4 drive line outside the ring
 PAD = 1.0           # met4 end of a drive tab of its own net
 CLEAR = 0.5         # met4 clearance outside the strap
@@ -259,7 +260,9 @@ def _unit_template(canvas: Canvas, s: float, dummy: bool) -> None:
     edge = -h - t.m3_capm
     if dummy:
         # tie: both plates meet on a tab down to the dummy strap
-        canvas.box("met3", Box(-TAB / 2, edge - TIE - 0.05, TAB / 2, edge))
+        canvas.box("met3", Box(-TAB / 2, edge - TIE - STRAP, TAB / 2, edge))
+        for x in CUTS:
+            canvas.box("via2", Box(x, edge - TIE - 0.5, x + t.via2, edge - TIE - 0.3))
         canvas.box("met4", Box(-STRIP / 2, -h - TAB_REACH, STRIP / 2, 0))
         canvas.box("met4", Box(-TAB / 2, -h - TAB_REACH, TAB / 2, -h - VIA_CLEAR + 0.1))
         for x in CUTS:
@@ -318,27 +321,28 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
         put(dummy, db.DTrans.R90, right_x, y)
         dummy_count += 2
 
-    # dummy strap around the ring
+    # met2 dummy strap around the ring, under the group lines and drive tabs that cross it
     reach = far + t.m3_capm + TIE
     ring = Box(left_x - reach, bottom_y - reach, right_x + reach, top_y + reach)
     strap = ring.grown(STRAP)
-    top.box("met3", Box(strap.x1, strap.y1, strap.x2, ring.y1))
-    top.box("met3", Box(strap.x1, ring.y2, strap.x2, strap.y2))
-    top.box("met3", Box(strap.x1, ring.y1, ring.x1, ring.y2))
-    top.box("met3", Box(ring.x2, ring.y1, strap.x2, ring.y2))
+    top.box("met2", Box(strap.x1, strap.y1, strap.x2, ring.y1))
+    top.box("met2", Box(strap.x1, ring.y2, strap.x2, strap.y2))
+    top.box("met2", Box(strap.x1, ring.y1, ring.x1, ring.y2))
+    top.box("met2", Box(ring.x2, ring.y1, strap.x2, ring.y2))
 
-    # channel lines, from under the left dummy column to under the right one
-    line_x1 = left_x - h
-    line_x2 = right_x + h
+    # channel lines, across the ring on both sides; dummy lines drop to the strap where they cross it
     lines = {}
     for k, nets in enumerate(a.channels):
         base = row_y[2 * k] + h + TAB_REACH + t.m3_space
         for i, net in enumerate(nets):
             y1 = base + i * (LINE + LINE_SPACE)
-            x1 = ring.x1 if net == a.dummy_net else line_x1
-            box = top.box("met3", Box(x1, y1, line_x2, y1 + LINE))
+            box = top.box("met3", Box(strap.x1 - EXIT, y1, strap.x2 + EXIT, y1 + LINE))
             lines.setdefault(net, []).append(box)
             lines[(k, i)] = box
+            if net == a.dummy_net:
+                for x in (strap.x1 + STRAP / 2, strap.x2 - STRAP / 2):
+                    for dx in CUTS:
+                        top.box("via2", Box(x + dx, y1 + 0.15, x + dx + t.via2, y1 + 0.35))
 
     # links from each unit's via2 pad to its line
     tab_reach = h + TAB_REACH
@@ -400,8 +404,8 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
             drive_lines.setdefault(net, []).append(box)
             top.pin(net, "met4", box)
 
-    # met4 joiners right of the ring, for drive nets on more than one line, each further out
-    x = strap.x2 + CLEAR
+    # met4 joiners right of the line ends, for drive nets on more than one line, each further out
+    x = strap.x2 + EXIT + 2.0
     spans = []
     for net, boxes in drive_lines.items():
         if len(boxes) < 2:
@@ -418,7 +422,7 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
     # group and dummy labels on met3
     for net in dict.fromkeys(u.plate for u in a.units):
         top.pin(net, "met3", lines[net][0])
-    top.pin(a.dummy_net, "met3", Box(strap.x1, strap.y1, strap.x2, ring.y1))
+    top.pin(a.dummy_net, "met3", Box(left_x - TAB / 2, strap.y1, left_x + TAB / 2, ring.y1))
 
     # netlist, unit by unit
     devices = [Capacitor(f"{u.group}_{u.index}", MODEL, u.drive, u.plate, s, s)
