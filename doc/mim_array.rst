@@ -111,6 +111,6 @@ from ``benches/dac_coupling.py``, is 483.53 to 483.54 aF on the p side and
 25.476 fF, with the model's 24.992 fF (1.9 % above, within the 2 % allowed),
 and the difference with the extracted coupling of that drive net.
 
-Extraction of either cell takes 1.4 to 1.8 s with parasitics "c" or "rc", and
-the whole primitives run takes about 4 s. One arrays bench run at one corner
-takes 1.6 s with "c" and 3.5 to 3.9 s with "rc".
+Extraction of either cell takes 1.1 to 1.2 s with parasitics "c" and 1.5 to
+1.9 s with "rc", and the whole primitives run takes 4 to 5 s. One arrays bench
+run at one corner takes 1.8 s with "c" and 3.2 to 3.9 s with "rc".
