@@ -228,7 +228,7 @@ def _place(plan: Plan, tech) -> None:
         u.x, u.y = u.column * plan.pitch_x, plan.row_y[u.row]
 
 
-# template orientations: the plain template has its met3 tab down and its drive tab up, jogging right
+# The plain template has its met3 tab down and its drive tab up, jogging right.
 def _orientation(row: int, rows: int) -> db.DTrans:
     lower_half = row < rows // 2
     above_channel = row % 2 == 1
@@ -259,7 +259,7 @@ def _unit_template(canvas: Canvas, s: float, dummy: bool) -> None:
 
     edge = -h - t.m3_capm
     if dummy:
-        # tie: both plates meet on a tab down to the dummy strap
+        # tie to the strap
         canvas.box("met3", Box(-TAB / 2, edge - TIE - STRAP, TAB / 2, edge))
         for x in CUTS:
             canvas.box("via2", Box(x, edge - TIE - 0.5, x + t.via2, edge - TIE - 0.3))
@@ -269,13 +269,13 @@ def _unit_template(canvas: Canvas, s: float, dummy: bool) -> None:
             canvas.box("via3", Box(x, -h - VIA_CLEAR - t.via3, x + t.via3, -h - VIA_CLEAR))
         return
 
-    # met3 tab down to the channel, ending on two via2
+    # met3 tab to the channel
     tab_end = -h - TAB_REACH
     canvas.box("met3", Box(-TAB / 2, tab_end, TAB / 2, edge))
     for x in CUTS:
         canvas.box("via2", Box(x, tab_end + 0.1, x + t.via2, tab_end + 0.1 + t.via2))
 
-    # drive tab straight up out of the plate, then right along the gap to the column gap
+    # drive tab out, then along the gap
     jog_y = far + GAP / 2
     strip_x = far + GAP / 2
     canvas.box("met4", Box(-STRIP / 2, 0, STRIP / 2, jog_y + STRIP / 2))
@@ -305,7 +305,7 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
     for u in a.units:
         put(unit, _orientation(u.row, a.rows), u.x, u.y)
 
-    # dummy ring, each tie facing out
+    # dummy ring, ties facing out
     bottom_y = row_y[0] - s - GAP
     top_y = row_y[-1] + s + GAP
     left_x = -px
@@ -321,7 +321,7 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
         put(dummy, db.DTrans.R90, right_x, y)
         dummy_count += 2
 
-    # met2 dummy strap around the ring, under the group lines and drive tabs that cross it
+    # dummy strap on met2
     reach = far + t.m3_capm + TIE
     ring = Box(left_x - reach, bottom_y - reach, right_x + reach, top_y + reach)
     strap = ring.grown(STRAP)
@@ -330,7 +330,7 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
     top.box("met2", Box(strap.x1, ring.y1, ring.x1, ring.y2))
     top.box("met2", Box(ring.x2, ring.y1, strap.x2, ring.y2))
 
-    # channel lines, across the ring on both sides; dummy lines drop to the strap where they cross it
+    # channel lines across the ring
     lines = {}
     for k, nets in enumerate(a.channels):
         base = row_y[2 * k] + h + TAB_REACH + t.m3_space
@@ -344,7 +344,7 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
                     for dx in CUTS:
                         top.box("via2", Box(x + dx, y1 + 0.15, x + dx + t.via2, y1 + 0.35))
 
-    # links from each unit's via2 pad to its line
+    # links from tabs to lines
     tab_reach = h + TAB_REACH
     for u in a.units:
         line = lines[(u.row // 2, _line_of(u, a.channels[u.row // 2]))]
@@ -356,7 +356,7 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
         else:
             top.box("met2", Box(u.x - LINK / 2, ly - t.via2 / 2 - 0.1, u.x + LINK / 2, u.y - tab_reach + 0.4))
 
-    # met2 joiners under the left dummy column, for nets with more than one line
+    # met2 joiners under the left dummies
     joined = [net for net in dict.fromkeys(n for c in a.channels for n in c)
               if len(lines[net]) > 1 and net != a.dummy_net]
     slots = cut_positions(left_x - h + 0.2, left_x + h - 0.2, LINE, LINE_SPACE)
@@ -369,7 +369,7 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
             cy = (b.y1 + b.y2) / 2
             top.box("via2", Box(x + 0.15, cy - 0.1, x + 0.35, cy + 0.1))
 
-    # drive tabs: inner gaps join on a met4 line, outer sides cross the ring
+    # drive tabs and lines
     strip_offset = far + GAP / 2
     drive_lines = {}
     for gap in range(a.rows // 2 + 1):
@@ -404,7 +404,7 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
             drive_lines.setdefault(net, []).append(box)
             top.pin(net, "met4", box)
 
-    # met4 joiners right of the line ends, for drive nets on more than one line, each further out
+    # met4 joiners right of the lines
     x = strap.x2 + EXIT + 2.0
     spans = []
     for net, boxes in drive_lines.items():
@@ -419,7 +419,7 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
         top.box("met4", Box(x, min(b.y1 for b in boxes), x + DRIVE_LINE, max(b.y2 for b in boxes)))
         x += DRIVE_LINE + CLEAR
 
-    # group and dummy labels on met3
+    # plate labels on met3
     for net in dict.fromkeys(u.plate for u in a.units):
         top.pin(net, "met3", lines[net][0])
     top.pin(a.dummy_net, "met3", Box(left_x - TAB / 2, strap.y1, left_x + TAB / 2, ring.y1))
@@ -434,7 +434,7 @@ def mim_array(tech=None, layout=None, **params) -> Generated:
     return Generated(top, ports + [a.dummy_net], devices)
 
 
-# b1/c1 array, top row first: the p side outside, the n side inside, each row a palindrome
+# b1/c1 array, top row first, with the p side outside and every row a palindrome
 B1C1_MAP = [
     "c1p c1p b1p c1p c1p b1p c1p c1p b1p c1p c1p b1p c1p c1p",
     "c1n c1n b1n c1n c1n b1n c1n c1n b1n c1n c1n b1n c1n c1n",
@@ -450,8 +450,7 @@ B1C1 = dict(
     unit=3.725,
 )
 
-# DAC array: a checkerboard of two rows; sump runs between two sumn lines so that both rows see it
-# alike, and dummy lines shield the summing lines from each other
+# DAC checkerboard. Both rows see sump between two sumn lines, and dummy lines shield them.
 DAC_MAP = [
     "dacp dacn dacp dacn dacp dacn dacp dacn",
     "dacn dacp dacn dacp dacn dacp dacn dacp",
