@@ -109,7 +109,10 @@ from ``benches/dac_coupling.py``, is 483.53 to 483.54 aF on the p side and
 483.46 to 483.48 aF on the n side, a spread of 0.008 and 0.02 aF against the
 10 aF budget. A test compares the simulated charge of one DAC unit at tt,
 25.476 fF, with the model's 24.992 fF (1.9 % above, within the 2 % allowed),
-and the difference with the extracted coupling of that drive net.
+and the difference with the extracted coupling of that drive net. Another
+computes the b1 and c1 charges from the model and the extracted capacitors of
+mim_b1c1, and finds the bench's 0.0209 % (p side) and 0.0144 % (n side) at tt
+within 0.0001 %.
 
 Extraction of either cell takes 1.1 to 1.2 s with parasitics "c" and 1.5 to
 1.9 s with "rc", and the whole primitives run takes 4 to 5 s. One arrays bench

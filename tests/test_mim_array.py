@@ -211,3 +211,39 @@ def test_plates_labelled_on_met3_and_drives_on_met4(sky130, tmp_path, name, met3
         index = layout.layer(*sky130.layer(layer, "label"))
         found[layer] = {shape.text.string for shape in top.shapes(index).each()}
     assert found == {"met3": met3, "met4": met4}
+
+
+def test_bench_ratio_against_the_extracted_capacitors():
+    # Hand figure: each plate's charge is its units at the model's 2 fF/um2 x (w + 0.15)^2 plus
+    # the extracted capacitance from the driven top plate net straight to that plate.
+    signoff = shutil.which("signoff")
+    assert signoff, "signoff is not on PATH"
+    built = subprocess.run([sys.executable, "-m", "resin", "build", "mim_b1c1", "mim_dac"], cwd=ROOT,
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    extracted = subprocess.run([signoff, "extract", "signoff/primitives.toml", "mim_b1c1"], cwd=ROOT,
+                               capture_output=True, text=True)
+    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
+    text = (ROOT / "build" / "extracted" / "mim_b1c1.spice").read_text()
+    wiring = Counter()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "cC":
+            pair = frozenset(word.split("__")[0] for word in words[1:3])
+            wiring[pair] += dac_coupling.farads(words[3]) * 1e15
+    unit_ff = 2.0 * (mim.B1C1["unit"] + 0.15) ** 2
+    hand = {}
+    for side in "pn":
+        drive = f"x{side}"
+        b1 = 8 * unit_ff + wiring[frozenset((drive, f"b1{side}"))]
+        c1 = 20 * unit_ff + wiring[frozenset((drive, f"c1{side}"))]
+        hand[side] = 100 * abs(c1 / b1 / 2.5 - 1)
+
+    run = subprocess.run([signoff, "sim", "signoff/primitives.toml", "arrays", "--corner", "tt"], cwd=ROOT,
+                         capture_output=True, text=True)
+    logs = sorted(ROOT.glob("build/signoff/primitives.sim.arrays/**/tt/run.log"))
+    assert run.returncode == 0 and logs, run.stdout + run.stderr
+    printed = dict(re.findall(r"^(b1c1_error_[pn]_pct) = (\S+)", logs[0].read_text(), re.MULTILINE))
+    assert set(printed) == {"b1c1_error_p_pct", "b1c1_error_n_pct"}, printed
+    for side in "pn":
+        assert float(printed[f"b1c1_error_{side}_pct"]) == pytest.approx(hand[side], abs=0.002)
