@@ -247,3 +247,11 @@ def test_bench_ratio_against_the_extracted_capacitors():
     assert set(printed) == {"b1c1_error_p_pct", "b1c1_error_n_pct"}, printed
     for side in "pn":
         assert float(printed[f"b1c1_error_{side}_pct"]) == pytest.approx(hand[side], abs=0.002)
+
+
+def test_default_channel_puts_each_row_on_its_own_side(sky130):
+    groups = {"a": {"plate": "pa", "drive": "da"}, "b": {"plate": "pb", "drive": "db"}}
+    plan = mim.plan(sky130, dict(map=["b b", "a a"], groups=groups, unit=2.0))
+    assert plan.channels == [["pa", "pb"]]
+    gen = mim.mim_array(sky130, map=["b b", "a a"], groups=groups, unit=2.0)
+    assert gen.ports == ["da", "db", "pa", "pb", "dummy"]
