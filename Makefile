@@ -4,11 +4,11 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nfet_u4_nring nfet_dnw \
-         nmirror_1to4 pmirror_1to4 npair_abba
+         nmirror_1to4 pmirror_1to4 npair_abba mim_b1c1 mim_dac
 # cells that must hold a guard ring, and those that must hold a MIM array
 RING_CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nfet_u4_nring nfet_dnw \
               nmirror_1to4 pmirror_1to4 npair_abba
-MIM_CELLS :=
+MIM_CELLS := mim_b1c1 mim_dac
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := $(wildcard resin/*.py resin/cells/*.py)
@@ -18,7 +18,7 @@ FLOOR_CORNERS := tt:1.2:27 ss:1.08:-40 ff:1.32:125
 .DELETE_ON_ERROR:
 
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
-     build/reports/dac_summing_coupling.txt build/reports/checks.txt
+     build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/dac_coupling.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -27,7 +27,8 @@ build/gds/%.gds build/spice/%.spice &: $(SOURCES)
 
 # signoff's last line is its verdict, and only PASS or OPEN lets the build go on
 build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units_post.py \
-    benches/mirror.sp benches/mirror_post.py benches/pair.sp
+    benches/mirror.sp benches/mirror_post.py benches/pair.sp \
+    benches/arrays.sp benches/arrays_post.py
 
 build/signoff/%.verdict: signoff/%.toml signoff/pending
 	@mkdir -p $(@D)
@@ -64,6 +65,15 @@ build/reports/checks.txt: $(GDS) $(wildcard resin/checks/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) -m resin.checks $(RING_CELLS:%=--expect-ring %) $(MIM_CELLS:%=--expect-mim %) $(GDS) > $@ \
 	  || { cat $@; exit 1; }
+	cat $@
+
+# each DAC drive net's extracted coupling to its common plate, against the 10 aF spread budget
+build/extracted/mim_dac.spice: build/gds/mim_dac.gds build/spice/mim_dac.spice signoff/primitives.toml
+	$(SIGNOFF) extract signoff/primitives.toml mim_dac
+
+build/reports/dac_coupling.txt: build/extracted/mim_dac.spice benches/dac_coupling.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/dac_coupling.py $< > $@
 	cat $@
 
 test: cells

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from resin import tech as kit
 from resin.cells.abba_pair import abba_pair
+from resin.cells import mim_array as mim
 from resin.cells.common import Generated
 from resin.cells.deep_nwell import deep_nwell
 from resin.cells.mirror import mirror
@@ -49,6 +50,15 @@ def ringed(tech, name: str, unit_maker, unit_params: dict, ring_net: str,
 
     label_ports(top)
     return Generated(top, ports, unit.devices)
+
+
+def array(params: dict):
+    """A cell builder: a MIM array with its ports labelled in the top cell."""
+    def make(tech, name: str, overrides: dict) -> Generated:
+        cell = mim.mim_array(tech, name=name, **{**params, **overrides})
+        label_ports(cell.canvas)
+        return cell
+    return make
 
 
 def in_ptap_ring(maker, params: dict, ring_net: str):
@@ -100,6 +110,10 @@ CELLS = {
     "nfet_u4_nring": in_nwell_ring(nfet_unit, dict(w=1.0, l=0.15, fingers=4, dummies=1, contacts=3),
                                    "b", "vdd"),
     "nfet_dnw": over_deep_nwell(dict(w=1.0, l=0.15, fingers=4, dummies=1, contacts=3)),
+
+    # common-centroid MIM arrays of the sampling network
+    "mim_b1c1": array(mim.B1C1),
+    "mim_dac": array(mim.DAC),
 }
 
 

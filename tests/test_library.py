@@ -10,7 +10,10 @@ PORTS = {"nfet_u4": "d g s b", "nfet_u8": "d g s b", "pfet_u4": "d g s b vss",
          "nfet_min": "d g s b", "nfet_odd": "d g s b", "pfet_long": "d g s b vss",
          "pfet_wide": "d g s b vss", "nfet_u4_nring": "d g s b vdd",
          "nfet_dnw": "d g s pwell nring vss", "nmirror_1to4": "da db g s b",
-         "pmirror_1to4": "da db g s b vss", "npair_abba": "da db ga gb s b"}
+         "pmirror_1to4": "da db g s b vss", "npair_abba": "da db ga gb s b",
+         "mim_b1c1": "xp xn b1p c1p b1n c1n dummy",
+         "mim_dac": " ".join([f"dacp{k}" for k in range(8)] + [f"dacn{k}" for k in range(8)]
+                             + ["sump", "sumn", "dummy"])}
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -25,7 +28,7 @@ def test_build_writes_layout_and_netlist(sky130, tmp_path, name):
 
     # every port labelled once, on metal, in the top cell
     labels = {}
-    for layer in ("met1", "met2"):
+    for layer in ("met1", "met2", "met3", "met4"):
         index = layout.layer(*sky130.layer(layer, "label"))
         for shape in top.shapes(index).each():
             labels.setdefault(shape.text.string, []).append(layer)
