@@ -1,36 +1,17 @@
 """Worst DAC unit charge against its side's mean, from the arrays deck's log."""
 
-import os
 import re
 import sys
-from pathlib import Path
+
+from runlog import read_values, run
 
 UNITS = [f"{side}{k}" for side in ("p", "n") for k in range(8)]
 LINE = re.compile(r"^\s*charge_af_vd(\w+)\s*=\s*(\S+)\s*$")
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def read_charges(text: str) -> dict:
-    charges = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        unit, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"unreadable charge for unit {unit}: {line.strip()!r}") from None
-        if unit not in UNITS or unit in charges or not number > 0:
-            raise BenchError(f"unknown, repeated or non-positive charge: {line.strip()!r}")
-        charges[unit] = number
-    missing = [u for u in UNITS if u not in charges]
-    if missing:
-        raise BenchError(f"no charge printed for unit {', '.join(missing)}")
-    return charges
+    return read_values(text, LINE, UNITS, "charge", rejected="unknown, repeated or non-positive",
+                       accept=lambda value: value > 0, prefix="unit ")
 
 
 def errors(charges: dict) -> dict:
@@ -50,19 +31,12 @@ def worst(charges: dict) -> tuple[str, float]:
     return unit, abs(deviations[unit])
 
 
-def main() -> int:
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        charges = read_charges(log.read_text())
-        unit, value = worst(charges)
-    except (OSError, BenchError) as error:
-        print(f"arrays_post: {error}", file=sys.stderr)
-        return 1
-    print(f"dac_worst_unit = {UNITS.index(unit)}")
-    print(f"dac_error_pct = {value:.5f}")
-    print(f"unit25_ff = {charges['p0'] / 1000:.6g}")
-    return 0
+def figures(text: str) -> list:
+    charges = read_charges(text)
+    unit, value = worst(charges)
+    return [("dac_worst_unit", UNITS.index(unit)), ("dac_error_pct", f"{value:.5f}"),
+            ("unit25_ff", f"{charges['p0'] / 1000:.6g}")]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run("arrays_post", figures))

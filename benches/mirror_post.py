@@ -1,36 +1,17 @@
 """Worst current ratio error over the mirror cells, from the mirror deck's log."""
 
-import os
 import re
 import sys
-from pathlib import Path
+
+from runlog import read_values, run
 
 CELLS = ("n", "p")
 LINE = re.compile(r"^\s*ratio_error_(\w+)_pct\s*=\s*(\S+)\s*$")
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def read_errors(text: str) -> dict:
-    errors = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        cell, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"unreadable ratio error for {cell}: {line.strip()!r}") from None
-        if number != number or number < 0 or cell in errors:
-            raise BenchError(f"bad, negative or repeated ratio error for {cell}: {line.strip()!r}")
-        errors[cell] = number
-    missing = [c for c in CELLS if c not in errors]
-    if missing:
-        raise BenchError(f"no ratio error printed for {', '.join(missing)}")
-    return errors
+    return read_values(text, LINE, CELLS, "ratio error", rejected="bad, negative or repeated",
+                       accept=lambda value: value >= 0)
 
 
 def worst(errors: dict) -> tuple[str, float]:
@@ -38,17 +19,10 @@ def worst(errors: dict) -> tuple[str, float]:
     return cell, errors[cell]
 
 
-def main() -> int:
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        cell, value = worst(read_errors(log.read_text()))
-    except (OSError, BenchError) as error:
-        print(f"mirror_post: {error}", file=sys.stderr)
-        return 1
-    print(f"worst_cell = {CELLS.index(cell)}")
-    print(f"ratio_error_pct = {value:.6g}")
-    return 0
+def figures(text: str) -> list:
+    cell, value = worst(read_errors(text))
+    return [("worst_cell", CELLS.index(cell)), ("ratio_error_pct", f"{value:.6g}")]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run("mirror_post", figures))

@@ -1,36 +1,16 @@
 """Worst drain-current loss over the unit cells, from the units deck's log."""
 
-import os
 import re
 import sys
-from pathlib import Path
+
+from runlog import read_values, run
 
 CELLS = ("n4", "n8", "p4")
 LINE = re.compile(r"^\s*loss_(\w+)_pct\s*=\s*(\S+)\s*$")
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def read_losses(text: str) -> dict:
-    losses = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        cell, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"unreadable loss for {cell}: {line.strip()!r}") from None
-        if number != number or cell in losses:
-            raise BenchError(f"bad or repeated loss for {cell}: {line.strip()!r}")
-        losses[cell] = number
-    missing = [c for c in CELLS if c not in losses]
-    if missing:
-        raise BenchError(f"no loss printed for {', '.join(missing)}")
-    return losses
+    return read_values(text, LINE, CELLS, "loss")
 
 
 def worst(losses: dict) -> tuple[str, float]:
@@ -38,17 +18,10 @@ def worst(losses: dict) -> tuple[str, float]:
     return cell, losses[cell]
 
 
-def main() -> int:
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        cell, value = worst(read_losses(log.read_text()))
-    except (OSError, BenchError) as error:
-        print(f"units_post: {error}", file=sys.stderr)
-        return 1
-    print(f"worst_cell = {CELLS.index(cell)}")
-    print(f"id_loss_pct = {value:.6g}")
-    return 0
+def figures(text: str) -> list:
+    cell, value = worst(read_losses(text))
+    return [("worst_cell", CELLS.index(cell)), ("id_loss_pct", f"{value:.6g}")]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run("units_post", figures))
