@@ -4,16 +4,17 @@ Design review
 The sampler is the input sampling network of the third-order CIFF modulator of
 Table III in the design report (ECE 627 Project: Design of a High-Speed
 Delta-Sigma A/D Converter). It holds bootstrapped input and sum-side switches
-and the b1, c1 and DAC capacitor arrays. Before any design work, three
-reviewers read the requirements and the architecture, each looking for one
-kind of failure (ordinary operation, limits and mode changes, and budgets).
-Their eight findings are listed below with the failing case each reviewer
-showed, the fix now in the architecture, and the test or run that must cover
-it. The ninth row comes from a second review, described in the last section.
+and the b1, c1 and DAC capacitor arrays. Before any design work, the
+requirements and the architecture were read three times, each reading looking
+for one kind of failure (ordinary operation, limits and mode changes, and
+budgets). The eight findings are listed below with the failing case each
+reading showed, the fix now in the architecture, and the test or run that must
+cover it. The ninth row comes from a second review, described in the last
+section.
 
-On this first landing no row is closed, because every covering test belongs to
-a later part of the work. The rows stay listed on ``signoff/pending`` under
-their keys until their tests run.
+No row is closed yet, because every covering test belongs to a part of the work
+that is not finished. The rows stay listed on ``signoff/pending`` under their
+keys until their tests run.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +84,10 @@ their keys until their tests run.
        off the summing layers.
      - The extracted coupling spread on the DAC array cell alone in part 2,
        and again after routing in part 3.
-     - Open
+     - Open. On the unrouted mim_dac cell every drive net couples 483.46 to
+       483.54 aF to its common plate, a spread of 0.008 aF (p side) and
+       0.02 aF (n side), from ``make build/reports/dac_coupling.txt``. The
+       routed array is not built yet.
    * - ``resin:review:ron_budget``
      - The main switch Ron budget was twice optimistic.
      - A 6 um switch measures 301 to 366 ohm at ss, 1.08 V, -40 C, against a
@@ -114,7 +118,7 @@ their keys until their tests run.
        schematic benches would fail CI.
      - Medium
      - The locked rows for the binding specification rows end in a wildcard
-       (sampler:spec:thd*), and the lead removes each once it is met.
+       (sampler:spec:thd*), and each is removed once it is met.
      - The schematic benches landing with SIGNOFF OPEN in part 5.
      - Open
    * - ``resin:review:dac_summing_coupling``
@@ -134,8 +138,8 @@ their keys until their tests run.
 Charge coupled into the summing node
 ------------------------------------
 
-This case came from a reader of the architecture and the specification, who
-found it by reading and simulated nothing. The dac_ratio bench, as the
+This case was found by reading the architecture and the specification, and no
+simulation was run to find it. The dac_ratio bench, as the
 specification states it, counts only the AC charge from each driven DAC plate
 into its own common plate (sump or sumn). In the integrator, b1p joins sump at
 the same summing node, so any charge that a DAC drive couples into b1p or c1p

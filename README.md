@@ -8,7 +8,7 @@ Two commands do all the set-up and work.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`), runs `signoff run` on both configurations, and writes the two study reports in `build/reports/` |
+| `make` | builds every layout (`build/gds/CELL.gds`) and netlist (`build/spice/CELL.spice`), runs `signoff run` on both configurations, and writes the study and check reports in `build/reports/` |
 | `make test` | runs the unit tests and then both signoff configurations, as CI does |
 
 The project needs the `signoff` command, the sign-off tool installed on the design machines, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Python 3.11 with `klayout`, `numpy` and `pytest` is used, and `.ci/run` installs the Python packages itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows that are listed in `signoff/pending`, and the build treats it as a success so that work can land, but it is not a sign-off.
@@ -20,15 +20,24 @@ The project needs the `signoff` command, the sign-off tool installed on the desi
 | nfet_u4 | nfet_01v8_lvt, w 1 um, l 0.15 um, 4 fingers, one dummy a side, in a p-tap ring that is its bulk | d g s b |
 | nfet_u8 | nfet_01v8_lvt, w 2 um, l 0.15 um, 8 fingers, one dummy a side, in its p-tap ring | d g s b |
 | pfet_u4 | pfet_01v8_lvt, w 1 um, l 0.35 um, 4 fingers, one dummy a side, own n-well and n-tap, in a p-tap ring on vss | d g s b vss |
+| nmirror_1to4 | nfet_01v8_lvt mirror, w 1 um, l 0.5 um, 1:4 in the order B B A B B, units of 2 fingers, one dummy a side, in its p-tap ring | da db g s b |
+| pmirror_1to4 | pfet_01v8_lvt mirror of the same sizes, n-taps at both ends of the row, in a p-tap ring on vss | da db g s b vss |
+| npair_abba | nfet_01v8_lvt pair, w 1 um, l 0.5 um, A B B A in units of 4 fingers, one dummy a side, in its p-tap ring | da db ga gb s b |
+| mim_b1c1 | 56 cap_mim_m3_1 units of 3.725 um (30 fF) in a common-centroid map of b1p 8, c1p 20, b1n 8, c1n 20, with 40 dummy units | xp xn b1p c1p b1n c1n dummy |
+| mim_dac | 16 cap_mim_m3_1 units of 3.385 um (25 fF) in a checkerboard of dacp and dacn, one drive net each, with 24 dummy units | dacp0 to dacp7, dacn0 to dacn7, sump sumn dummy |
+| nfet_u4_nring | nfet_u4 in its p-tap ring, inside an n-tap guard ring in n-well on vdd | d g s b vdd |
+| nfet_dnw | nfet_01v8_lvt, w 1 um, l 0.15 um, 4 fingers, in an isolated p-well (pwell) over deep n-well, with an n-well ring on nring and a p-tap ring on vss | d g s pwell nring vss |
 | nfet_min | nfet_01v8_lvt, w 0.42 um, l 0.15 um, 1 finger, no dummies | d g s b |
 | nfet_odd | nfet_01v8_lvt, w 1.37 um, l 0.18 um, 5 fingers, two dummies a side, two licon columns | d g s b |
 | pfet_long | pfet_01v8_lvt, w 0.42 um, l 1 um, 3 fingers, two dummies a side | d g s b vss |
 | pfet_wide | pfet_01v8_lvt, w 3 um, l 0.35 um, 1 finger, no dummies, four licon columns | d g s b vss |
 
-The first three cells are the ones the unit_current row measures, and all three use three licon columns in each source and drain. The last four sit at the corners of the generators' parameter space and are held to DRC, LVS and extraction only.
+The first three cells are the ones the unit_current row measures, and all three use three licon columns in each source and drain. The mirrors, the pair and the two arrays are measured by the mirror_ratio, pair_offset, array_ratio and array_dac rows. The last six cells are held to DRC, LVS and extraction only: the two guard-ring cells, and four cells at the corners of the generators' parameter space.
 
-The generators are `resin/cells/nfet_unit.py`, `resin/cells/pfet_unit.py` and `resin/cells/ptap_ring.py`, with layers and rules of the kit in `resin/tech.py`. `python -m resin build [CELL ...]` writes the layouts and netlists. A bad parameter, such as a pfet shorter than 0.35 um, stops the build with a message that names the parameter and the rule.
+Each generator is one file in `resin/cells/`: `nfet_unit.py`, `pfet_unit.py`, `mirror.py`, `abba_pair.py` (the last two on the finger row of `fingers.py`), `mim_array.py`, `ptap_ring.py`, `nwell_ring.py` and `deep_nwell.py`, with layers and rules of the kit in `resin/tech.py`. `python -m resin build [CELL ...]` writes the layouts and netlists. A bad parameter, such as a pfet shorter than 0.35 um or a capacitor group that cannot be common-centroid, stops the build with a message that names the parameter and the rule. Whoever places nfet_dnw must keep other deep n-wells 6.3 um away (dnwell.2) and any other n-well 4.5 um from its deep n-well (Magic's nwell.7).
+
+`python -m resin.checks GDS ...` checks that every guard ring is one closed loop of tap around its content, and that every capacitor group, found through the layout's connectivity from its met3 label, has its centroid within 0.01 um of the array centre. `make` runs it on every cell (`build/reports/checks.txt`), and the primitives configuration lists two planted faults that it must catch (a ring side removed, a b1 unit swapped with a c1 unit).
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, with the reason. CI prints it on every run. The review of the architecture and its open findings are in `doc/design_review.rst`, and the unit transistor wiring loss study is in `doc/unit_current.rst`. The study decks `benches/licon_floor.sp` and `benches/dac_summing_coupling.sp` run in plain ngspice, outside signoff, and their reports back those two documents.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, with the reason. CI prints it on every run. The review of the architecture and its open findings are in `doc/design_review.rst`. The cells and their measurements are described in `doc/unit_current.rst` (the unit transistor wiring loss study), `doc/matched_devices.rst` (mirror and pair), `doc/mim_array.rst` (the capacitor arrays) and `doc/checks.rst` (the ring and centroid checks). The study decks `benches/licon_floor.sp` and `benches/dac_summing_coupling.sp` run in plain ngspice, outside signoff, and `benches/dac_coupling.py` reads each DAC drive net's extracted coupling to its common plate (`build/reports/dac_coupling.txt`).
