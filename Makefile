@@ -9,6 +9,7 @@ CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nfet_u4_n
 RING_CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nfet_u4_nring nfet_dnw \
               nmirror_1to4 pmirror_1to4 npair_abba
 MIM_CELLS := mim_b1c1 mim_dac
+BENCH_CELLS := nfet_u4 nfet_u8 pfet_u4 nmirror_1to4 pmirror_1to4 npair_abba mim_b1c1 mim_dac
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := $(wildcard resin/*.py resin/cells/*.py)
@@ -18,7 +19,8 @@ FLOOR_CORNERS := tt:1.2:27 ss:1.08:-40 ff:1.32:125
 .DELETE_ON_ERROR:
 
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
-     build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/dac_coupling.txt
+     build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/dac_coupling.txt \
+     build/reports/interconnect_corners.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -74,6 +76,17 @@ build/extracted/mim_dac.spice: build/gds/mim_dac.gds build/spice/mim_dac.spice s
 build/reports/dac_coupling.txt: build/extracted/mim_dac.spice benches/dac_coupling.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/dac_coupling.py $< > $@
+	cat $@
+
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/primitives.toml
+	$(SIGNOFF) extract signoff/primitives.toml $*
+
+# the primitive rows at ss_cold and ff_hot on the extracted wiring and on it scaled by the kit's RCX spread
+build/reports/interconnect_corners.txt: $(BENCH_CELLS:%=build/extracted/%.spice) benches/interconnect_corners.py \
+    signoff/primitives.toml signoff/primitives.limits.toml benches/units.sp benches/units_post.py \
+    benches/mirror.sp benches/mirror_post.py benches/pair.sp benches/arrays.sp benches/arrays_post.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/interconnect_corners.py report > $@ || { cat $@; exit 1; }
 	cat $@
 
 test: cells
