@@ -69,7 +69,9 @@ def read_rules(path: Path) -> dict:
         if words[0] == "Metal":
             heading = " ".join(words)
         elif words[0] == "DIST":
-            if heading is None or rows is not None:
+            if rows is not None:
+                raise CornerError(f"{path}:{number}: DIST table before the last one's END DIST")
+            if heading is None:
                 raise CornerError(f"{path}:{number}: DIST table without its Metal heading")
             rows = []
         elif words[:2] == ["END", "DIST"]:
@@ -136,8 +138,8 @@ def factors(ratios: dict, layers=WIRING_LAYERS) -> dict:
 
 # netlists
 
-def logical_lines(text: str) -> list:
-    """(first, last) index pairs of the physical lines that make each SPICE line."""
+def logical_lines(text: str) -> tuple[list, list]:
+    """The physical lines, and the (first, last) index pair of those that make each SPICE line."""
     lines = text.splitlines()
     groups = []
     for index, line in enumerate(lines):
@@ -162,7 +164,7 @@ def scale_netlist(text: str, res: float, cap: float) -> tuple[str, dict]:
         head = words[0].upper()
         if head.startswith(".SUBCKT"):
             subckts += 1
-        if head[0] not in "RC" or head.startswith("*"):
+        if head[0] not in "RC":
             continue
         where = f"line {first + 1}"
         if len(words) < 4:
@@ -236,11 +238,14 @@ def bench_cells(deck: str, netlists: Path) -> list:
 
 
 def write_run(folder: Path, bench: dict, corner: dict, wiring: tuple, netlists: Path) -> None:
-    deck = (ROOT / bench["deck"]).read_text()
+    try:
+        deck = (ROOT / bench["deck"]).read_text()
+    except OSError as error:
+        raise CornerError(f"cannot read deck {bench['deck']}: {error.strerror}") from None
     lines = deck.splitlines()
-    swapped = [f".param vdd={corner['vdd']:g}" if re.match(r"^\.param\s+vdd\s*=", line, re.I) else line
-               for line in lines[1:]]
-    if swapped == lines[1:]:
+    supply = re.compile(r"^\.param\s+vdd\s*=", re.IGNORECASE)
+    swapped = [f".param vdd={corner['vdd']:g}" if supply.match(line) else line for line in lines[1:]]
+    if not any(supply.match(line) for line in lines[1:]):
         raise CornerError(f"{bench['deck']} has no .param vdd line to set the corner's supply")
 
     cells = []
@@ -298,10 +303,13 @@ def run_bench(folder: Path, bench: dict) -> dict:
 
 def load_config(path: Path = CONFIG) -> tuple[dict, list, list]:
     """Benches, corners and rows of the primitives configuration and its limits."""
-    config = tomllib.loads(path.read_text())
-    limits = tomllib.loads((ROOT / config["include"]).read_text())
-    benches = {bench["name"]: bench for bench in config["bench"]}
-    return benches, limits["corner"], limits["spec"]
+    try:
+        config = tomllib.loads(path.read_text())
+        limits = tomllib.loads((ROOT / config["include"]).read_text())
+        benches = {bench["name"]: bench for bench in config["bench"]}
+        return benches, limits["corner"], limits["spec"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise CornerError(f"cannot read the benches and limits from {path}: {error}") from None
 
 
 def corner_factors(corner: dict, spread_factors: dict, res: float | None, cap: float | None) -> tuple:
@@ -331,8 +339,8 @@ def limit_text(row: dict) -> str:
 
 
 def report(out: Path, netlists: Path, corner_names: list, bench_names: list | None,
-           res: float | None, cap: float | None) -> int:
-    benches, corners, rows = load_config()
+           res: float | None, cap: float | None, config: Path = CONFIG) -> int:
+    benches, corners, rows = load_config(config)
     spread_factors = factors(rcx_spread())
     chosen = [c for c in corners if c["name"] in corner_names]
     unknown = sorted(set(corner_names) - {c["name"] for c in corners})
@@ -359,7 +367,7 @@ def report(out: Path, netlists: Path, corner_names: list, bench_names: list | No
             needed = sorted({row["figure"].split(".")[0] for row in rows})
             for name in needed:
                 if name not in benches:
-                    raise CornerError(f"no bench {name} in {CONFIG.name}")
+                    raise CornerError(f"no bench {name} in {config}")
                 folder = out / corner["name"] / label / name
                 write_run(folder, benches[name], corner, wiring, netlists)
                 figures[(label, name)] = run_bench(folder, benches[name])
@@ -379,7 +387,10 @@ def report(out: Path, netlists: Path, corner_names: list, bench_names: list | No
                   f"{scaled[1]:>7.4g}{figures[('nominal', bench)][figure]:>12}"
                   f"{figures[('scaled', bench)][figure]:>12}{change:>+10.4g}  {note}".rstrip())
     print()
-    print(f"{over} figures over their limits" if over else "every figure within its limit")
+    if over:
+        print(f"{over} figure{'s' if over > 1 else ''} over {'their limits' if over > 1 else 'its limit'}")
+    else:
+        print("every figure within its limit")
     return 0
 
 
@@ -415,6 +426,7 @@ def main(argv=None) -> int:
     scale.add_argument("--res", type=float, required=True)
     scale.add_argument("--cap", type=float, required=True)
     run = commands.add_parser("report", help="run the primitive benches on nominal and scaled wiring")
+    run.add_argument("--config", type=Path, default=CONFIG)
     run.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted")
     run.add_argument("--out", type=Path, default=ROOT / "build" / "reports" / "interconnect")
     run.add_argument("--corner", action="append", dest="corners")
@@ -438,7 +450,7 @@ def main(argv=None) -> int:
                   f"{counts['kept']} elements kept")
             return 0
         return report(args.out, args.netlists, args.corners or ["ss_cold", "ff_hot"], args.benches,
-                      args.res, args.cap)
+                      args.res, args.cap, args.config)
     except CornerError as error:
         print(f"interconnect_corners: {error}", file=sys.stderr)
         return 1

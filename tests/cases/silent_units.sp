@@ -1,0 +1,11 @@
+* nfet_u4 at full drive, printing no figure
+.param vdd=1.2
+
+Vdd vdd 0 {vdd}
+Vdn4 dn4 0 {vdd}
+xn4 dn4 vdd 0 0 nfet_u4
+
+.control
+op
+.endc
+.end
