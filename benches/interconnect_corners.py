@@ -357,7 +357,7 @@ def report(out: Path, netlists: Path, corner_names: list, bench_names: list | No
         print(f"  {kind} {side} x{value:.4f}")
     print()
     print(f"{'row':<14}{'corner':<9}{'limit':<12}{'R':>7}{'C':>7}{'nominal':>12}{'scaled':>12}"
-          f"{'change':>10}  note")
+          f"{'change':>11}  note")
 
     over = 0
     for corner in chosen:
@@ -385,7 +385,7 @@ def report(out: Path, netlists: Path, corner_names: list, bench_names: list | No
             change = values["scaled"] - values["nominal"]
             print(f"{row['name']:<14}{corner['name']:<9}{limit_text(row):<12}{scaled[0]:>7.4g}"
                   f"{scaled[1]:>7.4g}{figures[('nominal', bench)][figure]:>12}"
-                  f"{figures[('scaled', bench)][figure]:>12}{change:>+10.4g}  {note}".rstrip())
+                  f"{figures[('scaled', bench)][figure]:>12}{change:>+11.4g}  {note}".rstrip())
     print()
     if over:
         print(f"{over} figure{'s' if over > 1 else ''} over {'their limits' if over > 1 else 'its limit'}")

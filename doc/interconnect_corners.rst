@@ -196,8 +196,8 @@ the mirror figure at ss_cold reads 0.1052 % in place of 0.103919 %.
 
 ``tests/test_interconnect_corners.py`` holds three checks against other
 figures. At factor 1.0, every figure that the units and mirror benches and
-their post scripts print at ss_cold equals signoff's ``signoff sim`` output
-character for character. With the resistors alone scaled by 1.2 at tt, the
+their post scripts print at ss_cold equals, character for character, the one
+in the run and post logs of ``signoff sim`` at that corner. With the resistors alone scaled by 1.2 at tt, the
 nfet_u8 loss moves from 6.03212 % to 7.14543 %, and a hand figure that puts
 all of the loss in series source resistance, I = I0 / (1 + x), gives 7.15 %.
 With the capacitors alone scaled by 1.4 at tt, each b1/c1 ratio error matches

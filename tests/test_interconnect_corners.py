@@ -258,7 +258,7 @@ def test_factor_one_equals_signoff(tmp_path):
             assert found == theirs
 
 
-def test_resistance_step_moves_the_unit_loss_as_by_hand(tmp_path):
+def test_resistance_step_moves_the_unit_loss_like_the_hand_figure(tmp_path):
     # Hand figure: with all of the loss from series source resistance, I = I0 / (1 + x) with x = gm Rs,
     # so a loss L has x = L / (1 - L), and 1.2 R gives 1.2 x / (1 + 1.2 x).
     signoff_extract("nfet_u4", "nfet_u8", "pfet_u4")
@@ -272,7 +272,7 @@ def test_resistance_step_moves_the_unit_loss_as_by_hand(tmp_path):
     assert loss["scaled"] - loss["nominal"] == pytest.approx(hand - loss["nominal"], rel=0.1)
 
 
-def test_capacitance_step_moves_the_b1c1_ratio_as_by_hand(tmp_path):
+def test_capacitance_step_moves_the_b1c1_ratio_like_the_hand_figure(tmp_path):
     # Hand figure: each plate's charge is its units at the kit's 2 fF/um2 x (w + 0.15)^2 plus the
     # extracted capacitance from the driven net to that plate, which alone takes the factor.
     signoff_extract("mim_b1c1", "mim_dac")
