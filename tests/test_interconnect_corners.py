@@ -44,6 +44,15 @@ def test_wiring_scaled_exactly_and_devices_kept():
     assert scaled.splitlines()[:2] == NETLIST.splitlines()[:2]
 
 
+def test_kit_resistor_and_capacitor_kept():
+    devices = ("R0 s__label1xt0 s sky130_fd_pr__res_generic_nd w=0.5 l=2\n"
+               "C0 d g sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n")
+    text = NETLIST.replace(".ends nfet_u4", devices + ".ends nfet_u4")
+    scaled, counts = corners.scale_netlist(text, 2.0, 2.0)
+    assert counts == {"R": 3, "C": 2, "kept": 4}
+    assert devices in scaled
+
+
 def test_factor_one_keeps_every_value():
     scaled, _ = corners.scale_netlist(NETLIST, 1.0, 1.0)
     for name, line in elements(NETLIST).items():
