@@ -69,17 +69,15 @@ build/reports/checks.txt: $(GDS) $(wildcard resin/checks/*.py)
 	  || { cat $@; exit 1; }
 	cat $@
 
-# each DAC drive net's extracted coupling to its common plate, against the 10 aF spread budget
-build/extracted/mim_dac.spice: build/gds/mim_dac.gds build/spice/mim_dac.spice signoff/primitives.toml
-	$(SIGNOFF) extract signoff/primitives.toml mim_dac
+# Magic's extraction of one cell, as signoff makes it
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/primitives.toml
+	$(SIGNOFF) extract signoff/primitives.toml $*
 
+# each DAC drive net's extracted coupling to its common plate, against the 10 aF spread budget
 build/reports/dac_coupling.txt: build/extracted/mim_dac.spice benches/dac_coupling.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/dac_coupling.py $< > $@
 	cat $@
-
-build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/primitives.toml
-	$(SIGNOFF) extract signoff/primitives.toml $*
 
 # the primitive rows at ss_cold and ff_hot on the extracted wiring and on it scaled by the kit's RCX spread
 build/reports/interconnect_corners.txt: $(BENCH_CELLS:%=build/extracted/%.spice) benches/interconnect_corners.py \

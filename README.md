@@ -40,4 +40,4 @@ Each generator is one file in `resin/cells/`: `nfet_unit.py`, `pfet_unit.py`, `m
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, with the reason. CI prints it on every run. The review of the architecture and its open findings are in `doc/design_review.rst`. The cells and their measurements are described in `doc/unit_current.rst` (the unit transistor wiring loss study), `doc/matched_devices.rst` (mirror and pair), `doc/mim_array.rst` (the capacitor arrays) and `doc/checks.rst` (the ring and centroid checks). The study decks `benches/licon_floor.sp` and `benches/dac_summing_coupling.sp` run in plain ngspice, outside signoff, and `benches/dac_coupling.py` reads each DAC drive net's extracted coupling to its common plate (`build/reports/dac_coupling.txt`).
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, with the reason. CI prints it on every run. The review of the architecture and its open findings are in `doc/design_review.rst`. The cells and their measurements are described in `doc/unit_current.rst` (the unit transistor wiring loss study), `doc/matched_devices.rst` (mirror and pair), `doc/mim_array.rst` (the capacitor arrays) and `doc/checks.rst` (the ring and centroid checks). The study decks `benches/licon_floor.sp` and `benches/dac_summing_coupling.sp` run in plain ngspice, outside signoff, and `benches/dac_coupling.py` reads each DAC drive net's extracted coupling to its common plate (`build/reports/dac_coupling.txt`). signoff's res and cap corners reach only the kit's device models, never the extracted wiring, so `benches/interconnect_corners.py` scales the wiring by the kit's interconnect spread and reruns the primitive benches at ss_cold and ff_hot (`build/reports/interconnect_corners.txt`, described in `doc/interconnect_corners.rst`).
