@@ -1,0 +1,1 @@
+"""Hand sizing of the sampler as code, checked against ngspice."""
