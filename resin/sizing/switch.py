@@ -354,6 +354,14 @@ def worst(values: dict, greatest: bool = True) -> tuple:
     return name, values[name]
 
 
+def agrees(value: float, tolerance: float = SWEEP_TOLERANCE) -> bool:
+    return value <= tolerance
+
+
+def hd3_flag(value: float, budget: float = HD3_BUDGET) -> bool:
+    return value <= budget
+
+
 def deviation(hand: list, simulated: list) -> float:
     """Largest relative distance of the hand Ron from the swept Ron."""
     if len(hand) != len(simulated) or not hand:
