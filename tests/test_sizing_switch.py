@@ -45,11 +45,13 @@ def test_alpha_against_a_charge_sharing_transient(study, tmp_path):
 
 
 def test_quarter_cb_at_ss_lv_cold(study):
-    rows = {row[0]: row for row in study.quarter["rows"]}
+    rows = {row["case"]: row for row in study.quarter["rows"]}
     full, quarter = rows["Cb"], rows["Cb/4"]
-    assert full[1] >= 0.9 > quarter[1]
-    assert quarter[2] < full[2]
-    assert quarter[4] > 10 * full[4]
+    assert quarter["cb"] == pytest.approx(full["cb"] / 4)
+    assert full["alpha"] >= 0.9 > quarter["alpha"]
+    assert quarter["drive"] < full["drive"]
+    assert quarter["swept"] > 10 * full["swept"]
+    assert switch.settles(full["tau"]) and not switch.settles(quarter["tau"])
 
 
 def test_cb_holds_alpha_at_every_corner(study):

@@ -369,6 +369,20 @@ def deviation(hand: list, simulated: list) -> float:
     return max(abs(h - s) / s for h, s in zip(hand, simulated))
 
 
+def finger_study(corner: Corner, sizes: Sizes, value: float, widths=(1.0, 2.0, 3.0), folder=None,
+                 kit: str = "sky130A", pdk_root=None) -> list:
+    """Main switch Ron at the top of the range for other finger widths of the same total width."""
+    rows = []
+    top = input_range(corner)[-1]
+    for width in widths:
+        fingers = round(sizes.main_w / width)
+        other = Sizes(**{**sizes.__dict__, "main_finger": width, "main_fingers": fingers})
+        where = None if folder is None else Path(folder) / f"finger_{width:g}"
+        parameters = measure(corner, other, where, kit, pdk_root)
+        rows.append((width, fingers, parameters.main.ron(drive(value, corner.vdd, top), fingers)))
+    return rows
+
+
 # whole study
 
 @dataclass
@@ -392,6 +406,7 @@ class Study:
     unit_high: float
     quarter_corner: str
     quarter: dict = field(default_factory=dict)
+    fingers: list = field(default_factory=list)
 
     @property
     def loads(self) -> tuple:
@@ -399,7 +414,7 @@ class Study:
 
 
 def study(corners: list, sizes: Sizes = Sizes(), folder=None, quarter_corner: str = "ss_lv_cold",
-          kit: str = "sky130A", pdk_root=None, choose_cb: bool = True, log=None) -> Study:
+          kit: str = "sky130A", pdk_root=None, choose_cb: bool = True, widths=(), log=None) -> Study:
     """Measure every corner, size Cb, sweep Ron and fill in the budgets."""
     folder = Path(folder) if folder is not None else None
     def where(name):
@@ -422,6 +437,7 @@ def study(corners: list, sizes: Sizes = Sizes(), folder=None, quarter_corner: st
 
     result = Study(sizes, {}, unit_high, quarter_corner)
     for corner in corners:
+        top = input_range(corner)[-1]
         p = parameters[corner.name]
         cb = sizes.cb_units * p.unit_c
         value = alpha(cb, cps[corner.name]["total"])
@@ -439,10 +455,15 @@ def study(corners: list, sizes: Sizes = Sizes(), folder=None, quarter_corner: st
         entry.hd3_swept = hd3_dbc(offsets, swept[0], c_total)
         result.results[corner.name] = entry
         if len(alphas) == 2:
-            top = input_range(corner)[-1]
-            result.quarter = {
-                "corner": corner,
-                "rows": [(label, a, drive(a, corner.vdd, top),
-                          p.main.ron(drive(a, corner.vdd, top), sizes.main_fingers), rons[-1])
-                         for label, a, rons in (("Cb", alphas[0], swept[0]), ("Cb/4", alphas[1], swept[1]))]}
+            result.quarter = {"corner": corner, "rows": []}
+            for label, share, value_alpha, rons in (("Cb", 1, alphas[0], swept[0]), ("Cb/4", 4, alphas[1], swept[1])):
+                gate = drive(value_alpha, corner.vdd, top)
+                result.quarter["rows"].append({
+                    "case": label, "cb": cb / share, "alpha": value_alpha, "drive": gate,
+                    "hand": p.main.ron(gate, sizes.main_fingers), "swept": rons[-1],
+                    "tau": settling(max(rons), c_total, sum_swept, c_c1)})
+            if widths:
+                if log:
+                    log(f"finger widths at {corner.name}")
+                result.fingers = finger_study(corner, sizes, value, widths, where(f"{corner.name}"), kit, pdk_root)
     return result
