@@ -15,7 +15,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := $(wildcard resin/*.py resin/cells/*.py)
 FLOOR_CORNERS := tt:1.2:27 ss:1.08:-40 ff:1.32:125
 
-.PHONY: all test cells clean
+.PHONY: all test cells clean sizing
 .DELETE_ON_ERROR:
 
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
@@ -86,6 +86,12 @@ build/reports/interconnect_corners.txt: $(BENCH_CELLS:%=build/extracted/%.spice)
 	@mkdir -p $(@D)
 	$(PYTHON) benches/interconnect_corners.py report > $@ || { cat $@; exit 1; }
 	cat $@
+
+# hand sizing of the switches and Cb at every corner, about 45 s on one core
+sizing: doc/sizing.rst
+
+doc/sizing.rst: $(wildcard resin/sizing/*.py) signoff/sampler.limits.toml
+	$(PYTHON) -m resin.sizing --out $@ --runs build/sizing
 
 test: cells
 	$(PYTHON) -m pytest -q

@@ -144,9 +144,12 @@ def distortion_table(study: switch.Study) -> Table:
 
 def finger_table(study: switch.Study) -> Table:
     corner = study.quarter["corner"]
-    rows = [[f"{width:g}", str(fingers), ohm(ron)] for width, fingers, ron in study.fingers]
+    chosen = {width: ron for width, _, ron in study.fingers}.get(study.sizes.main_finger)
+    rows = [[f"{width:g}", str(fingers), ohm(ron),
+             f"{100 * (ron / chosen - 1):+.1f}" if chosen else ""] for width, fingers, ron in study.fingers]
     return Table("Main switch finger width", COMMAND, f"{corner.name} ({corner.describe()})",
-                 ["finger width (um)", "fingers", "hand Ron at the top of the range (ohm)"], rows,
+                 ["finger width (um)", "fingers", "hand Ron at the top of the range (ohm)",
+                  f"against {study.sizes.main_finger:g} um fingers (%)"], rows,
                  [f"Every row has {study.sizes.main_w:g} um in total and the alpha of the chosen Cb."])
 
 
@@ -181,7 +184,8 @@ def introduction(study: switch.Study) -> list:
         "transient that lifts the gate from hold (0 V with the channel at the top of the range) to the drive "
         "at alpha = 0.9, because the model's op charge leaves the overlap charge out and reads about half "
         "of it. The charge pfet's drain junction is left out, because after the boost both of its plates "
-        "sit on the same node. Cb is drawn with its met3 plate on the driven (bottom) side, so that the "
+        "sit on the same node, and the junction of its n-well to the substrate is taken into the wiring "
+        "estimate. Cb is drawn with its met3 plate on the driven (bottom) side, so that the "
         "plate's substrate capacitance stays off the boosted node. The MIM unit is measured by an AC run at "
         "each corner's capacitor corner.",
         "",
@@ -194,7 +198,8 @@ def introduction(study: switch.Study) -> list:
         "R = R0 + R1 v + R2 v^2 about vcm and the two sides driven by +v and -v, the R1 term cancels in the "
         "difference, and R2 v^2 times the derivative of a tone of peak A leaves a third harmonic of "
         "R2 C w A^3 / 2 against a differential fundamental of 2A, so HD3 = R2 C w A^2 / 4. R0 and R2 are fitted "
-        "to the even part of Ron over the range.",
+        "to the even part of Ron over the range. The estimate counts the main switch's Ron alone, and "
+        "charge injection and the nonlinear gate and junction capacitances are left to the THD bench.",
         "",
     ]
 
