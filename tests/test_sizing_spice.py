@@ -62,6 +62,19 @@ def test_missing_kit_fails_before_ngspice(tmp_path, monkeypatch):
         spice.header(spice.corner("ss_lv_cold"))
 
 
+def test_kit_without_its_corner_files_fails(tmp_path):
+    library = tmp_path / "sky130A" / spice.LIBRARY
+    library.parent.mkdir(parents=True)
+    library.write_text(".lib ss\n.include continuous/parameters_fet_ss.spice\n"
+                       ".include continuous/parameters_res_nom.spice\n.endl ss\n")
+    assert spice.header(spice.corner("tt"), pdk_root=tmp_path).startswith(".lib")
+    with pytest.raises(SpiceError, match="parameters_fet_ss.spice is missing for corner ss_cold"):
+        spice.header(spice.corner("ss_cold"), pdk_root=tmp_path)
+    library.write_text(".lib tt\n.endl tt\n")
+    with pytest.raises(SpiceError, match="has no section ss"):
+        spice.header(spice.corner("ss_cold"), pdk_root=tmp_path)
+
+
 def test_unknown_kit_name_fails():
     with pytest.raises(SpiceError, match="kit 'nokit' is not supported"):
         spice.header(spice.corner("tt"), kit="nokit")

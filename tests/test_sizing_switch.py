@@ -38,10 +38,26 @@ def test_alpha_against_a_charge_sharing_transient(study, tmp_path):
     lines = [f"Xcb{k} top bottom {switch.MIM} w={study.sizes.unit_side:g} l={study.sizes.unit_side:g}"
              for k in range(units)]
     deck = (CASES / "bootstrap_charge.sp").read_text().format(
-        header=spice.header(corner).rstrip(), vin=vin, cp=f"{cp:.6e}", vdd=corner.vdd, units="\n".join(lines))
+        header=spice.header(corner).rstrip(), vin=vin, cp=f"{cp:.6e}", vdd=corner.vdd, devices="\n".join(lines))
     gate = spice.simulate(deck, ["gate_v"], tmp_path)["gate_v"]
     assert gate / (corner.vdd + vin) == pytest.approx(result.alpha, rel=2e-3)
     assert result.alpha == pytest.approx(units * result.parameters.unit_c / (units * result.parameters.unit_c + cp))
+
+
+def test_gate_share_of_cp_against_the_drawn_gate(study, tmp_path):
+    result = study.results["tt"]
+    corner, sizes = result.parameters.corner, study.sizes
+    vin = switch.vcm(corner) + switch.SWING
+    lumped = result.cp["total"] - result.cp["main switch gate"]
+    lines = [f"Xcb{k} top bottom {switch.MIM} w={sizes.unit_side:g} l={sizes.unit_side:g}"
+             for k in range(sizes.cb_units)]
+    lines += [f"Vchannel channel 0 {vin}"]
+    lines += [f"Xmain{k} channel gate channel channel {switch.NFET} w={sizes.main_finger:g} l={sizes.length:g} "
+              f"{switch.diffusion(sizes.main_finger)}" for k in range(sizes.main_fingers)]
+    deck = (CASES / "bootstrap_charge.sp").read_text().format(
+        header=spice.header(corner).rstrip(), vin=vin, cp=f"{lumped:.6e}", vdd=corner.vdd, devices="\n".join(lines))
+    gate = spice.simulate(deck, ["gate_v"], tmp_path)["gate_v"]
+    assert gate / (corner.vdd + vin) == pytest.approx(result.alpha, rel=0.01)
 
 
 def test_quarter_cb_at_ss_lv_cold(study):

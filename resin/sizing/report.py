@@ -208,27 +208,27 @@ def disagreements(study: switch.Study) -> list:
     cps = [r.cp["total"] for r in study.results.values()]
     alphas = [r.alpha for r in study.results.values()]
     low = study.results.get(study.quarter["corner"].name) if study.quarter else None
-    lines = ["Against the plan's hand budget",
-             "==============================",
+    lines = ["Against the architecture's hand budget",
+             "======================================",
              "",
-             f"The code finds Cp between {femto(min(cps))} and {femto(max(cps))} fF, where the plan assumed "
+             f"The code finds Cp between {femto(min(cps))} and {femto(max(cps))} fF, where the architecture assumed "
              f"about 25 fF, so {study.sizes.cb_units} units give alpha between {min(alphas):.3f} and "
              f"{max(alphas):.3f} rather than about 0.91. The 5 fF wiring share is an estimate that the "
              "extracted sampler must confirm."]
     if low is not None and study.quarter:
         quarter = study.quarter["rows"][1]
-        lines += ["", f"At a quarter of Cb the plan expected alpha near 0.71 and a drive near 0.55 V at "
+        lines += ["", f"At a quarter of Cb the architecture expected alpha near 0.71 and a drive near 0.55 V at "
                   f"{study.quarter['corner'].name}. With the smaller Cp the code finds alpha "
                   f"{quarter['alpha']:.3f}, a drive of {quarter['drive']:.3f} V and a swept Ron of "
-                  f"{ohm(quarter['swept'])} ohm at the top of the range, which is well short of the plan's "
+                  f"{ohm(quarter['swept'])} ohm at the top of the range, which is well short of the architecture's "
                   f"hundreds of kohm but still gives a tau of {quarter['tau'] * 1e9:.1f} ns, so the planted "
                   "quarter-Cb fault still breaks the settling budget there.",
                   "", f"The main switch measures {ohm(min(low.hand))} to {ohm(max(low.hand))} ohm there, "
-                  "within the plan's 150 to 185 ohm. The sum-side switch measures "
-                  f"{ohm(low.sum_hand)} ohm for {study.sizes.sum_w:g} um, below the plan's 280 ohm, "
+                  "within the architecture's 150 to 185 ohm. The sum-side switch measures "
+                  f"{ohm(low.sum_hand)} ohm for {study.sizes.sum_w:g} um, below the architecture's 280 ohm, "
                   f"and the largest settling tau over the corners is "
                   f"{switch.worst({n: r.tau for n, r in study.results.items()})[1] * 1e9:.2f} ns "
-                  "against the plan's 0.40 ns."]
+                  "against the architecture's 0.40 ns."]
     lines.append("")
     return lines
 

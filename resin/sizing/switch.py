@@ -256,7 +256,7 @@ def alpha_flag(value: float, limit: float = ALPHA_MIN) -> bool:
     return value >= limit
 
 
-# second simulation: DC sweep of the whole device
+# DC sweep of the whole device
 
 def sweep_deck(corner: Corner, sizes: Sizes, alphas: list, kit: str = "sky130A", pdk_root=None) -> tuple:
     vdd, middle = corner.vdd, vcm(corner)

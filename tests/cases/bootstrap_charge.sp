@@ -6,10 +6,10 @@ Vclock clock 0 pwl(0 0 1n 0 1.01n 1)
 Sshare top gate clock 0 share
 .model share sw vt=0.5 vh=0 ron=1 roff=1e15
 Cp gate 0 {cp}
-{units}
+{devices}
 .ic v(top)={vdd} v(gate)=0
 .control
-tran 1p 3n uic
+tran 1p 3n
 meas tran gate_end find v(gate) at=3n
 let gate_v = gate_end
 echo gate_v = $&gate_v
