@@ -5,7 +5,7 @@ from resin.sizing import __main__ as command
 from resin.sizing import ktc, report, spice, switch
 
 
-def fake_study(alpha_low=0.92, tau_high=0.4e-9):
+def fake_study(alpha_low=0.92, tau_high=0.4e-9, tau_weak=0.5e-9):
     sizes = switch.Sizes()
     results = {}
     for name, value, tau in (("tt", 0.93, 0.2e-9), ("ss_lv_cold", alpha_low, tau_high)):
@@ -17,6 +17,7 @@ def fake_study(alpha_low=0.92, tau_high=0.4e-9):
         swept = [r * 0.98 for r in hand]
         entry = switch.CornerResult(parameters, switch.boosted_cp(parameters, sizes), value, hand, swept, 160.0, 158.0)
         entry.tau, entry.hd3, entry.hd3_swept = tau, -95.0, -94.0
+        entry.sum_hand_low, entry.sum_swept_low, entry.tau_low = 320.0, 310.0, tau_weak
         results[name] = entry
     study = switch.Study(sizes, results, 3.5e-14, "ss_lv_cold")
     study.quarter = {"corner": spice.corner("ss_lv_cold"), "rows": [
@@ -49,8 +50,14 @@ def test_report_flags_alpha_just_below_the_limit():
 
 def test_report_flags_settling_just_over_the_budget():
     text = report.rst(fake_study(tau_high=1.1801e-9), ktc.tables())
-    assert "     - 1.180\n     - no\n" in text
-    assert "The largest tau is 1.180 ns at ss_lv_cold." in text
+    assert "     - 1.180\n     - 320\n     - 0.500\n     - no\n" in text
+    assert "The largest tau is 1.180 ns at ss_lv_cold," in text
+
+
+def test_report_flags_the_weak_sum_drive_just_over_the_budget():
+    text = report.rst(fake_study(tau_weak=1.1801e-9), ktc.tables())
+    assert "     - 0.400\n     - 320\n     - 1.180\n     - no\n" in text
+    assert "A budget or the 20 % agreement is missed at tt, ss_lv_cold" in text
 
 
 def test_command_fails_without_the_kit(tmp_path, monkeypatch, capsys):

@@ -25,6 +25,8 @@ def test_hand_ron_within_20_percent_of_the_sweep(study, name):
     assert len(result.hand) == len(result.swept) == switch.RANGE_POINTS
     assert switch.deviation(result.hand, result.swept) <= 0.20
     assert abs(result.sum_hand - result.sum_swept) / result.sum_swept <= 0.20
+    assert abs(result.sum_hand_low - result.sum_swept_low) / result.sum_swept_low <= 0.20
+    assert result.sum_swept_low > result.sum_swept
     # Ron rises towards the top of the range, where the drive is least
     assert result.swept[-1] > result.swept[0] and result.hand[-1] > result.hand[0]
 
@@ -248,5 +250,5 @@ def test_decks_start_with_their_title_and_print_every_figure():
         for name in names:
             assert f"echo {name} = " in deck
     deck, _ = switch.sweep_deck(corner, sizes, [0.93])
-    assert deck.count(f" {switch.NFET} w=2 ") == sizes.main_fingers + sizes.sum_fingers
+    assert deck.count(f" {switch.NFET} w=2 ") == sizes.main_fingers + 2 * sizes.sum_fingers
     assert " m=" not in deck

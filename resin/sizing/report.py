@@ -65,15 +65,21 @@ def sum_table(study: switch.Study) -> Table:
     rows = []
     for name, r in study.results.items():
         corner = r.parameters.corner
-        difference = abs(r.sum_hand - r.sum_swept) / r.sum_swept
+        difference = max(abs(r.sum_hand - r.sum_swept) / r.sum_swept,
+                         abs(r.sum_hand_low - r.sum_swept_low) / r.sum_swept_low)
         rows.append([name, f"{switch.vcm(corner):.2f}", f"{r.parameters.sum.vth:.3f}", ohm(r.sum_hand),
                      ohm(r.sum_swept), f"{r.sum_hand * study.sizes.sum_w / 1e3:.2f}",
+                     f"{switch.sum_drive(corner):.3f}", ohm(r.sum_hand_low), ohm(r.sum_swept_low),
                      f"{100 * difference:.1f}", verdict(switch.agrees(difference))])
     return Table("Sum-side switch Ron", COMMAND, every_corner(study),
                  ["corner", "vcm (V)", "Vth at Vsb = vcm (V)", "hand Ron (ohm)", "swept Ron (ohm)",
-                  "hand Ron x W (kohm um)", "difference (%)", "within 20 %"], rows,
+                  "hand Ron x W (kohm um)", f"Vgs at {switch.ALPHA_MIN:g} (vcm + VDD) (V)", "hand Ron there (ohm)",
+                  "swept Ron there (ohm)", "largest difference (%)", "within 20 %"], rows,
                  ["The gate is at vcm + VDD, the source at vcm and the bulk at vss, so the threshold "
-                  "carries the body effect of Vsb = vcm."])
+                  "carries the body effect of Vsb = vcm. The sum-side gates come from a bootstrap driver "
+                  "of their own, so the last columns give Ron for a driver that reaches only "
+                  f"{switch.ALPHA_MIN:g} (vcm + VDD). The overdrive is small there, so Ron grows much "
+                  "faster with a weak driver than the main switch's does."])
 
 
 def cb_table(study: switch.Study) -> Table:
@@ -111,17 +117,19 @@ def settling_table(study: switch.Study) -> Table:
     c_total, c_c1 = study.loads
     rows = []
     for name, r in study.results.items():
-        rows.append([name, ohm(max(r.hand)), femto(c_total), ohm(r.sum_hand), femto(c_c1),
-                     f"{r.tau * 1e9:.3f}", verdict(switch.settles(r.tau))])
+        rows.append([name, ohm(max(r.hand)), ohm(r.sum_hand), f"{r.tau * 1e9:.3f}", ohm(r.sum_hand_low),
+                     f"{r.tau_low * 1e9:.3f}", verdict(switch.settles(max(r.tau, r.tau_low)))])
     name, value = switch.worst({name: r.tau for name, r in study.results.items()})
+    low_name, low_value = switch.worst({name: r.tau_low for name, r in study.results.items()})
     return Table("Settling budget", COMMAND, f"{every_corner(study)}, load at cap high",
-                 ["corner", "R_main (ohm)", "C_total (fF)", "R_sum (ohm)", "C_c1 (fF)", "tau (ns)",
-                  "tau <= 1.18 ns"], rows,
+                 ["corner", "R_main (ohm)", "R_sum (ohm)", "tau (ns)",
+                  f"R_sum at {switch.ALPHA_MIN:g} (vcm + VDD) (ohm)", "tau there (ns)", "both <= 1.18 ns"], rows,
                  [f"tau is R_main C_total + R_sum C_c1 with the largest hand Ron over the input range. "
-                  f"The load is {switch.LOAD_UNITS} MIM units at the high capacitor corner "
-                  f"({femto(study.unit_high)} fF each) plus {100 * switch.LOAD_WIRING:.0f} % for wiring "
-                  f"and junctions, and C_c1 is {switch.C1_UNITS} units. The largest tau is "
-                  f"{value * 1e9:.3f} ns at {name}."])
+                  f"C_total is {femto(c_total)} fF, which is {switch.LOAD_UNITS} MIM units at the high "
+                  f"capacitor corner ({femto(study.unit_high)} fF each) plus {100 * switch.LOAD_WIRING:.0f} % "
+                  f"for wiring and junctions, and C_c1 is {switch.C1_UNITS} units ({femto(c_c1)} fF). The "
+                  f"largest tau is {value * 1e9:.3f} ns at {name}, and {low_value * 1e9:.3f} ns at {low_name} "
+                  f"with the weaker sum-side drive."])
 
 
 def distortion_table(study: switch.Study) -> Table:
@@ -156,7 +164,7 @@ def finger_table(study: switch.Study) -> Table:
 def introduction(study: switch.Study) -> list:
     sizes = study.sizes
     misses = [name for name, r in study.results.items()
-              if not (switch.alpha_flag(r.alpha) and switch.settles(r.tau)
+              if not (switch.alpha_flag(r.alpha) and switch.settles(max(r.tau, r.tau_low))
                       and switch.hd3_flag(max(r.hd3, r.hd3_swept)) and switch.agrees(switch.deviation(r.hand, r.swept)))]
     outcome = ("Every budget below is met at every corner, and every hand Ron is within 20 % of its sweep."
                if not misses else
@@ -226,7 +234,8 @@ def disagreements(study: switch.Study) -> list:
                   "", f"The main switch measures {ohm(min(low.hand))} to {ohm(max(low.hand))} ohm there, "
                   "within the architecture's 150 to 185 ohm. The sum-side switch measures "
                   f"{ohm(low.sum_hand)} ohm for {study.sizes.sum_w:g} um, below the architecture's 280 ohm, "
-                  f"and the largest settling tau over the corners is "
+                  f"but {ohm(low.sum_hand_low)} ohm if its own driver reaches only {switch.ALPHA_MIN:g} (vcm + VDD). "
+                  f"The largest settling tau over the corners is "
                   f"{switch.worst({n: r.tau for n, r in study.results.items()})[1] * 1e9:.2f} ns "
                   "against the architecture's 0.40 ns."]
     lines.append("")

@@ -26,7 +26,7 @@ INNER = "msky130_fd_pr__nfet_01v8_lvt"
 SWING = 0.25
 RANGE_POINTS = 11
 MAIN_DRIVES = (0.8, 0.85, 0.9, 0.95, 1.0)
-SUM_DRIVES = (0.9, 0.925, 0.95, 0.975, 1.0)
+SUM_DRIVES = (0.85, 0.8875, 0.925, 0.9625, 1.0)
 VDS = 0.005
 DIFFUSION = 0.29
 TEST_FREQUENCY = 1e6
@@ -275,10 +275,14 @@ def sweep_deck(corner: Corner, sizes: Sizes, alphas: list, kit: str = "sky130A",
               f"Vsg sg 0 {middle + vdd:g}", f"Vss ss 0 {middle:g}", f"Vsd sd ss {VDS}"]
     lines += [f"xsum{finger} sd sg ss 0 {NFET} w={sizes.sum_finger:g} l={sizes.length:g} "
               f"{diffusion(sizes.sum_finger)}" for finger in range(sizes.sum_fingers)]
+    lines += ["", f"* sum-side switch, gate at {ALPHA_MIN:g} (vcm + vdd)",
+              f"Vslow slow 0 {middle + sum_drive(corner):g}", f"Vsdlow sdlow ss {VDS}"]
+    lines += [f"xsumlow{finger} sdlow slow ss 0 {NFET} w={sizes.sum_finger:g} l={sizes.length:g} "
+              f"{diffusion(sizes.sum_finger)}" for finger in range(sizes.sum_fingers)]
     sweep = f"dc vin {points[0]:.6f} {points[-1] + step / 4:.6f} {step:.6f}"
     lines += ["", ".control", sweep]
     lines += [f"alter vd{copy} dc = {-VDS}" for copy in range(len(alphas))]
-    lines += [f"alter vsd dc = {-VDS}", sweep]
+    lines += [f"alter vsd dc = {-VDS}", f"alter vsdlow dc = {-VDS}", sweep]
     names = []
     for copy in range(len(alphas)):
         lines.append(f"let ron{copy} = {2 * VDS} / (dc2.vd{copy}#branch - dc1.vd{copy}#branch)")
@@ -286,21 +290,23 @@ def sweep_deck(corner: Corner, sizes: Sizes, alphas: list, kit: str = "sky130A",
             lines += [f"let value = ron{copy}[{k}]", f"echo sweep_ron_{copy}_{k} = $&value"]
             names.append(f"sweep_ron_{copy}_{k}")
     lines += [f"let sum_ron = {2 * VDS} / (dc2.vsd#branch - dc1.vsd#branch)", "let value = sum_ron[0]",
-              "echo sweep_sum_ron = $&value", ".endc", ".end"]
-    names.append("sweep_sum_ron")
+              "echo sweep_sum_ron = $&value",
+              f"let sum_ron_low = {2 * VDS} / (dc2.vsdlow#branch - dc1.vsdlow#branch)", "let value = sum_ron_low[0]",
+              "echo sweep_sum_ron_low = $&value", ".endc", ".end"]
+    names += ["sweep_sum_ron", "sweep_sum_ron_low"]
     return "\n".join(lines) + "\n", names
 
 
 def sweep(corner: Corner, sizes: Sizes, alphas: list, folder=None, kit: str = "sky130A",
           pdk_root=None) -> tuple:
-    """Simulated Ron across the input range for each alpha, and the sum-side Ron, in ohm."""
+    """Simulated Ron across the input range for each alpha, and the sum-side Ron at both drives, in ohm."""
     deck, names = sweep_deck(corner, sizes, alphas, kit, pdk_root)
     figures = spice.simulate(deck, names, folder)
     rons = [[figures[f"sweep_ron_{copy}_{k}"] for k in range(RANGE_POINTS)] for copy in range(len(alphas))]
-    for row in rons + [[figures["sweep_sum_ron"]]]:
+    for row in rons + [[figures["sweep_sum_ron"], figures["sweep_sum_ron_low"]]]:
         if any(value <= 0 for value in row):
             raise SizingError(f"{corner.name}: the sweep reads a Ron that is not positive: {row}")
-    return rons, figures["sweep_sum_ron"]
+    return rons, figures["sweep_sum_ron"], figures["sweep_sum_ron_low"]
 
 
 # budgets
@@ -310,8 +316,13 @@ def hand_rons(parameters: Parameters, sizes: Sizes, value: float) -> list:
     return [parameters.main.ron(drive(value, corner.vdd, vin), sizes.main_fingers) for vin in input_range(corner)]
 
 
-def sum_ron(parameters: Parameters, sizes: Sizes) -> float:
-    return parameters.sum.ron(parameters.corner.vdd, sizes.sum_fingers)
+def sum_drive(corner: Corner, value: float = ALPHA_MIN) -> float:
+    """Gate-source voltage of the sum-side switch under a bootstrap of the given alpha."""
+    return drive(value, corner.vdd, vcm(corner))
+
+
+def sum_ron(parameters: Parameters, sizes: Sizes, gate: float | None = None) -> float:
+    return parameters.sum.ron(parameters.corner.vdd if gate is None else gate, sizes.sum_fingers)
 
 
 def load(unit_high: float) -> tuple:
@@ -394,7 +405,10 @@ class CornerResult:
     swept: list
     sum_hand: float
     sum_swept: float
+    sum_hand_low: float = 0.0
+    sum_swept_low: float = 0.0
     tau: float = 0.0
+    tau_low: float = 0.0
     hd3: float = 0.0
     hd3_swept: float = 0.0
 
@@ -446,11 +460,13 @@ def study(corners: list, sizes: Sizes = Sizes(), folder=None, quarter_corner: st
             alphas.append(alpha(cb / 4, cps[corner.name]["total"]))
         if log:
             log(f"sweep at {corner.name}")
-        swept, sum_swept = sweep(corner, sizes, alphas, where(f"{corner.name}/sweep"), kit, pdk_root)
+        swept, sum_swept, sum_swept_low = sweep(corner, sizes, alphas, where(f"{corner.name}/sweep"), kit, pdk_root)
         hand = hand_rons(p, sizes, value)
         offsets = [vin - vcm(corner) for vin in input_range(corner)]
         entry = CornerResult(p, cps[corner.name], value, hand, swept[0], sum_ron(p, sizes), sum_swept)
+        entry.sum_hand_low, entry.sum_swept_low = sum_ron(p, sizes, sum_drive(corner)), sum_swept_low
         entry.tau = settling(max(hand), c_total, entry.sum_hand, c_c1)
+        entry.tau_low = settling(max(hand), c_total, entry.sum_hand_low, c_c1)
         entry.hd3 = hd3_dbc(offsets, hand, c_total)
         entry.hd3_swept = hd3_dbc(offsets, swept[0], c_total)
         result.results[corner.name] = entry
