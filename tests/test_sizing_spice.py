@@ -118,3 +118,9 @@ def test_simulate_fails_on_ngspice_error():
 def test_simulate_fails_on_a_silent_deck():
     with pytest.raises(SpiceError, match="no value printed for own_plate_error_pct"):
         spice.simulate((CASES / "silent_deck.sp").read_text(), ["own_plate_error_pct"])
+
+
+def test_simulate_fails_without_ngspice(monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(SpiceError, match="ngspice is not on PATH"):
+        spice.simulate((CASES / "one_figure_deck.sp").read_text(), ["own_plate_error_pct"])

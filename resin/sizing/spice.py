@@ -171,11 +171,11 @@ def parse(text: str, names: list, source: str = "ngspice output") -> dict:
     return found
 
 
-def simulate(deck: str, names: list, folder: str | os.PathLike | None = None, timeout: int = 300) -> dict:
+def simulate(deck: str, names: list, folder: str | os.PathLike | None = None) -> dict:
     """Run a deck in batch mode and return the figures it prints under the given names."""
     if folder is None:
         with tempfile.TemporaryDirectory(prefix="resin-sizing-") as scratch:
-            return simulate(deck, names, scratch, timeout)
+            return simulate(deck, names, scratch)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -183,11 +183,9 @@ def simulate(deck: str, names: list, folder: str | os.PathLike | None = None, ti
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=timeout)
+                              capture_output=True, text=True)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice ran past {timeout} s on {folder / 'run.sp'}") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     source = str(folder / "run.log")

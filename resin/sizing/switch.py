@@ -1,7 +1,7 @@
 """Ron of the bootstrapped input switch and the sum-side switch, the bootstrap capacitor and the budgets.
 
 An operating-point run of the kit's nfet_01v8_lvt at each corner gives the threshold, the triode
-resistance at a few gate drives, the gate charge and a junction capacitance; a MIM unit is measured
+resistance at a few gate drives, the gate charge and a junction capacitance. A MIM unit is measured
 by an AC run at the same corner. From these the hand formulas give Ron across the input range, the
 boosted node's Cp, the Cb that holds alpha >= 0.9, the settling budget and the differential HD3.
 """
@@ -10,7 +10,7 @@ from __future__ import annotations
 
 import math
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -387,7 +387,7 @@ def finger_study(corner: Corner, sizes: Sizes, value: float, widths=(1.0, 2.0, 3
     top = input_range(corner)[-1]
     for width in widths:
         fingers = round(sizes.main_w / width)
-        other = Sizes(**{**sizes.__dict__, "main_finger": width, "main_fingers": fingers})
+        other = replace(sizes, main_finger=width, main_fingers=fingers)
         where = None if folder is None else Path(folder) / f"finger_{width:g}"
         parameters = measure(corner, other, where, kit, pdk_root)
         rows.append((width, fingers, parameters.main.ron(drive(value, corner.vdd, top), fingers)))
@@ -442,7 +442,7 @@ def study(corners: list, sizes: Sizes = Sizes(), folder=None, quarter_corner: st
     cps = {name: boosted_cp(p, sizes) for name, p in parameters.items()}
     if choose_cb:
         units = choose_cb_units([(p.unit_c, cps[name]["total"]) for name, p in parameters.items()])
-        sizes = Sizes(**{**sizes.__dict__, "cb_units": units})
+        sizes = replace(sizes, cb_units=units)
     highs = [p.unit_c for p in parameters.values() if p.corner.cap == "high"]
     if not highs:
         raise SizingError("no corner with cap = high, so the load cannot be set")
