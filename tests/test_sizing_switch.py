@@ -238,12 +238,13 @@ def test_read_parameters_refuses_figures_of_the_wrong_sign(change, message):
 def test_read_parameters_refuses_a_missing_figure():
     values = figures()
     del values["unit_c"]
-    with pytest.raises(KeyError):
+    with pytest.raises(SizingError, match="tt: the operating-point run gave no unit_c"):
         switch.read_parameters(spice.corner("tt"), values, switch.Sizes())
 
 
 def test_decks_start_with_their_title_and_print_every_figure():
     corner, sizes = spice.corner("ss_lv_cold"), switch.Sizes()
+    assert sorted(switch.parameter_deck(corner, sizes)[1]) == sorted(switch.parameter_names())
     for deck, names in (switch.parameter_deck(corner, sizes), switch.sweep_deck(corner, sizes, [0.93, 0.78])):
         assert deck.startswith("* ") and "ss_lv_cold" in deck.splitlines()[0]
         assert deck.rstrip().endswith(".end")

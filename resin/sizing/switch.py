@@ -9,7 +9,6 @@ boosted node's Cp, the Cb that holds alpha >= 0.9, the settling budget and the d
 from __future__ import annotations
 
 import math
-import os
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -17,7 +16,7 @@ import numpy as np
 
 from resin.cells.common import ParameterError
 from resin.sizing import spice
-from resin.sizing.spice import Corner, SpiceError
+from resin.sizing.spice import Corner
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -90,10 +89,10 @@ class Sizes:
 
 @dataclass(frozen=True)
 class Fit:
-    """Triode resistance of one finger, Ron (Vgs - Vth) = a + b (Vgs - Vth).
+    """Triode resistance of one finger, Ron (Vgs - Vth) = a + b (Vgs - Vth), with Vth from the model.
 
-    a is 1/beta and b lumps mobility degradation with the series resistance, so the fit holds
-    the measured Ron over the drives it was taken at.
+    a is 1/beta. b comes out negative, because the model's Vth lies below the threshold that the
+    triode curve extrapolates to, and it also takes up mobility degradation and series resistance.
     """
 
     vth: float
@@ -195,6 +194,12 @@ def parameter_deck(corner: Corner, sizes: Sizes, kit: str = "sky130A", pdk_root=
     return "\n".join(lines) + "\n", names
 
 
+def parameter_names() -> list:
+    fits = [f"{device}_{what}_{k}" for k in range(len(MAIN_DRIVES)) for device in ("main", "sum")
+            for what in ("vth", "ron")]
+    return fits + ["junction_c", "gate_q", "unit_c"]
+
+
 def fit(drives, vths, rons) -> Fit:
     """Least-squares line through Ron (Vgs - Vth) against Vgs - Vth."""
     vth = float(np.mean(vths))
@@ -208,6 +213,9 @@ def fit(drives, vths, rons) -> Fit:
 
 
 def read_parameters(corner: Corner, figures: dict, sizes: Sizes) -> Parameters:
+    missing = [name for name in parameter_names() if name not in figures]
+    if missing:
+        raise SizingError(f"{corner.name}: the operating-point run gave no {', '.join(missing)}")
     count = range(len(MAIN_DRIVES))
     main = fit([share * corner.vdd for share in MAIN_DRIVES], [figures[f"main_vth_{k}"] for k in count],
                [figures[f"main_ron_{k}"] for k in count])
