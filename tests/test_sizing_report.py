@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -44,7 +46,7 @@ def test_report_says_it_is_generated_and_names_its_command():
 def test_report_flags_alpha_just_below_the_limit():
     text = report.rst(fake_study(alpha_low=0.8999), ktc.tables())
     assert "A budget or the 20 % agreement is missed at ss_lv_cold" in text
-    assert "     - 0.8999\n     - no\n" in text
+    assert re.search(r"     - 0\.8999\n     - -?\d+\.\d\n     - no\n", text)
     assert "The least alpha is 0.8999 at ss_lv_cold." in text
 
 
@@ -58,6 +60,12 @@ def test_report_flags_the_weak_sum_drive_just_over_the_budget():
     text = report.rst(fake_study(tau_weak=1.1801e-9), ktc.tables())
     assert "     - 0.400\n     - 320\n     - 1.180\n     - no\n" in text
     assert "A budget or the 20 % agreement is missed at tt, ss_lv_cold" in text
+
+
+def test_cp_margin_is_zero_at_the_limit():
+    assert report.cp_margin(9, 30e-15, 30e-15) == pytest.approx(0.0, abs=1e-20)
+    assert report.cp_margin(8, 30e-15, 20e-15) == pytest.approx(240e-15 / 9 - 20e-15)
+    assert switch.alpha(270e-15, 30e-15) == pytest.approx(0.9)
 
 
 def test_command_fails_without_the_kit(tmp_path, monkeypatch, capsys):

@@ -82,21 +82,34 @@ def sum_table(study: switch.Study) -> Table:
                   "faster with a weak driver than the main switch's does."])
 
 
+def cp_margin(units: int, unit_c: float, cp: float, limit: float = switch.ALPHA_MIN) -> float:
+    """Cp that may be added before alpha falls below the limit, in F."""
+    return units * unit_c * (1 / limit - 1) - cp
+
+
 def cb_table(study: switch.Study) -> Table:
     rows = []
+    units = study.sizes.cb_units
     for name, r in study.results.items():
         others = r.cp["input-side device gate"] + r.cp["bulk tie gate"]
-        cb = study.sizes.cb_units * r.parameters.unit_c
+        cb = units * r.parameters.unit_c
         rows.append([name, femto(r.cp["main switch gate"]), femto(others), femto(r.cp["cascode drain junction"]),
                      femto(r.cp["wiring"]), femto(r.cp["total"]), femto(r.parameters.unit_c), femto(cb),
-                     f"{r.alpha:.4f}", verdict(switch.alpha_flag(r.alpha))])
+                     f"{r.alpha:.4f}", femto(cp_margin(units, r.parameters.unit_c, r.cp["total"])),
+                     verdict(switch.alpha_flag(r.alpha))])
     least, value = switch.worst({name: r.alpha for name, r in study.results.items()}, greatest=False)
+    tight = study.results[least]
+    margins = [cp_margin(count, tight.parameters.unit_c, tight.cp["total"]) for count in (units, units + 1)]
     return Table("Boosted node and bootstrap capacitor", COMMAND, every_corner(study),
                  ["corner", "main gate (fF)", "other gates (fF)", "junction (fF)", "wiring (fF)", "Cp (fF)",
-                  "MIM unit (fF)", "Cb (fF)", "alpha", "alpha >= 0.9"], rows,
+                  "MIM unit (fF)", "Cb (fF)", "alpha", "Cp margin (fF)", "alpha >= 0.9"], rows,
                  [f"The least alpha is {value:.4f} at {least}. The other gates are the input-side device "
                   f"({study.sizes.input_device:g} um) and the bulk tie ({study.sizes.bulk_tie:g} um), and "
-                  f"the junction is the drain of the {study.sizes.cascode_drain:g} um protection device."])
+                  f"the junction is the drain of the {study.sizes.cascode_drain:g} um protection device. "
+                  f"The margin is the Cp that may be added before alpha falls below 0.9. At {least} it is "
+                  f"{femto(margins[0])} fF with {units} units and would be {femto(margins[1])} fF with "
+                  f"{units + 1}, so the extracted wiring of the boosted node decides whether a unit must "
+                  f"be added."])
 
 
 def quarter_table(study: switch.Study) -> Table:
