@@ -195,10 +195,12 @@ def introduction(study: switch.Study) -> list:
         "",
         "At each corner an ngspice operating-point run of one finger in deep triode (Vds = 5 mV) gives the "
         "model's threshold and Ron at five gate drives. We fit Ron (Vgs - Vth) = a + b (Vgs - Vth) over those "
-        "drives, which gives the hand formula Ron = a / (Vgs - Vth) + b per finger. The slope a is 1/beta. "
+        "drives, which gives the hand formula Ron = a / (Vgs - Vth) + b per finger. The term a is 1/beta. "
         "The offset b comes out negative, because the model's Vth lies below the threshold extrapolated "
         "from the triode curve, and it also takes up mobility degradation and the series resistance. The "
-        "sum-side finger is fitted the same way with its source at vcm and its bulk at vss.",
+        "sum-side finger is fitted the same way with its source at vcm and its bulk at vss. The corners "
+        "are read from signoff/sampler.limits.toml, and a corner with high or low res and cap takes the "
+        "kit's section of its process with the high or low parameter files of the combined library.",
         "",
         "Cp of the boosted node counts the gates on it (main switch, input-side device and bulk tie), the "
         "drain junction of the protection device and a wiring estimate. The gate charge is integrated from a "
