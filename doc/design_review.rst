@@ -37,7 +37,9 @@ keys until their tests run.
        tracking. Ron x W is then 1.9 to 2.8 kohm um at ss and 1.08 V.
      - The Ron table of the sizing report in part 4 and the schematic benches
        at ss_lv_cold in part 5.
-     - Open
+     - Open. ``doc/sizing.rst`` gives 169 ohm for 10 um at ss_lv_cold with
+       the gate at vcm + VDD, and 389 ohm if the shared driver reaches only
+       0.9 (vcm + VDD). The schematic benches are not built yet.
    * - ``resin:review:held_output_read``
      - Benches that read the in-side plates pass a block that stores no charge.
      - After the sum plates open, the main switch settles xp to vin again. A
@@ -98,7 +100,9 @@ keys until their tests run.
        and HD2 under mismatch has its own budget of -70 dBc at 3 sigma.
      - The sizing code against an ngspice sweep within 20 % in part 4, and the
        mc_yield row with its 500-sample target in part 7.
-     - Open
+     - Open. ``doc/sizing.rst`` gives 159 to 182 ohm for 12 um at
+       ss_lv_cold, within 2.7 % of an ngspice sweep at every corner. The
+       mc_yield row is not built yet.
    * - ``resin:review:router_reach``
      - The summing plates were out of the router's reach.
      - The capm plate is contacted only through met4, and the router works on
