@@ -5,9 +5,9 @@ PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nfet_u4_nring nfet_dnw \
          nmirror_1to4 pmirror_1to4 npair_abba mim_b1c1 mim_dac
-# cells that must hold a guard ring, and those that must hold a MIM array
-RING_CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nfet_u4_nring nfet_dnw \
-              nmirror_1to4 pmirror_1to4 npair_abba
+# cells with the number of guard rings each must hold, and the cells that must hold a MIM array
+RING_CELLS := nfet_u4=1 nfet_u8=1 pfet_u4=1 nfet_min=1 nfet_odd=1 pfet_long=1 pfet_wide=1 \
+              nfet_u4_nring=2 nfet_dnw=3 nmirror_1to4=1 pmirror_1to4=1 npair_abba=1
 MIM_CELLS := mim_b1c1 mim_dac
 BENCH_CELLS := nfet_u4 nfet_u8 pfet_u4 nmirror_1to4 pmirror_1to4 npair_abba mim_b1c1 mim_dac
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -22,7 +22,10 @@ implant, or under both, fails.
 
 A ring broken into pieces that each hold nothing is not seen as a ring at all,
 so a cell that must have one is named with ``--expect-ring CELL``, and then a
-missing ring fails. The Makefile names every cell of RING_CELLS this way.
+missing ring fails. A cell with several rings can lose one of them that way
+while the others still pass, so ``--expect-ring CELL=N`` also fails the cell
+unless exactly N rings are found. The Makefile names every cell of RING_CELLS
+with its count (three for nfet_dnw, two for nfet_u4_nring, one elsewhere).
 
 Capacitor groups
 ----------------

@@ -409,6 +409,35 @@ def test_cli_one_bad_file_among_good_ones_fails(sky130, tmp_path):
     assert "checks FAIL, 1 of 2 files pass" in out
 
 
+def ring_and_loose_sides(tech):
+    """A closed ring, and round it a second ring cut at its four corners into bars that hold nothing."""
+    layout, cell = ring_cell(tech, name="two_rings")
+    for side in ((-1.5, -1.5, 5.5, -1.16), (-1.5, 4.16, 5.5, 4.5),
+                 (-1.5, -0.8, -1.16, 3.8), (5.16, -0.8, 5.5, 3.8)):
+        draw(layout, cell, tech, "tap", side)
+        draw(layout, cell, tech, "psdm", (side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125))
+    return layout
+
+
+def test_ring_cut_into_loose_sides_fails_only_with_its_count(sky130, tmp_path):
+    # The cut ring is not seen as a ring at all, so only the expected count catches it.
+    gds = write(ring_and_loose_sides(sky130), tmp_path / "two.gds")
+    status, out = run_check("--expect-ring", "two_rings", gds)
+    assert status == 0, out
+    status, out = run_check("--expect-ring", "two_rings=2", gds)
+    assert status == 1
+    assert "1 guard rings found where 2 were expected, FAIL" in out
+    status, out = run_check("--expect-ring", "two_rings=1", gds)
+    assert status == 0, out
+
+
+@pytest.mark.parametrize("entry", ["two_rings=0", "two_rings=two", "=2"])
+def test_garbled_ring_count_is_refused(sky130, tmp_path, entry):
+    gds = write(ring_and_loose_sides(sky130), tmp_path / "two.gds")
+    status, out = run_check("--expect-ring", entry, gds)
+    assert status == 2
+
+
 def test_cli_refuses_a_missing_kit(sky130, tmp_path):
     gds = write(ring_cell(sky130)[0], tmp_path / "ring.gds")
     status, out = run_check("--kit", "nokit", gds)

@@ -11,7 +11,18 @@ def verdict(passed: bool) -> str:
     return "PASS" if passed else "FAIL"
 
 
-def check_file(path: str, tech, expect_ring: set, expect_mim: set) -> tuple[str, bool]:
+def ring_counts(entries: list) -> dict:
+    """CELL or CELL=N from the command line: the cell's ring count, None where any count of one or more will do."""
+    counts = {}
+    for entry in entries:
+        name, _, count = entry.partition("=")
+        if not name or (count and not count.isdigit()) or count == "0":
+            raise ValueError(f"--expect-ring takes CELL or CELL=N with N a whole number of at least 1, got {entry!r}")
+        counts[name] = int(count) if count else None
+    return counts
+
+
+def check_file(path: str, tech, expect_ring: dict, expect_mim: set) -> tuple[str, bool]:
     """Print the rings and groups of one GDS file; return its top cell name and whether it passed."""
     layout, top = read_top(path)
     print(f"{top.name} ({path})")
@@ -30,6 +41,10 @@ def check_file(path: str, tech, expect_ring: set, expect_mim: set) -> tuple[str,
         missing = top.name in expect_ring
         print(f"  no guard ring{', one was expected, FAIL' if missing else ''}")
         passed &= not missing
+    wanted = expect_ring.get(top.name)
+    if rings and wanted is not None and len(rings) != wanted:
+        print(f"  {len(rings)} guard rings found where {wanted} were expected, FAIL")
+        passed = False
 
     array = find_array(layout, top, tech)
     if array is None:
@@ -62,23 +77,24 @@ def main(argv=None) -> int:
                     "group's centroid lies on the array centre. A file with neither passes "
                     "unless its top cell is named by --expect-ring or --expect-mim.")
     parser.add_argument("gds", nargs="+", help="GDS files, each with one top cell")
-    parser.add_argument("--expect-ring", action="append", default=[], metavar="CELL",
-                        help="fail if this top cell holds no guard ring (repeatable)")
+    parser.add_argument("--expect-ring", action="append", default=[], metavar="CELL[=N]",
+                        help="fail if this top cell holds no guard ring, or not exactly N (repeatable)")
     parser.add_argument("--expect-mim", action="append", default=[], metavar="CELL",
                         help="fail if this top cell holds no MIM capacitor (repeatable)")
     parser.add_argument("--kit", default="sky130A")
     args = parser.parse_args(argv)
 
     try:
+        expect_ring = ring_counts(args.expect_ring)
         tech = kit.load(args.kit)
-    except kit.KitError as error:
+    except (ValueError, kit.KitError) as error:
         print(f"checks: {error}", file=sys.stderr)
         return 2
 
     seen, failed, unreadable = set(), [], []
     for path in args.gds:
         try:
-            name, passed = check_file(path, tech, set(args.expect_ring), set(args.expect_mim))
+            name, passed = check_file(path, tech, expect_ring, set(args.expect_mim))
         except ReadError as error:
             print(f"{error}, FAIL")
             unreadable.append(path)
@@ -87,7 +103,7 @@ def main(argv=None) -> int:
         if not passed:
             failed.append(name)
 
-    absent = sorted((set(args.expect_ring) | set(args.expect_mim)) - seen)
+    absent = sorted((set(expect_ring) | set(args.expect_mim)) - seen)
     for name in absent:
         print(f"checks: expected cell {name} is in none of the files", file=sys.stderr)
 
