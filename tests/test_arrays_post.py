@@ -1,8 +1,7 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
+import post_scripts
 import pytest
 
 BENCHES = Path(__file__).parents[1] / "benches"
@@ -20,11 +19,7 @@ def log(p=None, n=None, extra=""):
 
 
 def run_post(tmp_path, text):
-    if text is not None:
-        (tmp_path / "run.log").write_text(text)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    return subprocess.run([sys.executable, str(BENCHES / "arrays_post.py")],
-                          env=env, capture_output=True, text=True)
+    return post_scripts.run_post("arrays_post.py", tmp_path, text)
 
 
 def test_one_heavy_unit_against_its_side_mean():

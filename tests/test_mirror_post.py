@@ -1,8 +1,7 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
+import post_scripts
 import pytest
 
 BENCHES = Path(__file__).parents[1] / "benches"
@@ -28,11 +27,7 @@ def test_worst_is_the_larger_error_in_either_order(values, cell, worst):
 
 
 def run_post(tmp_path, text):
-    if text is not None:
-        (tmp_path / "run.log").write_text(text)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    return subprocess.run([sys.executable, str(BENCHES / "mirror_post.py")],
-                          env=env, capture_output=True, text=True)
+    return post_scripts.run_post("mirror_post.py", tmp_path, text)
 
 
 def test_error_just_past_the_limit_is_printed_unrounded(tmp_path):
