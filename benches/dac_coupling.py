@@ -1,15 +1,14 @@
 """Each DAC drive net's extracted coupling to its common plate, and the spread per side."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
+
+from spice_values import spice_value
 
 SIDES = {"p": "sump", "n": "sumn"}
 UNITS = 8
 BUDGET_AF = 10.0
-SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fapnum]?)f?$", re.IGNORECASE)
 
 
 class NetlistError(RuntimeError):
@@ -17,11 +16,10 @@ class NetlistError(RuntimeError):
 
 
 def farads(text: str) -> float:
-    match = VALUE.match(text)
-    if not match:
-        raise NetlistError(f"unreadable capacitance {text!r}")
-    number, prefix = match.groups()
-    return float(number) * SCALE[prefix.lower()]
+    try:
+        return spice_value(text)
+    except ValueError:
+        raise NetlistError(f"unreadable capacitance {text!r}") from None
 
 
 def couplings(text: str) -> dict:

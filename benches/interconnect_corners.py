@@ -16,6 +16,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from spice_values import spice_value
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "primitives.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -28,9 +30,6 @@ LAYERS = {1: "li1", 2: "met1", 3: "met2", 4: "met3", 5: "met4", 6: "met5"}
 WIRING_LAYERS = ("li1", "met1", "met2", "met3", "met4")
 CAP_TABLES = ("OVER", "UNDER", "OVERUNDER")
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 NGSPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
 
@@ -40,11 +39,10 @@ class CornerError(RuntimeError):
 
 
 def spice_number(text: str) -> float:
-    match = NUMBER.match(text)
-    if not match:
-        raise CornerError(f"unreadable value {text!r}")
-    number, suffix = match.groups()
-    return float(number) * (SUFFIX[suffix.lower()] if suffix else 1.0)
+    try:
+        return spice_value(text)
+    except ValueError:
+        raise CornerError(f"unreadable value {text!r}") from None
 
 
 def need_factor(name: str, value: float) -> float:
