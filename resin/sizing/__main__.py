@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from resin.cells.common import ParameterError
-from resin.sizing import report, spice, switch
+from resin.sizing import ktc, report, spice, switch
 
 
 def main(argv=None) -> int:
@@ -17,14 +17,13 @@ def main(argv=None) -> int:
 
     start = time.monotonic()
     try:
-        from resin.sizing import ktc
         ktc_tables = ktc.tables()
         corners = spice.corners()
         spice.kit_library(args.kit)
         study = switch.study(corners, folder=args.runs, kit=args.kit, widths=(1.0, 2.0, 3.0),
                              log=lambda text: print(f"sizing: {text}", file=sys.stderr))
         text = report.rst(study, ktc_tables)
-    except (spice.SpiceError, switch.SizingError, ParameterError, ImportError, ValueError) as error:
+    except (spice.SpiceError, switch.SizingError, ParameterError, ValueError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2
     out = Path(args.out)
