@@ -43,7 +43,7 @@ build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units
     benches/arrays.sp benches/arrays_post.py
 
 build/signoff/sampler.verdict: build/spice/sampler.spice benches/thd.sp benches/thd_post.py \
-    benches/settle.sp benches/settle_post.py benches/stress.py
+    benches/settle.sp benches/settle_post.py benches/stress.py benches/mc.sp benches/mc_post.py
 
 build/signoff/%.verdict: signoff/%.toml signoff/pending
 	@mkdir -p $(@D)
@@ -124,3 +124,17 @@ test: cells
 
 clean:
 	rm -rf build
+
+# 500 fixed-seed mc samples at ss_lv_cold, outside CI, about 6 CPU hours on the schematic
+MC_SAMPLES := 500
+MC_JOBS ?= 2
+.PHONY: mc500
+mc500: build/reports/mc500.txt
+
+build/reports/mc500.txt: build/spice/sampler.spice benches/mc.sp benches/mc_post.py benches/mc_yield.py \
+    signoff/sampler.toml signoff/sampler.limits.toml
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim signoff/sampler.toml mc --corner ss_lv_cold --samples $(MC_SAMPLES) -j $(MC_JOBS) \
+	  --out build/signoff/mc500 > build/signoff/mc500.txt
+	$(PYTHON) benches/mc_yield.py build/signoff/mc500/spec/mc $(MC_SAMPLES) > $@
+	cat $@

@@ -694,6 +694,70 @@ before Minput lifts it to vcm. As a second reading,
 |Vgs| and 1.6976 V for |Vgd|, against 1.7025 V and 1.6970 V from the node
 table.
 
+Monte Carlo
+~~~~~~~~~~~
+
+The mc_yield row asks that at least 38 of 40 fixed-seed samples at ss_lv_cold
+meet both the thd and the settling rows. ``mc.sp`` makes each sample in one
+transient. The input holds -0.5 V differential until mid-hold at 75 ns and then
+steps to +0.5 V, and the error across each array is read at 92.2 ns, as in the
+settle bench. At 100 ns the 1.0 Vpp differential tone of the thd bench takes
+over from its crest, so the input has no second jump. Three tone periods are
+left to warm up, and the 128 mid-hold samples from 175 ns to 3350 ns make the
+THD record. The whole transient runs with the thd bench's 50 ps maximum step
+and reltol = 1e-4.
+
+``mc_post.py`` reads the two settling errors from run.log and the mid-hold
+samples from ``mc_samples.txt``, takes the THD of each array with the FFT of
+``thd_post.py``, and prints ``meets = 1`` only when the worse THD is at or
+below the thd row's limit and the worse error is at or below the settling
+row's. It reads both limits from ``signoff/sampler.limits.toml`` with tomllib
+and fails when either row, its figure name or its max is missing. The worse
+THD and the worse error are printed beside mc.meets as ``thd_dbc`` and
+``error_pct``, so the samples show that mismatch moves them.
+
+Without mismatch (``signoff sim signoff/sampler.toml mc --corner ss_lv_cold
+--samples 0``) the mc bench reads -94.34 dBc and 1.34e-06 % of full scale. The
+thd bench at the same corner and step reads -94.55 dBc and the settle bench
+(10 ps) 1.9e-07 %. The 50 ps step reads the settling error several times too
+high and the THD a few dB too high, which is on the safe side for both rows.
+Two mismatch samples at both steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - thd_dbc, 50 ps
+     - thd_dbc, 10 ps
+     - error_pct, 50 ps
+     - error_pct, 10 ps
+   * - 1
+     - -98.909
+     - -102.154
+     - 1.34e-06
+     - 4.88e-07
+   * - 2
+     - -97.466
+     - -102.411
+     - 5.29e-06
+     - 9.53e-08
+
+The 50 ps figures come from ``make mc500`` (samples 1 and 2 of the 500) and
+the 10 ps figures from ``signoff sim signoff/sampler.toml mc --corner
+ss_lv_cold --samples 2 --at tmax=10p``. The fine step moves each figure by
+less than 5 dB and 1e-05 %, against margins of more than 37 dB and 0.049 %, so
+CI keeps 50 ps. One sample takes 44.0 s of wall time on one core at 50 ps
+(``signoff sim ... mc --corner ss_lv_cold --samples 0 -j 1``, the whole
+command) and about 160 s at 10 ps.
+
+``make mc500`` runs 500 samples with the same seeds outside CI,
+``signoff sim signoff/sampler.toml mc --corner ss_lv_cold --samples 500``, and
+``mc_yield.py`` reports the yield of the thd and settling rows and of mc.meets
+from the post.log of every sample folder. It fails when a sample folder is
+missing or a figure cannot be read, and when a sample's mc.meets disagrees
+with its own two figures. It also prints the worst second harmonic of the 500
+records, against the -70 dBc that the sizing allows HD2 under mismatch.
+
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
