@@ -14,6 +14,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := $(wildcard resin/*.py resin/cells/*.py resin/route/*.py)
 FLOOR_CORNERS := tt:1.2:27 ss:1.08:-40 ff:1.32:125
+KTC_CORNERS := tt:tt:1.2:27 ss_cold:ss:1.2:-40 ss_hot:ss:1.2:125 ff_cold:ff:1.2:-40 ff_hot:ff:1.2:125 \
+               sf_cold:sf:1.2:-40 sf_hot:sf:1.2:125 fs_cold:fs:1.2:-40 fs_hot:fs:1.2:125 ss_lv_cold:ss:1.08:-40
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
 .PHONY: all test cells clean sizing
@@ -21,7 +23,8 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
      build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/dac_coupling.txt \
-     build/reports/interconnect_corners.txt build/reports/dac_coupling_routed.txt build/reports/routes.txt
+     build/reports/interconnect_corners.txt build/reports/dac_coupling_routed.txt build/reports/routes.txt \
+     build/reports/ktc_channel.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -43,7 +46,7 @@ build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units
     benches/arrays.sp benches/arrays_post.py
 
 build/signoff/sampler.verdict: build/spice/sampler.spice benches/thd.sp benches/thd_post.py \
-    benches/settle.sp benches/settle_post.py benches/stress.py
+    benches/settle.sp benches/settle_post.py benches/stress.py benches/ktc.sp benches/ktc_post.py
 
 build/signoff/%.verdict: signoff/%.toml signoff/pending
 	@mkdir -p $(@D)
@@ -64,6 +67,22 @@ build/reports/licon_floor.txt: benches/licon_floor.sp
 	  linear=$$(sed -n 's/^linear_loss_pct = //p' build/reports/floor/$$1.out); \
 	  [ -n "$$value" ] && [ -n "$$linear" ] || { echo "no loss figures at $$1" >&2; exit 1; }; \
 	  echo "$$1 vdd=$$2 temp=$$3 floor_loss_pct = $$value linear_loss_pct = $$linear"; \
+	done > $@
+	cat $@
+
+# noise of one nfet_01v8_lvt finger at Vds = 0 over a resistor's kT/C, plain ngspice at every corner
+build/reports/ktc_channel.txt: benches/ktc_channel.sp
+	@mkdir -p build/reports/ktc_channel
+	for corner in $(KTC_CORNERS); do \
+	  set -- $$(echo $$corner | tr ':' ' '); \
+	  sed -e '1a .lib "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" '$$2 \
+	      -e '1a .temp '$$4 -e 's/^\.param vdd=.*/.param vdd='$$3'/' $< > build/reports/ktc_channel/$$1.sp; \
+	  (cd build/reports/ktc_channel && ngspice -b $$1.sp > $$1.out 2>&1) || exit 1; \
+	  dc=$$(sed -n 's/^dc_ratio = //p' build/reports/ktc_channel/$$1.out); \
+	  track=$$(sed -n 's/^track_ratio = //p' build/reports/ktc_channel/$$1.out); \
+	  echo "$$dc $$track" | grep -Eqx '[0-9]+\.[0-9]*([eE][-+]?[0-9]+)? [0-9]+\.[0-9]*([eE][-+]?[0-9]+)?' \
+	    || { echo "no noise ratios at $$1" >&2; exit 1; }; \
+	  echo "$$1 dc_ratio = $$dc track_ratio = $$track"; \
 	done > $@
 	cat $@
 
