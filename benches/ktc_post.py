@@ -30,7 +30,7 @@ def read_wide(text: str) -> dict:
 def read_shares(text: str, array: str) -> float:
     """The array's total output noise in V^2, after checking that no device adds a negative or nan share."""
     total = None
-    shares = 0
+    share_count = 0
     for line in text.splitlines():
         match = SHARE.match(line)
         if not match or not match.group(1).startswith(OUTPUT):
@@ -47,10 +47,10 @@ def read_shares(text: str, array: str) -> float:
                 raise BenchError(f"{array}: {OUTPUT} is printed twice")
             total = value
         else:
-            shares += 1
+            share_count += 1
     if total is None:
         raise BenchError(f"no {OUTPUT} for {array}")
-    if shares == 0:
+    if share_count == 0:
         raise BenchError(f"no device shares for {array}, so their signs cannot be checked")
     if not total > 0:
         raise BenchError(f"{array}: {OUTPUT} = {total} is not positive")

@@ -427,10 +427,11 @@ Benches
 The thd, settling and stress rows of ``signoff/sampler.limits.toml`` are
 measured by three benches in ``benches/``, which
 ``signoff run signoff/sampler.toml`` runs at every corner of the limits file.
-Until the layout exists they run on the schematic's netlist. Every bench clocks
-the block as described under Clock timing, from ideal sources with 50 ps edges
-and the first rising edge at 7.5 ns, and ties the sixteen DAC drive nets to
-vcm.
+Until the layout exists they run on the schematic's netlist. A fourth bench,
+ktc, measures the stretch row ktc_snr, which is printed and gates nothing. The
+thd, settle and stress benches clock the block as described under Clock
+timing, from ideal sources with 50 ps edges and the first rising edge at
+7.5 ns. Every bench ties the sixteen DAC drive nets to vcm.
 
 .. list-table::
    :header-rows: 1
@@ -451,6 +452,10 @@ vcm.
      - ``stress.py``, a command bench
      - stress.vgs_vgd_max_v
      - the gate, source and drain of every MOSFET
+   * - ktc
+     - ``ktc.sp``, ``ktc_post.py``
+     - ktc.snr_db
+     - the noise across b1 and across c1 while tracking, integrated over frequency
 
 The thd and settle benches read the held output as the voltage across each
 array, as defined under Operation, never the in-side plates alone, and their
@@ -694,6 +699,94 @@ before Minput lifts it to vcm. As a second reading,
 |Vgs| and 1.6976 V for |Vgd|, against 1.7025 V and 1.6970 V from the node
 table.
 
+kT/C noise
+~~~~~~~~~~
+
+``ktc.sp`` holds the block in track with phi1 and phi1e tied to vdd, and puts
+both inputs and the DAC drives at vcm. Four voltage-controlled sources in the
+deck form the voltage across each array on each side, and the noise output is
+the difference of the two sides, (v(xp) - v(b1p)) - (v(xn) - v(b1n)) for b1 and
+the same for c1. ngspice's ``noise`` integrates each from 1 Hz to 100 THz at
+50 points a decade. The deck sets ``sqrnoise``, so the totals and every
+device's share are in V^2 and a negative share would keep its sign. The shares
+go to ``ktc_b1.txt`` and ``ktc_c1.txt``. A second pair of runs from 0.1 Hz to
+1 PHz gives the same noise with a decade more at each end.
+
+``ktc_post.py`` refers the two figures to the input as eq. (4) of
+``doc/sizing.rst`` does. Each array holds a sample in each of the two clock
+phases, so the in-band noise is 2 (v_b1^2 + v_c1^2) / OSR at OSR 16, and the
+SNR is 10 log10(0.5 x 0.5^2 / noise) for a 1.0 Vpp differential sine. With
+kT/C on each side, v_b1^2 is 2kT/C_b1, and the bench's noise becomes eq. (4)
+exactly as ``resin/sizing/ktc.py`` reads it, with 4kT/CA the differential noise
+of both half circuits over both phases and V_IN the differential peak. The
+script fails the run if any share is negative, nan or unreadable, if a total is
+missing, or if the wider band moves either array's noise by more than 0.1 %.
+At every corner the wider band moves it by at most 0.025 % (ss_lv_cold), and no
+share is negative or nan.
+
+The bench reads higher than eq. (4). At tt one 3.725 um MIM unit of the kit is
+30.03 fF (an AC run in ``tests/test_ktc_bench.py``), so eq. (4) on the drawn
+arrays gives 73.16 dB, while the bench gives 74.24 dB. That test allows 1 dB
+and fails by 0.08 dB. The cause is the kit's channel noise. A conductance G at
+Vds = 0 is in thermal equilibrium and must give 4kTG, and then any network of
+switches and capacitors gives exactly kT/C. ``benches/ktc_channel.sp`` puts one
+2 um finger of nfet_01v8_lvt at Vds = 0 into 1 pF and divides its integrated
+noise by that of a resistor into the same 1 pF, and
+``make build/reports/ktc_channel.txt`` runs it at every corner. The kit's model
+(tnoimod = 1) gives 0.74 to 0.86 of kT/C with the gate at vdd and 0.84 to 0.88
+with the gate at vcm + 0.9 VDD. A 300 ohm resistor in place of the finger
+reads 0.999997 at tt (``tests/test_ktc_channel.py``).
+At tt the ratio of 0.786 accounts for 1.05 dB of the 1.08 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gate at vdd
+     - gate at vcm + 0.9 VDD
+   * - tt
+     - 0.786
+     - 0.861
+   * - ss_cold
+     - 0.741
+     - 0.850
+   * - ss_hot
+     - 0.825
+     - 0.879
+   * - ff_cold
+     - 0.747
+     - 0.836
+   * - ff_hot
+     - 0.854
+     - 0.869
+   * - sf_cold
+     - 0.749
+     - 0.836
+   * - sf_hot
+     - 0.856
+     - 0.871
+   * - fs_cold
+     - 0.740
+     - 0.848
+   * - fs_hot
+     - 0.823
+     - 0.877
+   * - ss_lv_cold
+     - 0.740
+     - 0.851
+
+The gate drive matters because of the operating point. The bootstrap
+capacitors hold no charge in a DC solution, so the boosted gates settle near
+vdd and not near vin + alpha VDD as they do while tracking. An operating-point
+run of the deck at tt, with the gate nodes printed, put the input switch gates
+at 1.1995 V and sum_gate at 1.1991 V. kT/C does not depend on the switch
+resistance, but the model's shortfall does depend on the drive, so the bench
+overstates the SNR by 0.73 to 1.35 dB. The finger's ratios with the gate at
+the tracking level correspond to 0.56 to 0.78 dB, so a bench that reached the
+tracking operating point would still read high. We treat eq. (4) on the
+corner's capacitance as the physical figure, and the bench as the check that
+no device adds noise beyond kT/C.
+
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -770,6 +863,91 @@ met on the schematic at every corner and open only for the missing layout.
      - 1.9e-07
      - 1.557
      - xdut.xdriver.xmlink_down (vgs)
+
+The ktc bench ran at every corner with
+``signoff sim signoff/sampler.toml ktc -j 2 --out build/signoff/ktc_all``, in
+5.8 s of wall time. One run takes 1.7 to 1.9 s on one core
+(``signoff sim signoff/sampler.toml ktc --corner tt -j 1``). The noise columns
+are the rms differential noise across each array. The eq. (4) column takes the
+MIM unit of the corner from the Cb table of ``doc/sizing.rst`` (30.0, 35.1 or
+25.4 fF) and the corner's temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - b1 (uV rms)
+     - c1 (uV rms)
+     - ktc.snr_db (dB)
+     - eq. (4) (dB)
+     - bench minus eq. (4) (dB)
+   * - tt
+     - 163.88
+     - 104.04
+     - 74.24
+     - 73.16
+     - +1.08
+   * - ss_cold
+     - 129.69
+     - 82.22
+     - 76.28
+     - 74.94
+     - +1.34
+   * - ss_hot
+     - 178.96
+     - 113.56
+     - 73.48
+     - 72.61
+     - +0.86
+   * - ff_cold
+     - 152.72
+     - 97.02
+     - 74.85
+     - 73.53
+     - +1.32
+   * - ff_hot
+     - 213.50
+     - 135.69
+     - 71.94
+     - 71.21
+     - +0.73
+   * - sf_cold
+     - 140.23
+     - 88.95
+     - 75.60
+     - 74.25
+     - +1.34
+   * - sf_hot
+     - 196.21
+     - 124.60
+     - 72.67
+     - 71.93
+     - +0.74
+   * - fs_cold
+     - 140.08
+     - 88.88
+     - 75.60
+     - 74.25
+     - +1.35
+   * - fs_hot
+     - 193.14
+     - 122.63
+     - 72.81
+     - 71.93
+     - +0.88
+   * - ss_lv_cold
+     - 129.76
+     - 82.26
+     - 76.27
+     - 74.94
+     - +1.33
+
+The row is unmet. The worst figure is 71.94 dB at ff_hot, where the MIM unit
+is smallest and the temperature highest, and eq. (4) gives 71.21 dB there.
+Eight corners read below 76 dB. ss_cold and ss_lv_cold read just above it only
+through the model's low channel noise, and eq. (4) gives 74.94 dB at both. As
+``doc/sizing.rst`` explains, CA would have to grow to about 1270 fF to reach
+76 dB at 300 K.
 
 Planted faults
 --------------

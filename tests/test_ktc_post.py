@@ -29,9 +29,9 @@ def run_post(tmp_path, text=None, b1=None, c1=None, write=("run.log", "b1", "c1"
     text = log() if text is None else text
     b1 = shares("b1") if b1 is None else b1
     c1 = shares("c1", 1.0824e-08) if c1 is None else c1
-    for name, content in (("ktc_b1.txt", b1), ("ktc_c1.txt", c1)):
-        if name[4:6] in write:
-            (tmp_path / name).write_text(content)
+    for array, content in (("b1", b1), ("c1", c1)):
+        if array in write:
+            (tmp_path / f"ktc_{array}.txt").write_text(content)
     return post_scripts.run_post("ktc_post.py", tmp_path, text if "run.log" in write else None)
 
 
