@@ -866,8 +866,8 @@ met on the schematic at every corner and open only for the missing layout.
 
 The ktc bench ran at every corner with
 ``signoff sim signoff/sampler.toml ktc -j 2 --out build/signoff/ktc_all``, in
-5.8 s of wall time. One run takes 1.7 to 1.9 s on one core
-(``signoff sim signoff/sampler.toml ktc --corner tt -j 1``). The noise columns
+5.8 s of wall time. One run takes 1.85 s at tt and 1.67 s at ff_hot on one
+core (``signoff sim signoff/sampler.toml ktc --corner CORNER -j 1``). The noise columns
 are the rms differential noise across each array. The eq. (4) column takes the
 MIM unit of the corner from the Cb table of ``doc/sizing.rst`` (30.0, 35.1 or
 25.4 fF) and the corner's temperature.
