@@ -15,6 +15,12 @@ Vphi1e phi1e 0 {vdd}
 Vinp inp 0 dc {vcm} ac 1
 Vinn inn 0 {vcm}
 
+* Hold each bootstrap capacitor at VDD, the charge it carries into track. A DC solution alone
+* leaves the capacitors empty and the boosted gates near vdd instead of vin + VDD.
+Vboot_p xdut.xboot_p.top xdut.xboot_p.bottom {vdd}
+Vboot_n xdut.xboot_n.top xdut.xboot_n.bottom {vdd}
+Vboot_driver xdut.xdriver.top xdut.xdriver.bottom {vdd}
+
 Xdut inp inn xp xn b1p b1n c1p c1n
 + vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
 + sump sumn vcm phi1 phi1e vdd vss sampler
@@ -26,6 +32,11 @@ Ec1p across_c1p 0 xp c1p 1
 Ec1n across_c1n 0 xn c1n 1
 
 .control
+* boosted gates at the track operating point
+op
+echo boosted_gate_v = $&v(xdut.xboot_p.gate)
+echo sum_gate_v = $&v(xdut.sum_gate)
+
 * integrated noise in V^2, so a negative contribution keeps its sign
 set sqrnoise
 

@@ -724,19 +724,33 @@ missing, or if the wider band moves either array's noise by more than 0.1 %.
 At every corner the wider band moves it by at most 0.025 % (ss_lv_cold), and no
 share is negative or nan.
 
-The bench reads higher than eq. (4). At tt one 3.725 um MIM unit of the kit is
-30.03 fF (an AC run in ``tests/test_ktc_bench.py``), so eq. (4) on the drawn
-arrays gives 73.16 dB, while the bench gives 74.24 dB. That test allows 1 dB
-and fails by 0.08 dB. The cause is the kit's channel noise. A conductance G at
-Vds = 0 is in thermal equilibrium and must give 4kTG, and then any network of
-switches and capacitors gives exactly kT/C. ``benches/ktc_channel.sp`` puts one
-2 um finger of nfet_01v8_lvt at Vds = 0 into 1 pF and divides its integrated
-noise by that of a resistor into the same 1 pF, and
-``make build/reports/ktc_channel.txt`` runs it at every corner. The kit's model
-(tnoimod = 1) gives 0.74 to 0.86 of kT/C with the gate at vdd and 0.84 to 0.88
-with the gate at vcm + 0.9 VDD. A 300 ohm resistor in place of the finger
-reads 0.999997 at tt (``tests/test_ktc_channel.py``).
-At tt the ratio of 0.786 accounts for 1.05 dB of the 1.08 dB.
+A DC solution leaves the bootstrap capacitors empty, so the boosted gates
+settle near vdd and not near vin + alpha VDD as they do while tracking. An
+operating-point run of the deck without them put the input switch gates at
+1.1995 V and sum_gate at 1.1991 V at tt. The deck therefore holds each
+bootstrap capacitor at VDD with a voltage source across its plates
+(``xdut.xboot_p.top`` to ``xdut.xboot_p.bottom`` and the same in xboot_n and
+xdriver), which is the charge it carries into track before sharing with the
+gate. The gates then sit at vcm + VDD, 1.8 V at 1.2 V (``boosted_gate_v`` and
+``sum_gate_v`` in the run's log), against about vcm + 0.9 VDD in a transient.
+An ideal source is noiseless, and at the noise frequencies that matter the
+capacitor is nearly a short anyway. Once the layout exists, these three nets
+must carry labels in the extracted netlist for the deck to reach them.
+
+The bench still reads a little higher than eq. (4). At tt one 3.725 um MIM
+unit of the kit is 30.03 fF (an AC run in ``tests/test_ktc_bench.py``), so
+eq. (4) on the drawn arrays gives 73.16 dB, while the bench gives 73.90 dB,
+within the 1 dB that the test allows. Without the sources across the bootstrap
+capacitors the same test read 74.24 dB and missed by 0.08 dB. The cause of the
+difference is the kit's channel noise. A conductance G at Vds = 0 is in thermal
+equilibrium and must give 4kTG, and then any network of switches and
+capacitors gives exactly kT/C. ``benches/ktc_channel.sp`` puts one 2 um finger
+of nfet_01v8_lvt at Vds = 0 into 1 pF and divides its integrated noise by that
+of a resistor into the same 1 pF, and ``make build/reports/ktc_channel.txt``
+runs it at every corner. The kit's model (tnoimod = 1) gives 0.74 to 0.86 of
+kT/C with the gate at vdd and 0.84 to 0.88 with the gate at vcm + 0.9 VDD. A
+300 ohm resistor in place of the finger reads 0.999997 at tt
+(``tests/test_ktc_channel.py``).
 
 .. list-table::
    :header-rows: 1
@@ -775,102 +789,19 @@ At tt the ratio of 0.786 accounts for 1.05 dB of the 1.08 dB.
      - 0.740
      - 0.851
 
-The gate drive matters because of the operating point. The bootstrap
-capacitors hold no charge in a DC solution, so the boosted gates settle near
-vdd and not near vin + alpha VDD as they do while tracking. An operating-point
-run of the deck at tt, with the gate nodes printed, put the input switch gates
-at 1.1995 V and sum_gate at 1.1991 V. kT/C does not depend on the switch
-resistance, but the model's shortfall does depend on the drive, so the bench
-overstates the SNR by 0.73 to 1.35 dB. The finger's ratios with the gate at
-the tracking level correspond to 0.56 to 0.78 dB, so a bench that reached the
-tracking operating point would still read high. We treat eq. (4) on the
-corner's capacitance as the physical figure, and the bench as the check that
-no device adds noise beyond kT/C.
-
-Results on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The full run, ``signoff run -j 2 signoff/sampler.toml``, took 4 min 30 s of
-wall time (8 min 51 s of CPU time) and ended SIGNOFF OPEN, with the three rows
-met on the schematic at every corner and open only for the missing layout.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - thd, 50 ps (dBc)
-     - thd, 10 ps (dBc)
-     - settle.error_pct
-     - stress.vgs_vgd_max_v (V)
-     - worst device
-   * - tt
-     - -84.77
-     - -89.24
-     - 3.4e-07
-     - 1.6546
-     - xdut.xdriver.xmlink_down (vgs)
-   * - ss_cold
-     - -89.10
-     - -91.19
-     - 8.5e-08
-     - 1.6919
-     - xdut.xdriver.xmlink_reset (vgd)
-   * - ss_hot
-     - -95.93
-     - -91.12
-     - 1.5e-06
-     - 1.6574
-     - xdut.xdriver.xmlink_down (vgs)
-   * - ff_cold
-     - -84.80
-     - -88.40
-     - 1.2e-06
-     - 1.6461
-     - xdut.xdriver.xmlink_down (vgs)
-   * - ff_hot
-     - -92.16
-     - -96.77
-     - 7.6e-05
-     - 1.583
-     - xdut.xdriver.xmlink_down (vgs)
-   * - sf_cold
-     - -91.84
-     - -91.64
-     - 4.1e-07
-     - 1.6368
-     - xdut.xdriver.xmlink_down (vgs)
-   * - sf_hot
-     - -88.95
-     - -96.27
-     - 3.3e-06
-     - 1.5868
-     - xdut.xdriver.xmlink_reset (vgd)
-   * - fs_cold
-     - -92.65
-     - -92.05
-     - 6.4e-07
-     - 1.7025
-     - xdut.xdriver.xmlink_down (vgs)
-   * - fs_hot
-     - -86.77
-     - -86.70
-     - 0.00019
-     - 1.6613
-     - xdut.xdriver.xmlink_down (vgs)
-   * - ss_lv_cold
-     - -94.55
-     - -105.84
-     - 1.9e-07
-     - 1.557
-     - xdut.xdriver.xmlink_down (vgs)
+kT/C does not depend on the switch resistance, but the model's shortfall
+depends on the gate drive, which is why the sources across the bootstrap
+capacitors matter. We treat eq. (4) on the corner's capacitance as the
+physical figure, and the bench as the check that no device adds noise beyond
+kT/C.
 
 The ktc bench ran at every corner with
-``signoff sim signoff/sampler.toml ktc -j 2 --out build/signoff/ktc_all``, in
-5.8 s of wall time. One run takes 1.85 s at tt and 1.67 s at ff_hot on one
-core (``signoff sim signoff/sampler.toml ktc --corner CORNER -j 1``). The noise columns
-are the rms differential noise across each array. The eq. (4) column takes the
-MIM unit of the corner from the Cb table of ``doc/sizing.rst`` (30.0, 35.1 or
-25.4 fF) and the corner's temperature.
+``signoff sim signoff/sampler.toml ktc -j 2 --out build/signoff/ktc_all2``.
+One run takes 1.88 s at tt and 1.57 s at ff_hot on one core
+(``signoff sim signoff/sampler.toml ktc --corner CORNER -j 1``). The noise columns are the rms differential noise
+across each array. The eq. (4) column takes the MIM unit of the corner from the
+Cb table of ``doc/sizing.rst`` (30.0, 35.1 or 25.4 fF) and the corner's
+temperature.
 
 .. list-table::
    :header-rows: 1
@@ -882,70 +813,69 @@ MIM unit of the corner from the Cb table of ``doc/sizing.rst`` (30.0, 35.1 or
      - eq. (4) (dB)
      - bench minus eq. (4) (dB)
    * - tt
-     - 163.88
-     - 104.04
-     - 74.24
+     - 170.42
+     - 108.00
+     - 73.90
      - 73.16
-     - +1.08
-   * - ss_cold
-     - 129.69
-     - 82.22
-     - 76.28
-     - 74.94
-     - +1.34
-   * - ss_hot
-     - 178.96
-     - 113.56
-     - 73.48
-     - 72.61
-     - +0.86
-   * - ff_cold
-     - 152.72
-     - 97.02
-     - 74.85
-     - 73.53
-     - +1.32
-   * - ff_hot
-     - 213.50
-     - 135.69
-     - 71.94
-     - 71.21
-     - +0.73
-   * - sf_cold
-     - 140.23
-     - 88.95
-     - 75.60
-     - 74.25
-     - +1.34
-   * - sf_hot
-     - 196.21
-     - 124.60
-     - 72.67
-     - 71.93
      - +0.74
-   * - fs_cold
-     - 140.08
-     - 88.88
-     - 75.60
-     - 74.25
-     - +1.35
-   * - fs_hot
-     - 193.14
-     - 122.63
-     - 72.81
-     - 71.93
-     - +0.88
-   * - ss_lv_cold
-     - 129.76
-     - 82.26
-     - 76.27
+   * - ss_cold
+     - 137.86
+     - 87.31
+     - 75.75
      - 74.94
-     - +1.33
+     - +0.81
+   * - ss_hot
+     - 183.93
+     - 116.58
+     - 73.24
+     - 72.61
+     - +0.63
+   * - ff_cold
+     - 159.44
+     - 101.02
+     - 74.48
+     - 73.53
+     - +0.95
+   * - ff_hot
+     - 214.18
+     - 135.84
+     - 71.92
+     - 71.21
+     - +0.71
+   * - sf_cold
+     - 146.86
+     - 93.00
+     - 75.20
+     - 74.25
+     - +0.95
+   * - sf_hot
+     - 197.67
+     - 125.30
+     - 72.61
+     - 71.93
+     - +0.68
+   * - fs_cold
+     - 149.02
+     - 94.42
+     - 75.07
+     - 74.25
+     - +0.82
+   * - fs_hot
+     - 198.54
+     - 125.91
+     - 72.58
+     - 71.93
+     - +0.64
+   * - ss_lv_cold
+     - 138.87
+     - 88.00
+     - 75.68
+     - 74.94
+     - +0.74
 
-The row is unmet. The worst figure is 71.94 dB at ff_hot, where the MIM unit
-is smallest and the temperature highest, and eq. (4) gives 71.21 dB there.
-Eight corners read below 76 dB. ss_cold and ss_lv_cold read just above it only
-through the model's low channel noise, and eq. (4) gives 74.94 dB at both. As
+The row is unmet at every corner. The worst figure is 71.92 dB at ff_hot,
+where the MIM unit is smallest and the temperature highest, and eq. (4) gives
+71.21 dB there. The bench reads 0.63 to 0.95 dB above eq. (4). As
 ``doc/sizing.rst`` explains, CA would have to grow to about 1270 fF to reach
 76 dB at 300 K.
 
