@@ -427,10 +427,11 @@ Benches
 The thd, settling and stress rows of ``signoff/sampler.limits.toml`` are
 measured by three benches in ``benches/``, which
 ``signoff run signoff/sampler.toml`` runs at every corner of the limits file.
-Until the layout exists they run on the schematic's netlist. Every bench clocks
-the block as described under Clock timing, from ideal sources with 50 ps edges
-and the first rising edge at 7.5 ns, and ties the sixteen DAC drive nets to
-vcm.
+Until the layout exists they run on the schematic's netlist. A fourth bench,
+ktc, measures the stretch row ktc_snr, which is printed and gates nothing. The
+thd, settle and stress benches clock the block as described under Clock
+timing, from ideal sources with 50 ps edges and the first rising edge at
+7.5 ns. Every bench ties the sixteen DAC drive nets to vcm.
 
 .. list-table::
    :header-rows: 1
@@ -451,6 +452,10 @@ vcm.
      - ``stress.py``, a command bench
      - stress.vgs_vgd_max_v
      - the gate, source and drain of every MOSFET
+   * - ktc
+     - ``ktc.sp``, ``ktc_post.py``
+     - ktc.snr_db
+     - the noise across b1 and across c1 while tracking, integrated over frequency
 
 The thd and settle benches read the held output as the voltage across each
 array, as defined under Operation, never the in-side plates alone, and their
@@ -757,6 +762,186 @@ from the post.log of every sample folder. It fails when a sample folder is
 missing or a figure cannot be read, and when a sample's mc.meets disagrees
 with its own two figures. It also prints the worst second harmonic of the 500
 records, against the -70 dBc that the sizing allows HD2 under mismatch.
+
+kT/C noise
+~~~~~~~~~~
+
+``ktc.sp`` holds the block in track with phi1 and phi1e tied to vdd, and puts
+both inputs and the DAC drives at vcm. Four voltage-controlled sources in the
+deck form the voltage across each array on each side, and the noise output is
+the difference of the two sides, (v(xp) - v(b1p)) - (v(xn) - v(b1n)) for b1 and
+the same for c1. ngspice's ``noise`` integrates each from 1 Hz to 100 THz at
+50 points a decade. The deck sets ``sqrnoise``, so the totals and every
+device's share are in V^2 and a negative share would keep its sign. The shares
+go to ``ktc_b1.txt`` and ``ktc_c1.txt``. A second pair of runs from 0.1 Hz to
+1 PHz gives the same noise with a decade more at each end.
+
+``ktc_post.py`` refers the two figures to the input as eq. (4) of
+``doc/sizing.rst`` does. Each array holds a sample in each of the two clock
+phases, so the in-band noise is 2 (v_b1^2 + v_c1^2) / OSR at OSR 16, and the
+SNR is 10 log10(0.5 x 0.5^2 / noise) for a 1.0 Vpp differential sine. With
+kT/C on each side, v_b1^2 is 2kT/C_b1, and the bench's noise becomes eq. (4)
+exactly as ``resin/sizing/ktc.py`` reads it, with 4kT/CA the differential noise
+of both half circuits over both phases and V_IN the differential peak. The
+script fails the run if any share is negative, nan or unreadable, if a total is
+missing, or if the wider band moves either array's noise by more than 0.1 %.
+At every corner the wider band moves it by at most 0.025 % (ss_lv_cold), and no
+share is negative or nan.
+
+A DC solution leaves the bootstrap capacitors empty, so the boosted gates
+settle near vdd and not near vin + alpha VDD as they do while tracking. An
+operating-point run of the deck without them put the input switch gates at
+1.1995 V and sum_gate at 1.1991 V at tt. The deck therefore holds each
+bootstrap capacitor at VDD with a voltage source across its plates
+(``xdut.xboot_p.top`` to ``xdut.xboot_p.bottom`` and the same in xboot_n and
+xdriver), which is the charge it carries into track before sharing with the
+gate. The gates then sit at vcm + VDD, 1.8 V at 1.2 V (``boosted_gate_v`` and
+``sum_gate_v`` in the run's log), against about vcm + 0.9 VDD in a transient.
+An ideal source is noiseless, and at the noise frequencies that matter the
+capacitor is nearly a short anyway. Once the layout exists, these three nets
+must carry labels in the extracted netlist for the deck to reach them.
+
+The bench still reads a little higher than eq. (4). At tt one 3.725 um MIM
+unit of the kit is 30.03 fF (an AC run in ``tests/test_ktc_bench.py``), so
+eq. (4) on the drawn arrays gives 73.16 dB, while the bench gives 73.90 dB,
+within the 1 dB that the test allows. Without the sources across the bootstrap
+capacitors the same test read 74.24 dB and missed by 0.08 dB. The cause of the
+difference is the kit's channel noise. A conductance G at Vds = 0 is in thermal
+equilibrium and must give 4kTG, and then any network of switches and
+capacitors gives exactly kT/C. ``benches/ktc_channel.sp`` puts one 2 um finger
+of nfet_01v8_lvt at Vds = 0 into 1 pF and divides its integrated noise by that
+of a resistor into the same 1 pF, and ``make build/reports/ktc_channel.txt``
+runs it at every corner. The kit's model (tnoimod = 1) gives 0.74 to 0.86 of
+kT/C with the gate at vdd and 0.84 to 0.88 with the gate at vcm + 0.9 VDD. A
+300 ohm resistor in place of the finger reads 0.999997 at tt
+(``tests/test_ktc_channel.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gate at vdd
+     - gate at vcm + 0.9 VDD
+   * - tt
+     - 0.786
+     - 0.861
+   * - ss_cold
+     - 0.741
+     - 0.850
+   * - ss_hot
+     - 0.825
+     - 0.879
+   * - ff_cold
+     - 0.747
+     - 0.836
+   * - ff_hot
+     - 0.854
+     - 0.869
+   * - sf_cold
+     - 0.749
+     - 0.836
+   * - sf_hot
+     - 0.856
+     - 0.871
+   * - fs_cold
+     - 0.740
+     - 0.848
+   * - fs_hot
+     - 0.823
+     - 0.877
+   * - ss_lv_cold
+     - 0.740
+     - 0.851
+
+kT/C does not depend on the switch resistance, but the model's shortfall
+depends on the gate drive, which is why the sources across the bootstrap
+capacitors matter. We treat eq. (4) on the corner's capacitance as the
+physical figure, and the bench as the check that no device adds noise beyond
+kT/C.
+
+The ktc bench ran at every corner with
+``signoff sim signoff/sampler.toml ktc -j 2 --out build/signoff/ktc_all2``.
+One run takes 1.88 s at tt and 1.57 s at ff_hot on one core
+(``signoff sim signoff/sampler.toml ktc --corner CORNER -j 1``). The noise columns are the rms differential noise
+across each array. The eq. (4) column takes the MIM unit of the corner from the
+Cb table of ``doc/sizing.rst`` (30.0, 35.1 or 25.4 fF) and the corner's
+temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - b1 (uV rms)
+     - c1 (uV rms)
+     - ktc.snr_db (dB)
+     - eq. (4) (dB)
+     - bench minus eq. (4) (dB)
+   * - tt
+     - 170.42
+     - 108.00
+     - 73.90
+     - 73.16
+     - +0.74
+   * - ss_cold
+     - 137.86
+     - 87.31
+     - 75.75
+     - 74.94
+     - +0.81
+   * - ss_hot
+     - 183.93
+     - 116.58
+     - 73.24
+     - 72.61
+     - +0.63
+   * - ff_cold
+     - 159.44
+     - 101.02
+     - 74.48
+     - 73.53
+     - +0.95
+   * - ff_hot
+     - 214.18
+     - 135.84
+     - 71.92
+     - 71.21
+     - +0.71
+   * - sf_cold
+     - 146.86
+     - 93.00
+     - 75.20
+     - 74.25
+     - +0.95
+   * - sf_hot
+     - 197.67
+     - 125.30
+     - 72.61
+     - 71.93
+     - +0.68
+   * - fs_cold
+     - 149.02
+     - 94.42
+     - 75.07
+     - 74.25
+     - +0.82
+   * - fs_hot
+     - 198.54
+     - 125.91
+     - 72.58
+     - 71.93
+     - +0.64
+   * - ss_lv_cold
+     - 138.87
+     - 88.00
+     - 75.68
+     - 74.94
+     - +0.74
+
+The row is unmet at every corner. The worst figure is 71.92 dB at ff_hot,
+where the MIM unit is smallest and the temperature highest, and eq. (4) gives
+71.21 dB there. The bench reads 0.63 to 0.95 dB above eq. (4). As
+``doc/sizing.rst`` explains, CA would have to grow to about 1270 fF to reach
+76 dB at 300 K.
 
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
