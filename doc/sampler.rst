@@ -424,13 +424,14 @@ alpha agrees to four digits between the two steps.
 Benches
 -------
 
-The thd, settling and stress rows of ``signoff/sampler.limits.toml`` are
-measured by three benches in ``benches/``, which
-``signoff run signoff/sampler.toml`` runs at every corner of the limits file.
-Until the layout exists they run on the schematic's netlist. Every bench clocks
-the block as described under Clock timing, from ideal sources with 50 ps edges
-and the first rising edge at 7.5 ns, and ties the sixteen DAC drive nets to
-vcm.
+The thd, settling, stress and dac_ratio rows of
+``signoff/sampler.limits.toml`` are measured by four benches in ``benches/``,
+which ``signoff run signoff/sampler.toml`` runs at every corner of the limits
+file. Until the layout exists they run on the schematic's netlist. The thd,
+settle and stress benches clock the block as described under Clock timing, from
+ideal sources with 50 ps edges and the first rising edge at 7.5 ns, and tie the
+sixteen DAC drive nets to vcm. The dac bench holds the block in hold, as
+described under DAC weights below.
 
 .. list-table::
    :header-rows: 1
@@ -451,6 +452,10 @@ vcm.
      - ``stress.py``, a command bench
      - stress.vgs_vgd_max_v
      - the gate, source and drain of every MOSFET
+   * - dac
+     - ``dac.sp``, ``dac_post.py``
+     - dac.unit_error_pct
+     - the charge that each DAC drive plate alone puts on the summing nodes
 
 The thd and settle benches read the held output as the voltage across each
 array, as defined under Operation, never the in-side plates alone, and their
@@ -694,6 +699,48 @@ before Minput lifts it to vcm. As a second reading,
 |Vgs| and 1.6976 V for |Vgd|, against 1.7025 V and 1.6970 V from the node
 table.
 
+DAC weights
+~~~~~~~~~~~
+
+In transfer, sump joins b1p and c1p at the integrator's summing node, so the
+weight of a DAC unit is all the charge that its drive plate puts on that node,
+less what it puts on the opposite side's node. A coupling from a drive net into
+b1p or c1p therefore counts as much as one into sump. ``dac.sp`` takes each
+unit's weight as the charge into sump, b1p and c1p less the charge into sumn,
+b1n and c1n (and the other way round for an n-side unit). The bench holds those
+six plates at vcm through sense sources of its own, and also holds xp and xn at
+vcm, because in transfer they are driven. Both clocks stay low, so the sampler
+is in hold, and every DAC drive sits at vcm.
+
+Each drive is given a 1 V AC source in turn, and one AC point at 1 MHz is run
+for each. The charge per volt is the imaginary part of the sense current over
+2 pi f, and the deck prints it in aF, so that echo's six digits resolve 0.1 aF.
+We use AC rather than a step with the current integrated because everything
+between a drive plate and a sense plate is linear capacitance. The small-signal
+charge is then the step's charge, and an AC point has no time step or
+integration window to converge. The real part of a sense current is
+conductance, and is left out. The deck also prints each unit's charge into its
+own common plate alone (own_af_dacp0, for example).
+
+``dac_post.py`` compares every unit's weight with its side's mean. The figure
+is the largest deviation of any unit, by magnitude, so a unit that is lighter
+than the mean counts as much as a heavy one. It prints the same figure for the
+own-plate charges as own_plate_error_pct, which is what a bench reading sump
+and sumn alone would report. On the schematic every unit is alike, so the
+figure is exactly zero. The script prints it with five decimals (0.00000), so
+that a rounding residue can never show as a negative figure, and it fails the
+run if any of the 32 charges is missing, unreadable, repeated or not positive.
+A zero therefore always comes from sixteen weights that were all read.
+
+As a hand check, the combined model of cap_mim_m3_1 that signoff loads gives
+C = sw_cap_mim_ca (W + dw)(L + dw), with sw_cap_mim_ca = 2 fF/um2 and
+dw = 0.15 um at tt, and has no perimeter term of its own. For W = L = 3.385 um
+this is 24.992 fF, and the bench reads 24.9925 fF. The older model under
+``libs.tech/ngspice``, which signoff does not load, gives carea = 22.58 fF and
+cperim = 2.55 fF, 25.13 fF in all, within 0.6 % of the bench.
+``tests/test_dac_bench.py`` reads the combined model's parameters from the kit
+and holds the bench within 2 % of it.
+
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -771,13 +818,38 @@ met on the schematic at every corner and open only for the missing layout.
      - 1.557
      - xdut.xdriver.xmlink_down (vgs)
 
+The dac bench ran at every corner with
+``signoff sim signoff/sampler.toml dac -j 2 --out build/signoff/dac_all``, which
+took 4.2 s of wall time. dac.unit_error_pct is 0.00000 % at all ten corners,
+against the 0.1 % limit, and so is own_plate_error_pct. The sixteen weights are
+equal at each corner, and the unit follows the kit's capacitor corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corners
+     - Unit weight (fF)
+     - dac.unit_error_pct
+   * - tt, sf_cold, sf_hot, fs_cold, fs_hot
+     - 24.9925
+     - 0.00000
+   * - ss_cold, ss_hot, ss_lv_cold
+     - 29.3845
+     - 0.00000
+   * - ff_cold, ff_hot
+     - 21.0638
+     - 0.00000
+
+One run takes 1.3 s of wall time on one core at tt and 1.4 s at ss_lv_cold
+(``time signoff sim signoff/sampler.toml dac --corner CORNER -j 1``).
+
 Planted faults
 --------------
 
-Two planted faults of ``signoff/sampler.toml`` change the schematic. Each is a
-patch in ``tests/faults/`` that signoff applies to a copy of the project before
-it rebuilds the netlist with ``make build/spice/sampler.spice``. Once the
-layout exists, signoff judges the rows on the extracted netlist alone, so both
+Three planted faults of ``signoff/sampler.toml`` change the schematic. Each is
+a patch in ``tests/faults/`` that signoff applies to a copy of the project
+before it rebuilds the netlist with ``make build/spice/sampler.spice``. Once the
+layout exists, signoff judges the rows on the extracted netlist alone, so these
 patches will then have to change the layout generator as well.
 
 ``sum_switch_open.patch`` ties the gates of the b1 and c1 sum-side switches to
@@ -798,3 +870,14 @@ is not caught. Its THD form, run on a patched copy at every corner, reads
 -62.9 dBc at worst (fs_hot) and -72.75 dBc at ss_lv_cold against -60 dBc, so it
 is not caught either. Both stay listed in ``signoff/pending`` with these
 figures. The design is not weakened to catch them.
+
+``dac_summing_coupling.patch`` adds a 50 aF capacitor from dacp0 to b1p, the
+coupling of a drive net that crosses a b1p strap. Unit 0 of the p side then
+weighs 50 aF more, and its side's mean rises by an eighth of that. The dac_ratio
+row catches it at every corner (``signoff run signoff/sampler.toml --only
+faults``), at 0.17501 % at tt, 0.14886 % at the ss corners and 0.20764 % at the
+ff corners, against the 0.1 % limit. The hand figure at tt is
+0.04375 fF / 24.9988 fF = 0.1750 %. Read from sump alone, the same unit is
+0.00000 % off its side's mean. ``tests/test_dac_bench.py`` applies the patch to
+a copy of the project and runs the deck on the rebuilt netlist at tt. CI
+plants it at every corner, which adds ten runs of the dac bench.
