@@ -47,8 +47,8 @@ Xdut inp inn xp xn b1p b1n c1p c1n
 + sump sumn vcm phi1 phi1e vdd vss sampler
 
 .control
-* Charges are printed in aF, so that echo's six digits resolve 0.1 aF of a 25 fF unit.
-* Only the imaginary part of a sense current is charge; the real part is conductance.
+* Print charges in aF, so that echo's six digits resolve 0.1 aF of a 25 fF unit.
+* Read only the imaginary part of each sense current as charge, because the real part is conductance.
 foreach unit dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6 dacp7
   alter v$unit acmag = 1
   ac lin 1 1e6 1e6

@@ -51,8 +51,8 @@ def figures(text: str) -> list:
     unit, value = worst(weights)
     own_unit, own_value = worst(own)
 
-    # Print the magnitude with fixed decimals, so that equal units read 0.00000 and never a
-    # negative zero or a bare 1e-14, which signoff would take for a value with a lost prefix.
+    # Print the magnitude with fixed decimals, so that equal units read 0.00000 rather than a
+    # rounding residue such as -0 or 1e-14.
     lines = [("unit_error_pct", f"{value:.5f}"), ("worst_unit", UNITS.index(unit)),
              ("own_plate_error_pct", f"{own_value:.5f}"), ("own_plate_worst_unit", UNITS.index(own_unit))]
     lines += [(f"mean_{side}_ff", f"{side_mean_ff(weights, side):.6g}") for side in SIDES]
