@@ -47,7 +47,8 @@ build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units
 
 build/signoff/sampler.verdict: build/spice/sampler.spice benches/thd.sp benches/thd_post.py \
     benches/settle.sp benches/settle_post.py benches/stress.py benches/mc.sp benches/mc_post.py \
-    benches/ktc.sp benches/ktc_post.py
+    benches/ktc.sp benches/ktc_post.py \
+    benches/dac.sp benches/dac_post.py
 
 build/signoff/%.verdict: signoff/%.toml signoff/pending
 	@mkdir -p $(@D)
