@@ -151,7 +151,14 @@ taken off that list.
        plates. The dac_ratio bench and the loop both use these weights.
      - The dac bench in parts 5 and 6 and the loop in part 8, with a planted
        50 aF coupling from one drive into b1p that must fail dac_ratio.
-     - Open, not built yet (case holds, see below)
+     - Closed for the bench. ``benches/dac.sp`` counts each unit's charge
+       into sump, b1p and c1p less sumn, b1n and c1n. The planted fault
+       ``dac_summing_coupling`` (50 aF from dacp0 to b1p) reads 0.17501 % at
+       tt, 0.14886 % at the ss corners and 0.20764 % at the ff corners, where
+       sump alone reads 0.00000 %, and fails dac_ratio at every corner
+       (``signoff run signoff/sampler.toml --only faults``). The loop is not
+       built, and its row ``resin:loop`` carries the rule that it takes the
+       same weights.
 
 Charge coupled into the summing node
 ------------------------------------
