@@ -43,7 +43,7 @@ build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units
     benches/arrays.sp benches/arrays_post.py
 
 build/signoff/sampler.verdict: build/spice/sampler.spice benches/thd.sp benches/thd_post.py \
-    benches/settle.sp benches/settle_post.py benches/stress.py
+    benches/settle.sp benches/settle_post.py benches/stress.py benches/hold.sp benches/hold_post.py
 
 build/signoff/%.verdict: signoff/%.toml signoff/pending
 	@mkdir -p $(@D)

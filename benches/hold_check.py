@@ -3,8 +3,8 @@
 With the dummies in place the two inputs' coupling cancels and the figure says little about the
 off switch. So the schematic is copied with every Mdummy drain moved off xp and xn, the hold deck
 runs on that copy, and the reading must match the off main switch's Cds over C_total within 3 dB.
-Cds comes from an AC run of the switch's own fingers at the hold bias, and C_total from the MIM
-units that the netlist puts on xp, each measured by an AC run at the same corner.
+Cds comes from AC runs of the switch's own fingers at the hold bias across the input swing, and
+C_total from the MIM units that the netlist puts on xp, each measured by an AC run at the corner.
 """
 
 import argparse
@@ -139,6 +139,7 @@ def bench_deck(deck_text: str, netlist: Path, corner) -> str:
 
 
 def run_bench(deck_text: str, netlist_text: str, corner, folder: Path) -> dict:
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "sampler.spice"
     netlist.write_text(netlist_text)

@@ -424,13 +424,13 @@ alpha agrees to four digits between the two steps.
 Benches
 -------
 
-The thd, settling and stress rows of ``signoff/sampler.limits.toml`` are
-measured by three benches in ``benches/``, which
-``signoff run signoff/sampler.toml`` runs at every corner of the limits file.
-Until the layout exists they run on the schematic's netlist. Every bench clocks
-the block as described under Clock timing, from ideal sources with 50 ps edges
-and the first rising edge at 7.5 ns, and ties the sixteen DAC drive nets to
-vcm.
+The thd, settling, stress and feedthrough rows of
+``signoff/sampler.limits.toml`` are measured by four benches in ``benches/``,
+which ``signoff run signoff/sampler.toml`` runs at every corner of the limits
+file. Until the layout exists they run on the schematic's netlist. Every bench
+ties the sixteen DAC drive nets to vcm. All but hold clock the block as
+described under Clock timing, from ideal sources with 50 ps edges and the first
+rising edge at 7.5 ns, and hold keeps both clocks at 0 V.
 
 .. list-table::
    :header-rows: 1
@@ -451,6 +451,10 @@ vcm.
      - ``stress.py``, a command bench
      - stress.vgs_vgd_max_v
      - the gate, source and drain of every MOSFET
+   * - hold
+     - ``hold.sp``, ``hold_post.py``
+     - hold.feedthrough_db
+     - the in-side plates xp and xn in hold against a tone on the inputs
 
 The thd and settle benches read the held output as the voltage across each
 array, as defined under Operation, never the in-side plates alone, and their
@@ -694,6 +698,148 @@ before Minput lifts it to vcm. As a second reading,
 |Vgs| and 1.6976 V for |Vgd|, against 1.7025 V and 1.6970 V from the node
 table.
 
+Hold feedthrough
+~~~~~~~~~~~~~~~~
+
+``hold.sp`` keeps phi1 and phi1e at 0 V for the whole run, so the block stays
+in hold, and ties the sum-side plates (b1p, b1n, c1p, c1n, sump and sumn) to
+vcm along with the DAC drive nets. The inputs carry the tone of the THD bench,
+1.0 Vpp differential at 31/128 of fs (9.6875 MHz). The figure
+hold.feedthrough_db is the amplitude of v(xp) - v(xn) at the tone over the
+amplitude of v(inp) - v(inn), in dB.
+
+In hold the in-side plates float, and an operating point would leave them
+wherever the leakage balances. An operating point of the deck without the
+resistors below put them at 0.095 V at tt and 0.35 V at ff_hot. A real
+hold starts from a sample, so the deck holds xp and xn at vcm through 100 Mohm
+resistors, as after a mid-scale sample. At the tone such a resistor is 2.3e-4
+of the admittance of a 712 fF plate (the low capacitor corner), which moves the
+figure by less than 1e-6 dB.
+
+The transient warms up for 400 ns and then runs exactly 31 tone periods
+(3.2 us) with a 1 ns maximum step, and ``linearize`` writes 1024 points of it,
+3.125 ns apart, to ``hold_record.txt``. ``hold_post.py`` takes the DFT of the
+input and of the plates without a window and reads the tone in bin 31. It
+prints the level as feedthrough_db and the phase of the plates against the
+input as phase_deg. A record that does not hold 1024 points at that spacing, an
+input tone more than 1 % off 0.5 V, or plates that do not move at all fail the
+run.
+
+With the dummies in place the schematic reads -110 to -117 dB, about 50 dB
+below the limit, so we checked how far the transient can be trusted there.
+
+* The deck runs the transient a second time with the same tone on both inputs
+  (``alterparam side_n = 1``). The block is symmetric, so it then has no
+  differential signal at all, and whatever the record holds in the tone bin is
+  the solver's own floor. It is printed as floor_db and lies at -247.6 dB or
+  lower at every corner. The largest bin away from DC, the tone and harmonics 2
+  to 9 is printed as spur_db, and it is at most -166.5 dB (the 11th harmonic at
+  ff_hot).
+* At fs_hot, the corner with the highest figure, a 0.1 ns step, reltol = 1e-6
+  and a 2 us warm-up each move the figure by at most 0.003 dB (table below).
+* The deck also runs an ``.ac`` at the tone about the same operating point and
+  prints ac_feedthrough_db, and the post script prints the transient figure
+  minus it as ac_difference_db. The two agree within 0.02 dB at the cold
+  corners. At the hot corners the transient reads up to 2.4 dB lower (ff_hot),
+  because the model's coupling through an off switch changes sign where its
+  source and drain swap, which here happens at every zero crossing of the
+  input, and the ``.ac`` sees only one side of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at fs_hot
+     - hold.feedthrough_db (dB)
+   * - ``signoff sim signoff/sampler.toml hold --corner fs_hot`` (1 ns step)
+     - -109.785
+   * - the same with ``--at tmax=0.1n``
+     - -109.788
+   * - the same with ``--at reltol=1e-6``
+     - -109.785
+   * - the same with ``--at warmup=2u``
+     - -109.785
+
+The figure is therefore a converged reading of the schematic, good to about
+0.01 dB. What it cannot show is the layout. Over C_total, the worst reading
+stands for a coupling of 2.7 aF (10^(-109.785/20) x 840.9 fF at fs_hot), where
+the architecture budgets Cds,eff at 0.3 fF. That budget is a one-sided bound on
+the extracted switch and its wiring, and it cannot be checked until the sampler
+layout exists.
+
+The residual is at +90 degrees to the input at every corner but ff_hot and
+fs_hot (98 and 97 degrees there), so it is not the capacitive path that the
+dummies cancel. In a study copy of the netlist
+with the gates of the six Mswitch fingers on an ideal 0 V source (run once at
+tt and not kept in the project) the figure fell from -113.5 dB to -135.1 dB.
+The input couples through the switch's gate overlap into its own gate, which
+in hold is held low only through Mcascode and Mpull_down, and from there into
+the plate. The dummies have their gates on vss, so they do not cancel this
+path.
+
+One run takes 5.4 s of wall time on one core at tt and 4.9 s at ss_lv_cold
+(``time signoff sim -j 1 signoff/sampler.toml hold --corner CORNER``), and
+33.8 s at tt with the 0.1 ns step, while other jobs kept the machine's load
+near 8. CI keeps the 1 ns step.
+
+Hand check on one path
+~~~~~~~~~~~~~~~~~~~~~~
+
+With the dummies in place the two inputs cancel, so the feedthrough says little
+about the switch itself. ``python3 benches/hold_check.py [--corner CORNER]``
+therefore copies the netlist with the drain of every Mdummy finger moved off
+xp and xn to a net of its own, runs the hold deck on the copy in plain ngspice
+and compares the reading with Cds / C_total. It runs the unchanged netlist as
+well, and exits non-zero if the two figures are more than 3 dB apart or the
+phase of the reading does not match the sign of Cds.
+
+C_total is the sum of the MIM units that the netlist puts on xp (28 of them),
+each measured by an ``.ac`` run at the corner. Cds is not one number in the
+kit's model. With the input 5 mV below the plate the off switch couples
+5.19 aF into the plate at tt, and with the input 5 mV above it -3.51 aF. The
+script therefore runs an ``.ac`` of the six fingers at the hold bias (gate and
+bulk on vss, plate at vcm) at 50 input levels across vcm +- 0.25 V, integrates
+the coupling into the plate's charge and takes the fundamental of that charge
+for a full-scale sine. With 250 levels the hand figure moves by 0.02 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_hot
+   * - Cds, fundamental over the swing (aF)
+     - -2.04
+     - -21.39
+   * - C_total (fF)
+     - 840.9
+     - 712.1
+   * - Cds / C_total (dB)
+     - -112.29
+     - -90.45
+   * - bench without the dummies (dB)
+     - -109.90
+     - -90.44
+   * - its phase against the input (degrees)
+     - 138.6
+     - 174.7
+   * - its part in phase with the input (dB)
+     - -112.40
+     - -90.47
+   * - bench minus hand (dB)
+     - 2.39
+     - 0.01
+   * - bench with the dummies (dB)
+     - -113.54
+     - -110.90
+
+At ff_hot the hand figure and the bench agree within 0.01 dB. At tt the reading
+is 2.4 dB above the hand figure because of the gate path described above,
+which adds a part at right angles to the input. The part in phase with the
+input matches Cds / C_total within 0.11 dB. ``tests/test_hold_check.py`` runs
+the check at tt in about 20 s and requires the 3 dB match, the matching sign
+and the in-phase part within 0.5 dB. The dummies gain only 3.6 dB at tt,
+where the gate path dominates, and 20.5 dB at ff_hot.
+
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -770,6 +916,83 @@ met on the schematic at every corner and open only for the missing layout.
      - 1.9e-07
      - 1.557
      - xdut.xdriver.xmlink_down (vgs)
+
+The hold bench was run at every corner with
+``signoff sim signoff/sampler.toml hold -j 2 --out build/signoff/hold_all``
+(21 s of wall time for the ten corners) and again with ``--at tmax=0.1n``. It
+meets the feedthrough row at every corner, with the worst figure -109.785 dB at
+fs_hot (-109.788 dB with the 0.1 ns step). The ``.ac`` and floor columns come
+from the 1 ns run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hold, 1 ns (dB)
+     - hold, 0.1 ns (dB)
+     - ``.ac`` (dB)
+     - floor_db (dB)
+     - phase_deg
+   * - tt
+     - -113.539
+     - -113.542
+     - -113.54
+     - -252.6
+     - 89.9
+   * - ss_cold
+     - -115.558
+     - -115.561
+     - -115.57
+     - -252.9
+     - 89.9
+   * - ss_hot
+     - -111.288
+     - -111.290
+     - -111.11
+     - -263.5
+     - 90.0
+   * - ff_cold
+     - -115.151
+     - -115.154
+     - -115.16
+     - -247.6
+     - 89.9
+   * - ff_hot
+     - -110.902
+     - -110.905
+     - -108.54
+     - -250.0
+     - 98.1
+   * - sf_cold
+     - -116.720
+     - -116.723
+     - -116.73
+     - -251.3
+     - 89.9
+   * - sf_hot
+     - -112.309
+     - -112.312
+     - -111.95
+     - -252.7
+     - 90.0
+   * - fs_cold
+     - -113.926
+     - -113.928
+     - -113.94
+     - -254.0
+     - 89.9
+   * - fs_hot
+     - -109.785
+     - -109.788
+     - -108.14
+     - -275.4
+     - 96.5
+   * - ss_lv_cold
+     - -113.145
+     - -113.148
+     - -113.16
+     - -252.7
+     - 89.9
 
 Planted faults
 --------------
