@@ -709,10 +709,10 @@ hold.feedthrough_db is the amplitude of v(xp) - v(xn) at the tone over the
 amplitude of v(inp) - v(inn), in dB.
 
 In hold the in-side plates float, and an operating point would leave them
-wherever the leakage balances. An operating point of the deck without the
-resistors below put them at 0.095 V at tt and 0.35 V at ff_hot. A real
-hold starts from a sample, so the deck holds xp and xn at vcm through 100 Mohm
-resistors, as after a mid-scale sample. At the tone such a resistor is 2.3e-4
+wherever the leakage balances. A study run of the deck without the resistors
+below put them at 0.095 V at tt and 0.35 V at ff_hot. A real hold starts from
+a sample, so the deck holds xp and xn at vcm through 100 Mohm resistors, as
+after a mid-scale sample. At the tone such a resistor is 2.3e-4
 of the admittance of a 712 fF plate (the low capacitor corner), which moves the
 figure by less than 1e-6 dB.
 
@@ -733,7 +733,7 @@ below the limit, so we checked how far the transient can be trusted there.
   differential signal at all, and whatever the record holds in the tone bin is
   the solver's own floor. It is printed as floor_db and lies at -247.6 dB or
   lower at every corner. The largest bin away from DC, the tone and harmonics 2
-  to 9 is printed as spur_db, and it is at most -166.5 dB (the 11th harmonic at
+  to 9 is printed as spur_db, and it is at most -166.9 dB (the 11th harmonic at
   ff_hot).
 * At fs_hot, the corner with the highest figure, a 0.1 ns step, reltol = 1e-6
   and a 2 us warm-up each move the figure by at most 0.003 dB (table below).
@@ -768,9 +768,9 @@ layout exists.
 
 The residual is at +90 degrees to the input at every corner but ff_hot and
 fs_hot (98 and 97 degrees there), so it is not the capacitive path that the
-dummies cancel. In a study copy of the netlist
-with the gates of the six Mswitch fingers on an ideal 0 V source (run once at
-tt and not kept in the project) the figure fell from -113.5 dB to -135.1 dB.
+dummies cancel. In a study copy of the netlist with the gates of the six
+Mswitch fingers on an ideal 0 V source (run once at tt and not kept in the
+project) the figure fell from -113.5 dB to -135.1 dB.
 The input couples through the switch's gate overlap into its own gate, which
 in hold is held low only through Mcascode and Mpull_down, and from there into
 the plate. The dummies have their gates on vss, so they do not cancel this
@@ -922,7 +922,10 @@ The hold bench was run at every corner with
 (21 s of wall time for the ten corners) and again with ``--at tmax=0.1n``. It
 meets the feedthrough row at every corner, with the worst figure -109.785 dB at
 fs_hot (-109.788 dB with the 0.1 ns step). The ``.ac`` and floor columns come
-from the 1 ns run.
+from the 1 ns run. With the hold bench added, ``signoff run -j 2
+signoff/sampler.toml --only spec`` took 4 min 45 s of wall time and ended
+SIGNOFF PARTIAL, with the thd, settling, stress and feedthrough rows met on the
+schematic and open only for the missing layout.
 
 .. list-table::
    :header-rows: 1
