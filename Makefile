@@ -48,7 +48,8 @@ build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units
 build/signoff/sampler.verdict: build/spice/sampler.spice benches/thd.sp benches/thd_post.py \
     benches/settle.sp benches/settle_post.py benches/stress.py benches/mc.sp benches/mc_post.py \
     benches/ktc.sp benches/ktc_post.py \
-    benches/dac.sp benches/dac_post.py
+    benches/dac.sp benches/dac_post.py \
+    benches/hold.sp benches/hold_post.py
 
 build/signoff/%.verdict: signoff/%.toml signoff/pending
 	@mkdir -p $(@D)
