@@ -742,9 +742,12 @@ below the limit, so we checked how far the transient can be trusted there.
 
 * The deck runs the transient a second time with the same tone on both inputs
   (``alterparam side_n = 1``). The block is symmetric, so it then has no
-  differential signal at all, and whatever the record holds in the tone bin is
-  the solver's own floor. It is printed as floor_db and lies at -247.6 dB or
-  lower at every corner. The largest bin away from DC, the tone and harmonics 2
+  differential signal at all, and the tone bin is printed as floor_db. It lies
+  at -247.6 dB or lower at every corner. This shows that the deck and the post
+  script add no differential signal of their own. It does not bound the
+  solver's error on a differential tone, because the two sides of a symmetric
+  run make the same numerical error, so the step and reltol runs below are the
+  evidence for convergence. The largest bin away from DC, the tone and harmonics 2
   to 9 is printed as spur_db, and it is at most -166.9 dB (the 11th harmonic at
   ff_hot).
 * At fs_hot, the corner with the highest figure, a 0.1 ns step, reltol = 1e-6
