@@ -43,7 +43,7 @@ Each generator is one file in `resin/cells/`: `nfet_unit.py`, `pfet_unit.py`, `m
 
 ## The sampler
 
-The sampler's reference schematic is `xschem/sampler.sch`, with its own blocks `xschem/bootstrap.sch` (one bootstrapped input switch) and `xschem/sum_driver.sch` (the shared gate driver of the sum-side switches). `make` netlists it with xschem in batch mode to `build/spice/sampler.spice`, and fails if an instance of one of our own subcircuits carries an m=. That netlist is the schematic of `signoff/sampler.toml`, where the thd, settle and stress benches run on it at every corner until the layout exists. `doc/sampler.rst` describes the design, its devices, clocks and benches. `benches/sampler_smoke.sp` is a short step-and-hold deck for design work, run with `signoff sim signoff/sampler_smoke.toml smoke --corner tt`.
+The sampler's reference schematic is `xschem/sampler.sch`, with its own blocks `xschem/bootstrap.sch` (one bootstrapped input switch) and `xschem/sum_driver.sch` (the shared gate driver of the sum-side switches). `make` netlists it with xschem in batch mode to `build/spice/sampler.spice`, and fails if an instance of one of our own subcircuits carries an m=. That netlist is the schematic of `signoff/sampler.toml`, where the thd, settle, stress, hold (feedthrough) and dac benches run on it at every corner until the layout exists, the mc bench runs 40 fixed-seed mismatch samples at ss_lv_cold, and the ktc bench prints the kT/C stretch row. The dac bench counts each drive's charge into sump, b1p and c1p less the opposite side's. `python3 benches/hold_check.py` is the one-path hand check of the hold feedthrough with the dummies disconnected. `make mc500` runs the mc bench on 500 samples outside CI (about 6 CPU hours, `MC_JOBS=N` sets the parallel runs) and `benches/mc_yield.py` writes the yield of each row to `build/reports/mc500.txt`. `doc/sampler.rst` describes the design, its devices, clocks and benches, and the CI time budget. `benches/sampler_smoke.sp` is a short step-and-hold deck for design work, run with `signoff sim signoff/sampler_smoke.toml smoke --corner tt`.
 
 ## Sizing
 
@@ -51,4 +51,4 @@ The sampler's reference schematic is `xschem/sampler.sch`, with its own blocks `
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, with the reason. CI prints it on every run. The review of the architecture and its open findings are in `doc/design_review.rst`. The cells and their measurements are described in `doc/unit_current.rst` (the unit transistor wiring loss study), `doc/matched_devices.rst` (mirror and pair), `doc/mim_array.rst` (the capacitor arrays), `doc/router.rst` (the router and the routed arrays), `doc/checks.rst` (the ring and centroid checks) and `doc/sampler.rst` (the sampler schematic and its benches). The study decks `benches/licon_floor.sp` and `benches/dac_summing_coupling.sp` run in plain ngspice, outside signoff, and `benches/dac_coupling.py` reads each DAC drive net's extracted coupling to its common plate, on the unrouted and the routed DAC array (`build/reports/dac_coupling.txt`, `build/reports/dac_coupling_routed.txt`). signoff's res and cap corners reach only the kit's device models, never the extracted wiring, so `benches/interconnect_corners.py` scales the wiring by the kit's interconnect spread and reruns the primitive benches at ss_cold and ff_hot (`build/reports/interconnect_corners.txt`, described in `doc/interconnect_corners.rst`).
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, with the reason. CI prints it on every run. The review of the architecture and its open findings are in `doc/design_review.rst`. The cells and their measurements are described in `doc/unit_current.rst` (the unit transistor wiring loss study), `doc/matched_devices.rst` (mirror and pair), `doc/mim_array.rst` (the capacitor arrays), `doc/router.rst` (the router and the routed arrays), `doc/checks.rst` (the ring and centroid checks) and `doc/sampler.rst` (the sampler schematic and its benches). The study decks `benches/licon_floor.sp`, `benches/dac_summing_coupling.sp` and `benches/ktc_channel.sp` (the noise of one lvt finger at Vds = 0 against kT/C, `build/reports/ktc_channel.txt`) run in plain ngspice, outside signoff, and `benches/dac_coupling.py` reads each DAC drive net's extracted coupling to its common plate, on the unrouted and the routed DAC array (`build/reports/dac_coupling.txt`, `build/reports/dac_coupling_routed.txt`). signoff's res and cap corners reach only the kit's device models, never the extracted wiring, so `benches/interconnect_corners.py` scales the wiring by the kit's interconnect spread and reruns the primitive benches at ss_cold and ff_hot (`build/reports/interconnect_corners.txt`, described in `doc/interconnect_corners.rst`).
