@@ -70,7 +70,9 @@ taken off that list.
        sampler in part 6, and the CI wall time in every closing note after it.
      - Open. On the schematic one THD run at 50 ps takes 39 to 43 s on one
        core and 154 to 170 s at 10 ps, at tt and ss_lv_cold
-       (``doc/sampler.rst``). The extracted sampler is not built yet.
+       (``doc/sampler.rst``). With every row's bench on the schematic,
+       ``.ci/run`` takes 1436 s pinned to 2 cores (CI budget in
+       ``doc/sampler.rst``). The extracted sampler is not built yet.
    * - ``resin:review:loop_coefficients``
      - The block's arrays do not realise the loop of Table III.
      - Sampling the input on both arrays gives an input coefficient of 28/22
@@ -110,9 +112,12 @@ taken off that list.
        and HD2 under mismatch has its own budget of -70 dBc at 3 sigma.
      - The sizing code against an ngspice sweep within 20 % in part 4, and the
        mc_yield row with its 500-sample target in part 7.
-     - Open. ``doc/sizing.rst`` gives 159 to 182 ohm for 12 um at
+     - Closed. ``doc/sizing.rst`` gives 159 to 182 ohm for 12 um at
        ss_lv_cold, within 2.7 % of an ngspice sweep at every corner. The
-       mc_yield row is not built yet.
+       mc_yield row reads 40 of 40 in CI, and ``make mc500`` gives a yield of
+       1 over 500 samples at ss_lv_cold, with the worst second harmonic at
+       -87.5 dBc, none above the -70 dBc budget (50 ps step,
+       ``doc/sampler.rst``).
    * - ``resin:review:router_reach``
      - The summing plates were out of the router's reach.
      - The capm plate is contacted only through met4, and the router works on

@@ -919,6 +919,114 @@ missing or a figure cannot be read, and when a sample's mc.meets disagrees
 with its own two figures. It also prints the worst second harmonic of the 500
 records, against the -70 dBc that the sizing allows HD2 under mismatch.
 
+In CI, ``signoff run signoff/sampler.toml`` runs the 40 samples of the row and
+reads a yield of 1 (40 of 40). Over those 40 the worst THD is -87.684 dBc
+(sample 4) and the worst settling error 6.9e-06 % (sample 18), from
+``python3 benches/mc_yield.py build/signoff/sampler/spec/mc 40`` on the CI
+run's folder. ``make mc500 MC_JOBS=4`` ran once, in 86 min 31 s of wall time
+and 338 CPU minutes (40.6 s a sample), and wrote
+``build/reports/mc500.txt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Yield over 500
+     - Worst sample
+   * - thd
+     - 1.0000 (500 of 500)
+     - -86.866 dBc (sample 150)
+   * - settling
+     - 1.0000 (500 of 500)
+     - 8.0e-06 % (sample 346)
+   * - mc_yield (both)
+     - 1.0000 (500 of 500)
+     -
+   * - HD2, against -70 dBc
+     - 0 of 500 above
+     - -87.499 dBc (sample 150)
+
+Over the 500 samples the THD has a mean of -94.05 dBc with a standard
+deviation of 2.65 dB, and the settling error a mean of 2.5e-06 %. The first 40
+samples of ``make mc500`` use the same seeds as the CI row (sample 4 reads
+-87.684 dBc in both). The worst sample is set by its second harmonic, which
+the side-to-side mismatch brings in, and it stays 17 dB inside the -70 dBc
+budget. All figures are at the 50 ps step, which reads THD a few dB worse than
+10 ps.
+
+CI budget
+~~~~~~~~~
+
+CI must end within 60 minutes on a 2-core machine. The times below come from
+one ``.ci/run`` on a clean clone, pinned to 2 cores with ``taskset -c 0,1``,
+an empty HOME and ``CI=true``. It took 1436 s (23 min 56 s) of wall time. The
+time of each simulation is the span of its run folder's files, with two runs
+sharing the two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Runs
+     - Time per run (s)
+     - CPU time (s)
+   * - thd (50 ps)
+     - 10
+     - 40.3
+     - 396
+   * - settle
+     - 10
+     - 4.3
+     - 43
+   * - stress
+     - 10
+     - 8.1
+     - 80
+   * - hold
+     - 10
+     - 4.2
+     - 42
+   * - dac
+     - 10
+     - 0.6
+     - 6
+   * - ktc
+     - 10
+     - 1.0
+     - 10
+   * - mc (ss_lv_cold)
+     - 40
+     - 40.4
+     - 1627
+   * - sampler spec, all rows
+     - 100
+     -
+     - 2204 (1105 s of wall time)
+   * - sampler faults (three planted)
+     -
+     -
+     - 52 s of wall time
+   * - unit tests
+     -
+     -
+     - 164 s of wall time
+
+The sampler's spec check takes 1105 s, the tests 164 s, and everything else
+(installs, cells, the primitives configuration and the study reports) the
+remaining 167 s. The mc row is three quarters of the spec's CPU time.
+
+The total stands at 24 of the 60 minutes, below half the limit, so none of the
+remedies of the architecture's CI budget is used yet. The layout will add
+DRC, LVS and extraction of the sampler (about 4 CPU minutes in the
+architecture's budget) and slower runs on the extracted netlist. If every run
+took twice as long there, the spec check would need about 37 wall minutes and
+CI about 45, which passes half the limit. The first remedy is then a coarser
+step for the mc transient, which the 10 ps comparison above allows (the 50 ps
+step already reads worse than 10 ps by less than 5 dB against 37 dB of
+margin), followed by a smaller RC network from Magic's resistance thresholds
+and fewer saved nodes. The THD run on the extracted netlist must still meet
+the 45 s bound of ``resin:sampler:thd_timing``.
+
 kT/C noise
 ~~~~~~~~~~
 
@@ -1144,9 +1252,49 @@ and holds the bench within 2 % of it.
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The full run, ``signoff run -j 2 signoff/sampler.toml``, took 4 min 30 s of
-wall time (8 min 51 s of CPU time) and ended SIGNOFF OPEN, with the three rows
-met on the schematic at every corner and open only for the missing layout.
+In the CI run described under CI budget, ``signoff run signoff/sampler.toml``
+ended SIGNOFF OPEN. Every binding row is met on the schematic at every corner
+and open only for the missing layout, and the stretch row ktc_snr is missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst on the schematic
+     - Corner
+     - Limit
+   * - thd
+     - -84.773 dBc (50 ps)
+     - tt
+     - at most -60 dBc
+   * - settling
+     - 0.00019 %
+     - fs_hot
+     - at most 0.05 %
+   * - stress
+     - 1.7025 V (25 ps), 1.714 V at 10 ps
+     - fs_cold
+     - at most 1.98 V
+   * - feedthrough
+     - -109.78 dB
+     - fs_hot
+     - at most -60 dB
+   * - dac_ratio
+     - 0.00000 %
+     - every corner
+     - at most 0.1 %
+   * - mc_yield
+     - 1 (40 of 40)
+     - ss_lv_cold
+     - at least 0.95
+   * - ktc_snr (stretch)
+     - 71.916 dB
+     - ff_hot
+     - at least 76 dB
+
+The thd, settle and stress figures of each corner follow. They were first
+made with ``signoff run -j 2 signoff/sampler.toml`` before the other benches
+existed (4 min 30 s of wall time), and the CI run repeats them.
 
 .. list-table::
    :header-rows: 1
