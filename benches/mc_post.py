@@ -7,7 +7,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-import numpy as np
 
 import settle_post
 import thd_post
@@ -16,7 +15,6 @@ from runlog import BenchError, run
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "sampler.limits.toml"
 ROWS = {"thd": "thd.thd_dbc", "settling": "settle.error_pct"}
 ARRAYS = ("b1", "c1")
-COLUMNS = ("time", "across_b1", "across_c1")
 RECORD = "mc_samples.txt"
 FIRST_SAMPLE = 175e-9
 
@@ -47,23 +45,7 @@ def limits(path: Path = LIMITS) -> dict:
 
 def read_samples(text: str) -> dict:
     """The 128 THD samples of each array, from the table of every mid-hold instant."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise BenchError(f"sample record does not start with the columns {list(COLUMNS)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"unreadable sample on line {number}: {' '.join(fields)!r}") from None
-        if len(row) != len(COLUMNS) or not all(math.isfinite(value) for value in row):
-            raise BenchError(f"bad sample on line {number}: {' '.join(fields)!r}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise BenchError("sample record is too short")
-    table = np.array(rows)
-    if np.max(np.abs(np.diff(table[:, 0]) - thd_post.PERIOD)) > 1e-12:
-        raise BenchError(f"samples are not one clock period ({thd_post.PERIOD * 1e9:g} ns) apart")
+    table = thd_post.read_table(text)
     record = table[table[:, 0] >= FIRST_SAMPLE - 1e-12]
     if len(record) != thd_post.SAMPLES:
         raise BenchError(f"{len(record)} samples from {FIRST_SAMPLE * 1e9:g} ns on, "

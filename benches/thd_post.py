@@ -33,8 +33,8 @@ def _check_bins():
         raise BenchError(f"harmonic bins {bins} overlap or sit at DC or Nyquist")
 
 
-def read_record(text: str) -> dict:
-    """The samples of each array from wrdata's table, after checking its names, count and spacing."""
+def read_table(text: str):
+    """wrdata's table of time and the voltage across each array, one clock period apart."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise BenchError("empty sample record")
@@ -49,12 +49,20 @@ def read_record(text: str) -> dict:
         if len(row) != len(COLUMNS) or not all(math.isfinite(value) for value in row):
             raise BenchError(f"bad sample on line {number}: {' '.join(fields)!r}")
         rows.append(row)
-    if len(rows) != SAMPLES:
-        raise BenchError(f"{len(rows)} samples in the record, expected {SAMPLES}")
+    if len(rows) < 2:
+        raise BenchError(f"{len(rows)} samples in the record, too few to check their spacing")
     table = np.array(rows)
     steps = np.diff(table[:, 0])
     if np.max(np.abs(steps - PERIOD)) > 1e-12:
         raise BenchError(f"samples are not one clock period ({PERIOD * 1e9:g} ns) apart")
+    return table
+
+
+def read_record(text: str) -> dict:
+    """The samples of each array from wrdata's table, after checking its names, count and spacing."""
+    table = read_table(text)
+    if len(table) != SAMPLES:
+        raise BenchError(f"{len(table)} samples in the record, expected {SAMPLES}")
     return {name: table[:, 1 + k] for k, name in enumerate(ARRAYS)}
 
 
