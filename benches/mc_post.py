@@ -7,7 +7,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-
 import settle_post
 import thd_post
 from runlog import BenchError, run
