@@ -3,8 +3,8 @@
 The deck writes 1024 points over 31 tone cycles of the differential input and of the in-side
 plates, once with the differential tone and once with the same tone on both inputs. The figure is
 the in-side tone over the input tone from a rectangular-window DFT. The common-mode record has no
-differential signal to carry, so its tone bin is the floor of the transient, and the largest bin
-of the differential record away from the tone and its harmonics is printed as a second view of it.
+differential signal to carry, so its tone bin shows what the deck itself adds, and the largest bin
+of the differential record away from the tone and its harmonics is printed beside it.
 """
 
 import math
