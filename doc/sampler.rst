@@ -1015,7 +1015,12 @@ The sampler's spec check takes 1105 s, the tests 164 s, and everything else
 (installs, cells, the primitives configuration and the study reports) the
 remaining 167 s. The mc row is three quarters of the spec's CPU time.
 
-The total stands at 24 of the 60 minutes, below half the limit, so none of the
+A second run on a later commit with the same benches took 1633 s (27 min 13 s)
+pinned to 2 cores, with its spec check at 1239 s, while another ``.ci/run`` on
+the machine's other six cores took 811 s beside it. The shared machine
+slowed the 2-core run, so we take 24 to 27 minutes as the present figure.
+
+The total stands at 24 to 27 of the 60 minutes, below half the limit, so none of the
 remedies of the architecture's CI budget is used yet. The layout will add
 DRC, LVS and extraction of the sampler (about 4 CPU minutes in the
 architecture's budget) and slower runs on the extracted netlist. If every run
