@@ -13,6 +13,10 @@ BENCH_CELLS := nfet_u4 nfet_u8 pfet_u4 nmirror_1to4 pmirror_1to4 npair_abba mim_
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := $(wildcard resin/*.py resin/cells/*.py resin/route/*.py)
+# blocks drawn in resin/blocks, each held to the netlist of its own xschem schematic
+BLOCKS := bootstrap sum_driver
+BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
+BLOCK_SPICE := $(BLOCKS:%=build/spice/%.spice)
 FLOOR_CORNERS := tt:1.2:27 ss:1.08:-40 ff:1.32:125
 KTC_CORNERS := tt:tt:1.2:27 ss_cold:ss:1.2:-40 ss_hot:ss:1.2:125 ff_cold:ff:1.2:-40 ff_hot:ff:1.2:125 \
                sf_cold:sf:1.2:-40 sf_hot:sf:1.2:125 fs_cold:fs:1.2:-40 fs_hot:fs:1.2:125 ss_lv_cold:ss:1.08:-40
@@ -31,21 +35,25 @@ cells: $(GDS) $(SPICE)
 build/gds/%.gds build/spice/%.spice &: $(SOURCES)
 	$(PYTHON) -m resin build $*
 
+# block layouts only; their netlists come from xschem
+$(BLOCK_GDS): build/gds/%.gds: $(SOURCES) $(wildcard resin/blocks/*.py)
+	$(PYTHON) -m resin build $*
+
 # xschem needs a settings folder under HOME, and parallel runs need the undo buffer in memory
-build/spice/sampler.spice: $(SCHEMATICS) resin/schematic.py
+build/spice/sampler.spice $(BLOCK_SPICE): build/spice/%.spice: $(SCHEMATICS) resin/schematic.py
 	@mkdir -p $(@D) build/xschem/home/.xschem
-	rm -f build/xschem/sampler.spice
+	rm -f build/xschem/$*.spice
 	HOME=$(CURDIR)/build/xschem/home PDK_ROOT=$(PDK_ROOT) xschem -n -s -q --no_x --rcfile xschem/xschemrc \
-	  --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/xschem xschem/sampler.sch < /dev/null
-	$(PYTHON) -m resin.schematic build/xschem/sampler.spice
-	mv build/xschem/sampler.spice $@
+	  --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/xschem xschem/$*.sch < /dev/null
+	$(PYTHON) -m resin.schematic build/xschem/$*.spice
+	mv build/xschem/$*.spice $@
 
 # signoff's last line is its verdict, and only PASS or OPEN lets the build go on
 build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units_post.py \
     benches/mirror.sp benches/mirror_post.py benches/pair.sp \
     benches/arrays.sp benches/arrays_post.py
 
-build/signoff/sampler.verdict: build/spice/sampler.spice benches/thd.sp benches/thd_post.py \
+build/signoff/sampler.verdict: build/spice/sampler.spice $(BLOCK_GDS) $(BLOCK_SPICE) benches/thd.sp benches/thd_post.py \
     benches/settle.sp benches/settle_post.py benches/stress.py benches/mc.sp benches/mc_post.py \
     benches/ktc.sp benches/ktc_post.py \
     benches/dac.sp benches/dac_post.py \

@@ -107,6 +107,11 @@ class Canvas:
         self.cell.shapes(self._index(layer, "pin")).insert(
             db.DBox(*(snap(v) for v in (box.x1, box.y1, box.x2, box.y2))))
 
+    def text(self, net: str, layer: str, box: Box) -> None:
+        """A label with no pin shape, for an inner net that is no port."""
+        x, y = box.centre
+        self.cell.shapes(self._index(layer, "label")).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
+
     def place(self, child: "Canvas", dx: float = 0.0, dy: float = 0.0) -> None:
         self.cell.insert(db.DCellInstArray(child.cell.cell_index(),
                                            db.DTrans(snap(dx), snap(dy))))

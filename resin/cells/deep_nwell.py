@@ -9,7 +9,7 @@ the substrate around the deep n-well has a tie of its own.
 
 from __future__ import annotations
 
-from dataclasses import replace
+from dataclasses import dataclass, replace
 
 from resin import tech as kit
 from resin.cells.common import Generated, ParameterError, check_params, need_number
@@ -47,6 +47,46 @@ def _dnwell_box(generator: str, tech, least: Box, size) -> Box:
     return Box(x1, y1, x1 + width, y1 + height)
 
 
+@dataclass
+class Island:
+    """Where an isolated p-well and its rings were drawn: the dnwell, the top side of each
+    ring (for ties from above) and the outer edge of the n-well ring."""
+
+    dnwell: Box
+    pwell_top: Box
+    nring_top: Box
+    outer: Box
+
+
+def isolate(canvas: Canvas, core: Box, pwell_net: str, nring_net: str, size=None,
+            generator: str = "deep_nwell") -> Island:
+    """p-tap ring on pwell_net around core, the deep n-well under it and the n-well ring
+    on nring_net astride the dnwell edge."""
+    t = canvas.tech
+    width = PTAP_DEFAULTS["width"]
+    pwell_ring = ptap_ring(t, canvas.layout, name=f"{canvas.cell.name}_pwell", net=pwell_net, box=core)
+    canvas.place(pwell_ring.canvas)
+    ptap_outer = core.grown(width)
+
+    # deep n-well, least or as asked
+    least = ptap_outer.grown(t.ptap_nwell + t.dnwell_nwell_hole)
+    dnwell = canvas.box("dnwell", _dnwell_box(generator, t, least, size))
+
+    # n-well ring astride the dnwell edge
+    hole = dnwell.grown(-t.dnwell_nwell_hole)
+    ring_width = NRING_DEFAULTS["width"]
+    band = t.dnwell_nwell_hole + t.nwell_dnwell
+    well = snap_up((band - ring_width) / 2)
+    inner = hole.grown(well)
+    guard = nwell_ring(t, canvas.layout, name=f"{canvas.cell.name}_nring", net=nring_net,
+                       box=inner, width=ring_width, well=well)
+    canvas.place(guard.canvas)
+    return Island(dnwell,
+                  Box(ptap_outer.x1, core.y2, ptap_outer.x2, ptap_outer.y2),
+                  Box(inner.x1 - ring_width, inner.y2, inner.x2 + ring_width, inner.y2 + ring_width),
+                  hole.grown(2 * well + ring_width))
+
+
 def deep_nwell(tech=None, layout=None, name: str | None = None, **params) -> Generated:
     tech = tech or kit.load()
     t = tech
@@ -66,31 +106,14 @@ def deep_nwell(tech=None, layout=None, name: str | None = None, **params) -> Gen
     unit = nfet_unit(tech, canvas.layout, **p["device"])
     canvas.place(unit.canvas)
     core = unit.canvas.bbox().grown(RING_CLEARANCE)
-    pwell_ring = ptap_ring(tech, canvas.layout, name=f"{canvas.cell.name}_pwell",
-                           net=PWELL, box=core)
-    canvas.place(pwell_ring.canvas)
-    ptap_outer = core.grown(PTAP_DEFAULTS["width"])
-
-    # deep n-well, least or as asked
-    least = ptap_outer.grown(t.ptap_nwell + t.dnwell_nwell_hole)
-    dnwell = canvas.box("dnwell", _dnwell_box("deep_nwell", t, least, p["size"]))
-
-    # n-well ring astride the dnwell edge
-    hole = dnwell.grown(-t.dnwell_nwell_hole)
-    width = NRING_DEFAULTS["width"]
-    band = t.dnwell_nwell_hole + t.nwell_dnwell
-    well = snap_up((band - width) / 2)
-    guard = nwell_ring(tech, canvas.layout, name=f"{canvas.cell.name}_nring", net=NRING,
-                       box=hole.grown(well), width=width, well=well)
-    canvas.place(guard.canvas)
+    island = isolate(canvas, core, PWELL, NRING, p["size"])
     ports = ["d", "g", "s", PWELL, NRING]
 
     # Keep the substrate tie, so LVS sees pwell and the substrate as two nets and a
     # lost dnwell shows as a short. Without it a cell with no dnwell at all passes LVS.
     if substrate is not None:
-        nwell_outer = hole.grown(2 * well + width)
         tie = ptap_ring(tech, canvas.layout, name=f"{canvas.cell.name}_{substrate}",
-                        net=substrate, box=nwell_outer.grown(t.ptap_nwell))
+                        net=substrate, box=island.outer.grown(t.ptap_nwell))
         canvas.place(tie.canvas)
         ports.append(substrate)
 

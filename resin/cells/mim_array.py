@@ -267,7 +267,9 @@ def halves(s: float) -> tuple[float, float]:
     return h, round(s - h, 6)
 
 
-def _unit_template(canvas: Canvas, s: float, dummy: bool) -> None:
+def plate_unit(canvas: Canvas, s: float) -> Box:
+    """One cap_mim_m3_1 unit of side s about the origin: capm, its met3 plate, and the capm
+    contacted to a met4 pad at its centre; returns the met4 pad."""
     t = canvas.tech
     h, far = halves(s)
     capm = canvas.box("capm", Box(-h, -h, far, far))
@@ -279,7 +281,13 @@ def _unit_template(canvas: Canvas, s: float, dummy: bool) -> None:
         for y in CUTS:
             canvas.box("via3", Box(x, y, x + t.via3, y + t.via3))
     reach = CUTS[1] + t.via3 + t.m4_via3
-    canvas.box("met4", Box(-reach, -reach, reach, reach))
+    return canvas.box("met4", Box(-reach, -reach, reach, reach))
+
+
+def _unit_template(canvas: Canvas, s: float, dummy: bool) -> None:
+    t = canvas.tech
+    h, far = halves(s)
+    plate_unit(canvas, s)
 
     edge = -h - t.m3_capm
     if dummy:
