@@ -5,7 +5,7 @@ from __future__ import annotations
 from resin.blocks.driver import Drawn, Part, Plan, Slot, draw
 from resin.cells.common import need_count
 
-CBOOT_UNITS = 34
+CBOOT_UNITS = 37
 
 UPPER = [("gate",), ("vdd",), ("link",), ("cascode",), ("in",), ("vss",), ("top",), ("bottom",)]
 LOWER = [("gate",), ("vdd",), ("link",), ("track",), ("hold",)]
