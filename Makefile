@@ -28,7 +28,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
      build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/dac_coupling.txt \
      build/reports/interconnect_corners.txt build/reports/dac_coupling_routed.txt build/reports/routes.txt \
-     build/reports/ktc_channel.txt
+     build/reports/ktc_channel.txt build/reports/alpha.txt build/reports/node_cap.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -139,6 +139,27 @@ build/reports/interconnect_corners.txt: $(BENCH_CELLS:%=build/extracted/%.spice)
     benches/mirror.sp benches/mirror_post.py benches/pair.sp benches/arrays.sp benches/arrays_post.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/interconnect_corners.py report > $@ || { cat $@; exit 1; }
+	cat $@
+
+# Magic's extraction of the two blocks, as signoff makes it
+build/extracted/bootstrap.spice build/extracted/sum_driver.spice &: $(BLOCK_GDS) $(BLOCK_SPICE) signoff/sampler.toml
+	$(SIGNOFF) extract signoff/sampler.toml bootstrap sum_driver
+
+# alpha of the boosted gates on the extracted blocks at every corner, held to 0.9
+ALPHA_JOBS ?= 2
+build/reports/alpha.txt: $(BLOCK_GDS) $(BLOCK_SPICE) benches/alpha.sp benches/alpha_report.py benches/runlog.py \
+    signoff/sampler.toml signoff/sampler.limits.toml
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim signoff/sampler.toml alpha -j $(ALPHA_JOBS) --out build/signoff/alpha > build/signoff/alpha.txt
+	$(PYTHON) benches/alpha_report.py build/signoff/alpha > $@ || { cat $@; exit 1; }
+	cat $@
+
+# extracted wiring of each boosted node, and its whole Cp against the alpha run at ff_hot
+build/reports/node_cap.txt: build/extracted/bootstrap.spice build/extracted/sum_driver.spice build/reports/alpha.txt \
+    benches/node_cap.py $(wildcard resin/sizing/*.py)
+	@mkdir -p $(@D)
+	$(PYTHON) benches/node_cap.py compare --alpha build/signoff/alpha/spec/alpha/ff_hot/run.log > $@ \
+	  || { cat $@; exit 1; }
 	cat $@
 
 # hand sizing of the switches and Cb at every corner, about 45 s on one core

@@ -90,7 +90,7 @@ def mim_units(text: str, top: str = "top", bottom: str = "bottom") -> int:
             if not match:
                 raise NetlistError(f"unreadable MIM parameter in {line.strip()!r}")
             parameters[match.group(1).lower()] = number(match.group(2), match.group(1), line)
-        if set(parameters) < {"w", "l"}:
+        if not {"w", "l"} <= set(parameters):
             raise NetlistError(f"MIM unit without w and l: {line.strip()!r}")
         if any(abs(parameters[side] - UNIT_SIDE) > 1e-6 for side in ("w", "l")):
             raise NetlistError(f"MIM unit is not {UNIT_SIDE} um square: {line.strip()!r}")
