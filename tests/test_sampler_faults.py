@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -42,14 +43,27 @@ def boot_units(subckts: dict) -> int:
     return sum(1 for i in subckts["bootstrap"].instances if i.target == MIM)
 
 
+def generator_units(tmp_path: Path) -> int:
+    text = (tmp_path / "clone" / "resin" / "blocks" / "bootstrap.py").read_text()
+    found = re.findall(r"^CBOOT_UNITS = (\d+)$", text, re.MULTILINE)
+    assert len(found) == 1, "no single CBOOT_UNITS in the bootstrap generator"
+    return int(found[0])
+
+
 @pytest.fixture(scope="module")
-def clean(tmp_path_factory):
-    return patched_netlist(tmp_path_factory.mktemp("clean"), None)
+def clean_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("clean")
 
 
-def test_clean_sum_switches_and_bootstrap(clean):
+@pytest.fixture(scope="module")
+def clean(clean_folder):
+    return patched_netlist(clean_folder, None)
+
+
+def test_clean_sum_switches_and_bootstrap(clean, clean_folder):
     assert sum_gates(clean) == {plate: {"sum_gate"} for plate in ("b1p", "c1p", "sump", "b1n", "c1n", "sumn")}
-    assert boot_units(clean) == 8
+    assert boot_units(clean) == 15
+    assert generator_units(clean_folder) == 15
 
 
 def test_sum_switch_open_holds_b1_and_c1_switches_off(tmp_path, clean):
@@ -62,7 +76,8 @@ def test_sum_switch_open_holds_b1_and_c1_switches_off(tmp_path, clean):
 
 def test_bootstrap_quarter_keeps_a_quarter_of_cb(tmp_path, clean):
     faulty = patched_netlist(tmp_path, "bootstrap_quarter.patch")
-    assert boot_units(faulty) * 4 == boot_units(clean)
+    assert boot_units(faulty) == boot_units(clean) // 4 == 3
+    assert generator_units(tmp_path) == 3
     driver = sum(1 for i in faulty["sum_driver"].instances if i.target == MIM)
     assert driver == sum(1 for i in clean["sum_driver"].instances if i.target == MIM)
     assert sum_gates(faulty) == sum_gates(clean)

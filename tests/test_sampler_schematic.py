@@ -1,3 +1,4 @@
+import importlib
 import os
 import re
 import shutil
@@ -117,10 +118,11 @@ def test_array_units(subckts):
             assert instance.parameters["w"] == side and instance.parameters["l"] == side, instance.name
 
 
-@pytest.mark.parametrize("name, units", [("bootstrap", 8), ("sum_driver", 34)])
+@pytest.mark.parametrize("name, units", [("bootstrap", 15), ("sum_driver", 37)])
 def test_bootstrap_capacitor_units(subckts, name, units):
     caps = [i for i in subckts[name].instances if i.target == MIM]
     assert len(caps) == units
+    assert importlib.import_module(f"resin.blocks.{name}").CBOOT_UNITS == units
     assert {(i.nets[0], i.nets[1]) for i in caps} == {("top", "bottom")}
     assert {(i.parameters["w"], i.parameters["l"]) for i in caps} == {("3.725", "3.725")}
 
