@@ -140,9 +140,10 @@ A sampler holds two bootstrap blocks, one for each input.
      - doc/sizing.rst, main switch
    * - bootstrap
      - Cboot
-     - 8 x cap_mim_m3_1 3.725 um
-     - 240 fF at tt
-     - doc/sizing.rst, bootstrap capacitor Cb
+     - 15 x cap_mim_m3_1 3.725 um
+     - 450 fF at tt
+     - alpha of 0.9 at every corner on the extracted cell, see Bootstrap
+       capacitors on the extracted cells
    * - bootstrap
      - Minput
      - 1 x 2 um
@@ -226,9 +227,9 @@ A sampler holds two bootstrap blocks, one for each input.
      - clock inverters, each drives a few um of gate
    * - sum_driver
      - Cboot
-     - 34 x cap_mim_m3_1 3.725 um
-     - 1021 fF at tt
-     - alpha of 0.9 at every corner with 10 fF to spare, see below
+     - 37 x cap_mim_m3_1 3.725 um
+     - 1110 fF at tt
+     - alpha of 0.9 at every corner on the extracted cell, see below
    * - sum_driver
      - Minput
      - 4 x 2 um
@@ -275,7 +276,9 @@ alpha is always at ff_hot, where the MIM unit is smallest. 24 units gave
 hold alpha at 0.9. The net sum_gate runs to six switches on both sides of the
 arrays, so its wiring will be longer than the input switch's boosted node. We
 take 34 units, which hold alpha at 0.9 at ff_hot with about 10 fF more on the
-node (Cp is 86 fF there, against the 96 fF that 34 units allow).
+node (Cp is 86 fF there, against the 96 fF that 34 units allow). On the
+extracted sum_driver 34 units read 0.895 at ff_hot, so the driver now holds
+37 units, as the next section explains.
 
 As a hand check at tt, the gate capacitance of doc/sizing.rst (12.3 fF for
 12 um) gives about 70 fF for the 68 um of gate on sum_gate, and with the
@@ -283,6 +286,151 @@ cascode's junction Cp comes to about 71 fF. Against 34 units of 30.0 fF this
 gives alpha = 1020 / (1020 + 71) = 0.935, where the run reads 0.936. For the
 input switch, doc/sizing.rst's Cp without its 5 fF wiring estimate is 15.8 fF,
 which gives 0.938 against the run's 0.942 at the top of the input range.
+
+Bootstrap capacitors on the extracted cells
+-------------------------------------------
+
+The first counts, 8 units for each input switch and 34 for the sum-side
+driver, were read on the schematic, which has no wiring. Once the bootstrap
+and sum_driver cells were laid out, we read alpha again on their extracted
+netlists with ``benches/alpha.sp``. The deck holds two bootstrap instances,
+one with its input at vcm - 0.25 V and one at vcm + 0.25 V, and each drives the
+8 + 20 MIM units of b1 and c1 (cap_mim_m3_1, 3.725 um) from ``out`` to vcm, which
+is where their other plates sit while tracking. The switch itself is the cell's
+own Mswitch. The sum_driver has its input on vcm and drives the 30 sum-side
+fingers (nfet_01v8_lvt, 2 um by 0.15 um, body on vss, drain and source on vcm),
+which are kit devices in the deck because the cell does not hold them. The
+clocks are ideal sources with 50 ps edges as in the sampler benches, and they
+pass through the sampler's two inverter pairs, drawn in the deck from kit
+devices of the same sizes (nfet 2 um, pfet 4 um), so that track and hold reach
+the cells with the sampler's own edges and loads. alpha is read 0.7 ns before
+phi1e falls in the second track phase, as the smoke deck reads it, and the deck
+prints alpha_lo, alpha_hi, their least alpha_min and alpha_driver. The deck
+instantiates no sampler, so signoff gives it the extracted cells.
+
+``make build/reports/alpha.txt`` runs ``signoff sim signoff/sampler.toml alpha
+-j 2`` at every corner, and ``benches/alpha_report.py`` prints each corner and
+the least of each figure and fails the target when any alpha is below 0.9 or
+missing. ``signoff run`` does not run the alpha bench, because no row of the
+specification uses it, so it carries no [[goal]] (a goal on a bench that is not
+run fails with no figure).
+
+With 8 and 34 units the extracted cells read alpha_min 0.846 and alpha_driver
+0.895 at ff_hot. The least alpha is at ff_hot at every count we ran. 14 units
+read 0.8993 there and 15 units 0.9045, and for the driver 36 units read 0.8995
+and 37 units 0.9014 (``signoff sim signoff/sampler.toml alpha --corner ff_hot``
+after each change of count). Both views therefore hold 15 and 37 units, the
+fewest that hold alpha at 0.9 at every corner on the extracted cells, and both
+cells still pass ``signoff run signoff/sampler.toml --only drc,lvs,pex``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - alpha at vcm - 0.25 V
+     - alpha at vcm + 0.25 V
+     - alpha of the driver
+   * - tt
+     - 0.92717
+     - 0.93046
+     - 0.92593
+   * - ss_cold
+     - 0.93735
+     - 0.93944
+     - 0.93654
+   * - ss_hot
+     - 0.93164
+     - 0.93581
+     - 0.92920
+   * - ff_cold
+     - 0.91807
+     - 0.92130
+     - 0.91772
+   * - ff_hot
+     - 0.90445
+     - 0.90983
+     - 0.90143
+   * - sf_cold
+     - 0.92792
+     - 0.93104
+     - 0.92636
+   * - sf_hot
+     - 0.92225
+     - 0.92766
+     - 0.91835
+   * - fs_cold
+     - 0.93022
+     - 0.93206
+     - 0.93046
+   * - fs_hot
+     - 0.91218
+     - 0.91708
+     - 0.91269
+   * - ss_lv_cold
+     - 0.93544
+     - 0.93787
+     - 0.93464
+
+The figures come from ``make build/reports/alpha.txt`` with a 10 ps maximum
+step. At ff_hot a 2 ps step (``--at tmax=2p``) reads the same three figures to
+five digits.
+
+The extracted capacitance of each boosted node comes from
+``benches/node_cap.py``, which sums every extracted capacitor with one end on
+the net ``gate`` or its pieces. ``make build/reports/node_cap.txt`` adds the
+device part that the sizing code measures at ff_hot and compares the whole Cp
+with Cp_eff = Cb (1 / alpha - 1) from the alpha run at ff_hot, within a factor
+of 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - extracted wiring (fF)
+     - device part (fF)
+     - Cp (fF)
+     - Cb at ff_hot (fF)
+     - Cp_eff from alpha (fF)
+     - Cp over Cp_eff
+   * - bootstrap gate, top of the range
+     - 11.81
+     - 16.35
+     - 28.15
+     - 381.5
+     - 37.81
+     - 0.745
+   * - bootstrap gate, bottom of the range
+     - 11.81
+     - 16.35
+     - 28.15
+     - 381.5
+     - 40.31
+     - 0.698
+   * - sum_driver gate
+     - 8.62
+     - 73.93
+     - 82.55
+     - 941.0
+     - 102.90
+     - 0.802
+
+The input switch's boosted node carries 11.8 fF of wiring against the 5 fF that
+doc/sizing.rst assumed, most of it to vss (4.6 fF), vdd (2.0 fF), the switch's
+p-well (1.4 fF) and the cascode node (1.3 fF). Cp_eff is still about 10 fF
+above the counted Cp at both nodes. The top plate of Cboot joins the boosted
+node while tracking and has its own wiring (10.5 fF to vss in the bootstrap with
+15 units, 12.6 fF in the sum_driver), and the count also leaves out the gate of
+Mcharge and the junctions of the drawn diffusions. The top plate is precharged
+to vdd, so its wiring costs less alpha than the same capacitance on the gate.
+
+The sum_driver cell holds only the driver, so its extracted gate lacks the
+sum_gate wiring to the six switch groups of the sampler. The 34-unit sizing
+above allowed about 10 fF for that wiring. With 37 units at ff_hot alpha stays
+at 0.9 up to a Cp_eff of 941.0 x (1 / 0.9 - 1) = 104.6 fF, and the cell alone
+reads 102.9 fF, so only about 1.7 fF is left. 10 fF more would take about
+(102.9 + 10) x 9 / 25.43 = 40 units, so the driver's count must be read again
+on the extracted sampler. The input switch's boosted node lies wholly inside
+the bootstrap cell with its Mswitch, so the sampler should add little to it.
 
 Clock timing
 ------------
@@ -325,7 +473,9 @@ through ``signoff sim signoff/sampler_smoke.toml smoke --corner CORNER`` on the
 schematic netlist, with a 10 ps step. The track error is read 0.2 ns before
 phi1e falls, the hold step at mid-hold against that, and the drift over the
 following 7 ns. The droop is the fall of the boosted gate from 3 ns into the
-track phase to its end.
+track phase to its end. The table below was made with 8 Cboot units in each
+input bootstrap and 34 in the sum-side driver, before the counts were raised to
+15 and 37.
 
 .. list-table::
    :header-rows: 1
@@ -1495,14 +1645,19 @@ patched copy, it misses the thd row at every corner, from -53.1 dBc (ss_cold)
 to -41.0 dBc (fs_hot), with about 5 mV of held fundamental across b1 where the
 good schematic holds 0.5 V.
 
-``bootstrap_quarter.patch`` keeps 2 of the 8 units of each input bootstrap
-capacitor. The switched bulk keeps the input switch on with that weaker gate,
-so the schematic still settles within 0.0039 % of full scale at worst
-(fs_hot) and 0.000045 % at ss_lv_cold, against the 0.05 % limit, and the fault
-is not caught. Its THD form, run on a patched copy at every corner, reads
--62.9 dBc at worst (fs_hot) and -72.75 dBc at ss_lv_cold against -60 dBc, so it
-is not caught either. Both stay listed in ``signoff/pending`` with these
-figures. The design is not weakened to catch them.
+``bootstrap_quarter.patch`` keeps 3 of the 15 units of each input bootstrap
+capacitor, a quarter rounded down, in xschem/bootstrap.sch and in the count of
+the bootstrap generator, and its build remakes the schematic netlists and the
+bootstrap GDS. On the extracted bootstrap alpha then falls to 0.72 to 0.79. The
+switched bulk keeps the input switch on with that weaker gate, so the schematic
+still settles within 0.0013 % of full scale at worst (fs_hot) and 0.00000028 %
+at ss_lv_cold, against the 0.05 % limit, and the fault is not caught. Its THD
+form reads -68.86 dBc at worst (fs_hot) and -88.36 dBc at ss_lv_cold against
+-60 dBc, so it is not caught either. Both figures come from ``signoff sim
+signoff/sampler.toml settle -j 2`` and ``thd -j 2`` at every corner on a copy of
+the project with the patch applied. Both faults stay listed in
+``signoff/pending`` with these figures. The design is not weakened to catch
+them.
 
 ``dac_summing_coupling.patch`` adds a 50 aF capacitor from dacp0 to b1p, the
 coupling of a drive net that crosses a b1p strap. Unit 0 of the p side then

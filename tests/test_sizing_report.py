@@ -41,6 +41,8 @@ def test_report_says_it_is_generated_and_names_its_command():
     assert "Made by ``python -m resin.sizing`` at ss_lv_cold (ss, 1.08 V, -40 C, res high, cap high)." in text
     assert "Every budget below is met at every corner" in text
     assert "     - below Vth" in text
+    assert "\nAgainst the extracted cells\n" in text
+    assert "15 for each input switch" in text and "37 for the sum-side driver" in text
 
 
 def test_report_flags_alpha_just_below_the_limit():
