@@ -74,7 +74,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 60 -290 0 1 {name=l26 sig_type=std_logic lab=feed}
+C {lab_pin.sym} 60 -290 0 1 {name=l26 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -260 0 0 {name=l27 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 60 -230 0 1 {name=l28 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 60 -260 0 1 {name=l29 sig_type=std_logic lab=vss}
@@ -88,7 +88,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 260 -290 0 1 {name=l30 sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 220 -260 0 0 {name=l31 sig_type=std_logic lab=bottom_drive}
+C {lab_pin.sym} 220 -260 0 0 {name=l31 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 260 -230 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 -260 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -260 0 0 {name=Mcascode
@@ -153,89 +153,3 @@ C {lab_pin.sym} 500 -30 0 1 {name=l50 sig_type=std_logic lab=bulk}
 C {lab_pin.sym} 460 0 0 0 {name=l51 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 500 30 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {input feed} 0 140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 220 0 0 {name=Mfeed_n
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 60 190 0 1 {name=l54 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 220 0 0 {name=l55 sig_type=std_logic lab=track}
-C {lab_pin.sym} 60 250 0 1 {name=l56 sig_type=std_logic lab=feed}
-C {lab_pin.sym} 60 220 0 1 {name=l57 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 220 0 0 {name=Mfeed_p
-L=0.35
-W=0.42
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 260 190 0 1 {name=l58 sig_type=std_logic lab=feed}
-C {lab_pin.sym} 220 220 0 0 {name=l59 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 260 250 0 1 {name=l60 sig_type=std_logic lab=in}
-C {lab_pin.sym} 260 220 0 1 {name=l61 sig_type=std_logic lab=vdd}
-T {bottom plate drive} 440 140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 220 0 0 {name=Msense
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 500 190 0 1 {name=l62 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 460 220 0 0 {name=l63 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 250 0 1 {name=l64 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 500 220 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 220 0 0 {name=Mdrive_track_p
-L=0.35
-W=1
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 740 190 0 1 {name=l66 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 220 0 0 {name=l67 sig_type=std_logic lab=track}
-C {lab_pin.sym} 740 250 0 1 {name=l68 sig_type=std_logic lab=drive_stack}
-C {lab_pin.sym} 740 220 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 220 0 0 {name=Mdrive_sense_p
-L=0.35
-W=1
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 980 190 0 1 {name=l70 sig_type=std_logic lab=drive_stack}
-C {lab_pin.sym} 940 220 0 0 {name=l71 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 980 250 0 1 {name=l72 sig_type=std_logic lab=bottom_drive}
-C {lab_pin.sym} 980 220 0 1 {name=l73 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 440 0 0 {name=Mdrive_track_n
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 740 410 0 1 {name=l74 sig_type=std_logic lab=bottom_drive}
-C {lab_pin.sym} 700 440 0 0 {name=l75 sig_type=std_logic lab=track}
-C {lab_pin.sym} 740 470 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 440 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 440 0 0 {name=Mdrive_sense_n
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 980 410 0 1 {name=l78 sig_type=std_logic lab=bottom_drive}
-C {lab_pin.sym} 940 440 0 0 {name=l79 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 980 470 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 440 0 1 {name=l81 sig_type=std_logic lab=vss}
