@@ -155,6 +155,15 @@ test: cells
 clean:
 	rm -rf build
 
+# The overlap charge after phi1 falls, held to 1 fC at every corner here, because signoff's goals
+# see only the worst figure of a specification row. It stays out of all while the figure is unmet.
+build/reports/overlap.txt: build/spice/sampler.spice benches/overlap.sp benches/overlap_post.py \
+    benches/overlap_report.py signoff/sampler.toml signoff/sampler.limits.toml
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim signoff/sampler.toml overlap -j 2 --out build/signoff/overlap > build/signoff/overlap.txt
+	$(PYTHON) benches/overlap_report.py build/signoff/overlap/spec/overlap > $@ || { cat $@; exit 1; }
+	cat $@
+
 # 500 fixed-seed mc samples at ss_lv_cold, outside CI, about 6 CPU hours on the schematic
 MC_SAMPLES := 500
 MC_JOBS ?= 2

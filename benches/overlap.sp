@@ -32,6 +32,8 @@ save i(vinp) i(vinn) v(inp) v(vdd) v(xdut.phi1_b)
 + @m.xdut.xboot_n.xminput.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xboot_p.xmbulk_tie.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xboot_n.xmbulk_tie.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xboot_p.xmbulk_hold.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xboot_n.xmbulk_hold.msky130_fd_pr__nfet_01v8_lvt[id]
 run
 
 * Minput's channel current from its drain on the input toward the bottom plate, signed, so charge
@@ -40,6 +42,8 @@ let input_hi = @m.xdut.xboot_p.xminput.msky130_fd_pr__nfet_01v8_lvt[id]
 let input_lo = @m.xdut.xboot_n.xminput.msky130_fd_pr__nfet_01v8_lvt[id]
 let bulk_hi = -@m.xdut.xboot_p.xmbulk_tie.msky130_fd_pr__nfet_01v8_lvt[id]
 let bulk_lo = -@m.xdut.xboot_n.xmbulk_tie.msky130_fd_pr__nfet_01v8_lvt[id]
+let bulk_hold_hi = @m.xdut.xboot_p.xmbulk_hold.msky130_fd_pr__nfet_01v8_lvt[id]
+let bulk_hold_lo = @m.xdut.xboot_n.xmbulk_hold.msky130_fd_pr__nfet_01v8_lvt[id]
 let drawn_hi = -i(vinp)
 let drawn_lo = -i(vinn)
 
@@ -50,12 +54,18 @@ meas tran q_bulk_hi integ bulk_hi from=92.5n to=107.5n
 meas tran q_bulk_lo integ bulk_lo from=92.5n to=107.5n
 let overlap_fc_hi = 1e15 * q_overlap_hi
 let overlap_fc_lo = 1e15 * q_overlap_lo
+meas tran q_bulk_hold_hi integ bulk_hold_hi from=92.5n to=107.5n
+meas tran q_bulk_hold_lo integ bulk_hold_lo from=92.5n to=107.5n
 let bulk_fc_hi = 1e15 * q_bulk_hi
 let bulk_fc_lo = 1e15 * q_bulk_lo
+let bulk_hold_fc_hi = 1e15 * q_bulk_hold_hi
+let bulk_hold_fc_lo = 1e15 * q_bulk_hold_lo
 echo overlap_fc_hi = $&overlap_fc_hi
 echo overlap_fc_lo = $&overlap_fc_lo
 echo bulk_fc_hi = $&bulk_fc_hi
 echo bulk_fc_lo = $&bulk_fc_lo
+echo bulk_hold_fc_hi = $&bulk_hold_fc_hi
+echo bulk_hold_fc_lo = $&bulk_hold_fc_lo
 
 * one whole period from the input sources, and Minput's share of it
 meas tran q_draw_hi integ drawn_hi from=82.5n to=107.5n
