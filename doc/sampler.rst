@@ -1447,6 +1447,15 @@ and open only for the missing layout, and the stretch row ktc_snr is missed.
      - ff_hot
      - at least 76 dB
 
+The table above was made with 8 Cboot units in each input bootstrap and 34 in
+the sum-side driver. With 15 and 37 units the clean run inside ``signoff run
+signoff/sampler.toml --only faults -j 2`` still meets every binding row on the
+schematic. thd reads -79.327 dBc at worst, now at ff_cold (50 ps), settling
+9.1e-05 % at fs_hot, stress 1.7025 V at fs_cold (25 ps), feedthrough
+-109.78 dB at fs_hot, dac_ratio 0.00000 %, and mc_yield 1 (40 of 40). ktc_snr
+stays at 71.916 dB (ff_hot). The corner with the least THD margin moves from tt
+to ff_cold, so the 50 ps against 10 ps comparison must be made there.
+
 The thd, settle and stress figures of each corner follow. They were first
 made with ``signoff run -j 2 signoff/sampler.toml`` before the other benches
 existed (4 min 30 s of wall time), and the CI run repeats them.
@@ -1655,7 +1664,8 @@ at ss_lv_cold, against the 0.05 % limit, and the fault is not caught. Its THD
 form reads -68.86 dBc at worst (fs_hot) and -88.36 dBc at ss_lv_cold against
 -60 dBc, so it is not caught either. Both figures come from ``signoff sim
 signoff/sampler.toml settle -j 2`` and ``thd -j 2`` at every corner on a copy of
-the project with the patch applied. Both faults stay listed in
+the project with the patch applied, and ``signoff run signoff/sampler.toml
+--only faults`` reads the same settling figures. Both faults stay listed in
 ``signoff/pending`` with these figures. The design is not weakened to catch
 them.
 
