@@ -76,6 +76,34 @@ class Plan:
     isolated: tuple = ("bulk", "vdd")   # the island's p-well net and n-well ring net
 
 
+# tracks below the ring, nearest first, and the ports that every driver has
+LOWER = [("gate",), ("vdd",), ("link",), ("track",), ("hold",)]
+PORTS = {"track": ("west", "lower"), "hold": ("west", "lower"), "vdd": ("west", "upper"),
+         "vss": ("west", "upper"), "in": ("east", "upper")}
+
+
+def driver_row(sizes: dict, vss_extra: tuple = ()) -> list:
+    """The driver's groups and slots west to east, each group's (w, fingers) taken from sizes.
+    vss_extra stands among the nfets on vss, after Mbottom."""
+    def part(name, polarity, d, g, s, body):
+        w, fingers = sizes[name]
+        return Part(name, polarity, w, 0.35 if polarity == "p" else 0.15, fingers, d, g, s, body)
+
+    return [
+        Slot((("ring", "vss"),)),
+        part("Mlink_reset", "p", "link", "track", "vdd", "vdd"),
+        Slot((("trunk", "link"), ("trunk", "vdd"))),
+        part("Mlink_down", "n", "link", "track", "bottom", "vss"),
+        part("Mpull_down", "n", "cascode", "hold", "vss", "vss"),
+        part("Mbottom", "n", "bottom", "hold", "vss", "vss"),
+        *vss_extra,
+        part("Mcharge", "p", "top", "gate", "vdd", "top"),
+        part("Mlink", "p", "gate", "link", "top", "top"),
+        Slot((("trunk", "gate"),)),
+        part("Mcascode", "n", "gate", "vdd", "cascode", "vss"),
+        part("Minput", "n", "in", "gate", "bottom", "vss"),
+    ]
+
 @dataclass
 class Terminal:
     net: str
@@ -279,7 +307,9 @@ def _island(top: Canvas, plan: Plan, x: float) -> tuple[Box, list, object]:
     top.place(cell, dx, 0.0)
     for terminal in terminals:
         terminal.x += dx
-    island.dnwell = Box(island.dnwell.x1 + dx, island.dnwell.y1, island.dnwell.x2 + dx, island.dnwell.y2)
+    for name in ("dnwell", "pwell_top", "nring_top", "outer"):
+        box = getattr(island, name)
+        setattr(island, name, Box(box.x1 + dx, box.y1, box.x2 + dx, box.y2))
     return Box(drawn.x1 + dx, drawn.y1, drawn.x2 + dx, drawn.y2), terminals, island
 
 

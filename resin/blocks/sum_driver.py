@@ -2,33 +2,22 @@
 
 from __future__ import annotations
 
-from resin.blocks.driver import Drawn, Part, Plan, Slot, draw
+from resin.blocks.driver import LOWER, PORTS, Drawn, Plan, draw, driver_row
 from resin.cells.common import need_count
 
 CBOOT_UNITS = 34
 
+# each device's width and finger count, one finger for every device of the schematic
+SIZES = {"Mlink_reset": (0.42, 1), "Mlink_down": (1.0, 1), "Mpull_down": (2.0, 2), "Mbottom": (2.0, 2),
+         "Mcharge": (2.0, 1), "Mlink": (2.0, 2), "Mcascode": (2.0, 2), "Minput": (2.0, 4)}
+
 UPPER = [("gate",), ("vdd",), ("link",), ("cascode",), ("in",), ("vss",), ("top",), ("bottom",)]
-LOWER = [("gate",), ("vdd",), ("link",), ("track",), ("hold",)]
-PORTS = {"track": ("west", "lower"), "hold": ("west", "lower"), "vdd": ("west", "upper"),
-         "vss": ("west", "upper"), "in": ("east", "upper"), "gate": ("east", "lower")}
 
 
 def plan(tech, name: str = "sum_driver", cboot_units=CBOOT_UNITS) -> Plan:
     need_count(name, "cboot_units", cboot_units, 1)
-    row = [
-        Slot((("ring", "vss"),)),
-        Part("Mlink_reset", "p", 0.42, 0.35, 1, d="link", g="track", s="vdd", body="vdd"),
-        Slot((("trunk", "link"), ("trunk", "vdd"))),
-        Part("Mlink_down", "n", 1.0, 0.15, 1, d="link", g="track", s="bottom", body="vss"),
-        Part("Mpull_down", "n", 2.0, 0.15, 2, d="cascode", g="hold", s="vss", body="vss"),
-        Part("Mbottom", "n", 2.0, 0.15, 2, d="bottom", g="hold", s="vss", body="vss"),
-        Part("Mcharge", "p", 2.0, 0.35, 1, d="top", g="gate", s="vdd", body="top"),
-        Part("Mlink", "p", 2.0, 0.35, 2, d="gate", g="link", s="top", body="top"),
-        Slot((("trunk", "gate"),)),
-        Part("Mcascode", "n", 2.0, 0.15, 2, d="gate", g="vdd", s="cascode", body="vss"),
-        Part("Minput", "n", 2.0, 0.15, 4, d="in", g="gate", s="bottom", body="vss"),
-    ]
-    return Plan(name, row, UPPER, LOWER, PORTS, ("top", "bottom"), cboot_units)
+    ports = {**PORTS, "gate": ("east", "lower")}
+    return Plan(name, driver_row(SIZES), UPPER, LOWER, ports, ("top", "bottom"), cboot_units)
 
 
 def sum_driver(tech, name: str = "sum_driver", **params) -> Drawn:
