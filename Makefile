@@ -39,6 +39,10 @@ build/gds/%.gds build/spice/%.spice &: $(SOURCES)
 $(BLOCK_GDS): build/gds/%.gds: $(SOURCES) $(wildcard resin/blocks/*.py)
 	$(PYTHON) -m resin build $*
 
+# pictures of the blocks for doc/sampler.rst, committed
+doc/cells/bootstrap.png doc/cells/sum_driver.png: doc/cells/%.png: build/gds/%.gds resin/blocks/picture.py
+	$(PYTHON) -m resin.blocks.picture $< $@
+
 # xschem needs a settings folder under HOME, and parallel runs need the undo buffer in memory
 build/spice/sampler.spice $(BLOCK_SPICE): build/spice/%.spice: $(SCHEMATICS) resin/schematic.py
 	@mkdir -p $(@D) build/xschem/home/.xschem

@@ -422,7 +422,7 @@ def draw(tech, plan: Plan) -> Drawn:
     highest = max(y for (channel, _), y in track_y.items() if channel == "upper")
     array, strap, bottoms = _cboot(top, plan, outer.x1, highest + BUS / 2 + PLATE_CLEAR, outer.width)
     _join_bottom(top, wiring, plan, array, bottoms, track_y[("upper", "bottom")], taps)
-    _join_top(top, wiring, strap, array, track_y[("upper", "top")], taps)
+    _join_top(top, wiring, plan, strap, track_y[("upper", "top")], taps)
 
     # buses, each out to its port's edge
     west = min(outer.x1, array.x1) - EDGE
@@ -458,10 +458,15 @@ def draw(tech, plan: Plan) -> Drawn:
     return drawn
 
 
+def _nearest(taps: list, fallback: float) -> float:
+    return sum(taps) / len(taps) if taps else fallback
+
+
 def _join_bottom(top: Canvas, wiring: Wiring, plan: Plan, array: Box, bottoms: list, y: float, taps: dict) -> None:
-    """A met3 tab from a plate of the first row down to the bottom bus."""
+    """A met3 tab down to the bottom bus from the plate nearest the bus's own stubs."""
     plate_bottom = array.y1
-    for x in sorted(bottoms, key=lambda x: abs(x - (array.x1 + array.x2) / 2)):
+    near = round(_nearest(taps[("upper", "bottom")], (array.x1 + array.x2) / 2), 2)
+    for x in sorted(bottoms, key=lambda x: abs(x - near)):
         for shift in (0.0, 0.5, -0.5, 1.0, -1.0):
             box = Box(x + shift - STUB / 2, y - STUB / 2, x + shift + STUB / 2, plate_bottom + 0.1)
             if wiring.free(box):
@@ -471,14 +476,19 @@ def _join_bottom(top: Canvas, wiring: Wiring, plan: Plan, array: Box, bottoms: l
     raise ParameterError(f"{plan.name}: no room for the tab from the Cboot plates to the bottom bus")
 
 
-def _join_top(top: Canvas, wiring: Wiring, strap: Box, array: Box, y: float, taps: dict) -> None:
-    """A via2 on the top bus, met3 east to a via3 and met4 up to the first row's strap."""
-    t = top.tech
-    start = array.x1 + mim.GAP / 2 + 3.725 + t.m3_capm
-    x = start
-    while not wiring.free(Box(x - STUB / 2, y - STUB / 2, x + 0.6 + STUB / 2, y + STUB / 2)):
-        x += 0.1
-    wiring.add("top", Box(x - STUB / 2, y - STUB / 2, x + 0.6 + STUB / 2, y + STUB / 2))
+def _join_top(top: Canvas, wiring: Wiring, plan: Plan, strap: Box, y: float, taps: dict) -> None:
+    """A via2 on the top bus near its own stubs, met3 east to a via3 and met4 up to the
+    first row's strap, so that the bus stays short."""
+    near = round(_nearest(taps[("upper", "top")], strap.x1), 2)
+
+    def pad(x):
+        return Box(x - STUB / 2, y - STUB / 2, x + 0.6 + STUB / 2, y + STUB / 2)
+
+    steps = (k * sign for k in range(400) for sign in (1, -1))
+    x = next((near + 0.1 * k for k in steps if wiring.free(pad(near + 0.1 * k))), None)
+    if x is None:
+        raise ParameterError(f"{plan.name}: no room for the join of the top bus to the Cboot straps")
+    wiring.add("top", pad(x))
     taps[("upper", "top")].append(x)
     via3(top, x + 0.6, y)
     rise = x + 0.6
