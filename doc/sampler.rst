@@ -1476,6 +1476,91 @@ schematic and open only for the missing layout.
      - -252.7
      - 89.9
 
+Cell layouts
+------------
+
+The two drivers are laid out as cells of their own, ``bootstrap`` (one input
+switch with its driver and Cboot) and ``sum_driver``. Both are drawn by
+``resin/blocks/driver.py`` from the primitives of ``resin/cells``, and the cell
+files ``resin/blocks/bootstrap.py`` and ``resin/blocks/sum_driver.py`` give only
+their device sizes, bus order, port sides and Cboot count. ``make
+build/gds/bootstrap.gds`` (or ``python -m resin build bootstrap``) writes the
+layout alone. The netlist LVS holds it to is ``make build/spice/bootstrap.spice``,
+written by xschem from ``xschem/bootstrap.sch`` with the sampler's batch command.
+
+Every device of the schematic is one finger, and a group of equal devices
+(Minput[3:0], for example) is one finger row. The groups stand on one baseline
+inside a p-tap ring on vss. Mcharge and Mlink share an n-well on ``top``, with
+their n-taps joined in met1 to the source column on ``top``, and Mlink_reset
+has an n-well of its own on vdd. Mswitch and Mbulk_tie stand in an isolated
+p-well over deep n-well, drawn as in nfet_dnw. That p-well is the net ``bulk``,
+and its tap ring is joined to the bulk wiring through one via stack only. The
+n-well ring astride the dnwell edge is on vdd. Each source and drain strap
+leaves upwards and each gate downwards on a met3 stub to a met2 bus of its net,
+in a channel above and a channel below the ring, and a net that is needed in
+both channels crosses the row on one met3 trunk. The bottom plate's bus is the
+outermost of the upper channel and the gate's bus the innermost, so the two
+only cross. The Cboot units (cap_mim_m3_1, 3.725 um) stand above the upper
+channel with their met3 plates meshed into ``bottom`` and their capm plates
+strapped on met4 into ``top``. The capm is the first terminal of Cboot in both
+schematics. The unit count is ``CBOOT_UNITS`` in each cell file (8 and 34), and a
+count below 1 or an Mswitch finger below 0.42 um stops the build with a message
+that names the parameter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Outline (um)
+     - Area (um2)
+     - West edge
+     - East edge
+     - Labelled inner nets
+   * - bootstrap
+     - 56.32 x 28.28
+     - 1592.7
+     - track, hold, vdd, vss
+     - in, out, bulk
+     - top, bottom, gate
+   * - sum_driver
+     - 37.42 x 43.91
+     - 1642.9
+     - track, hold, vdd, vss
+     - in, gate
+     - top, bottom
+
+Every port is labelled on its met2 bus at the cell edge, and the inner nets
+carry a plain label on their bus in the top cell. The areas are those of
+``signoff run signoff/sampler.toml --only drc,lvs,pex``, which passes DRC (the
+KLayout deck and Magic's full rules), LVS and extraction on both cells.
+
+.. image:: cells/bootstrap.png
+   :width: 100%
+
+.. image:: cells/sum_driver.png
+   :width: 100%
+
+The pictures are rendered from the GDS by ``make doc/cells/bootstrap.png
+doc/cells/sum_driver.png`` (``resin/blocks/picture.py``).
+
+Whoever places the bootstrap must keep dnwell.2 between the two input cells.
+The deep n-well lies 1.89 um inside the east edge, 41.16 um inside the west
+edge, 5.49 um above the south edge and 14.29 um below the north edge, so two
+bootstraps must not meet east edge to east edge. Any other n-well keeps 4.5 um
+from it (Magic's nwell.7).
+
+Magic's extraction (``signoff extract signoff/sampler.toml bootstrap
+sum_driver``) holds 359 resistors and 180 capacitors in the bootstrap and 371
+resistors and 121 capacitors in the sum_driver, with 115.6 fF and 98.3 fF of
+wiring capacitance. The boosted node of the bootstrap carries 11.8 fF of wiring
+capacitance to other nets (0.9 fF of it to ``top``), and ``top`` another 10.2 fF
+to nets other than ``bottom`` and the boosted node, against the 5 fF wiring
+estimate of the sizing. Both load the boosted node while tracking, so alpha is
+read on the extracted cell before the count is settled. The coupling from ``in`` to
+``out`` is 3.62 fF, of which 3.29 fF belongs to the Mswitch finger row itself
+(the same row extracted alone). The cross-coupled dummy in the sampler must be
+drawn with the same row if it is to cancel it.
+
 Planted faults
 --------------
 
