@@ -12,7 +12,6 @@ C {iopin.sym} -300 -500 0 0 {name=p5 lab=hold}
 C {iopin.sym} -300 -470 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -440 0 0 {name=p7 lab=vss}
 T {bootstrap capacitor} 0 -620 0 0 0.4 0.4 {}
-T {capm plate (first terminal) is top, met3 plate is bottom} 0 -590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -520 0 0 {name=Cboot[7:0] model=cap_mim_m3_1 W=3.725 L=3.725 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 -550 0 1 {name=l8 sig_type=std_logic lab=top}
 C {lab_pin.sym} 40 -490 0 1 {name=l9 sig_type=std_logic lab=bottom}
@@ -154,3 +153,4 @@ C {lab_pin.sym} 500 -30 0 1 {name=l50 sig_type=std_logic lab=bulk}
 C {lab_pin.sym} 460 0 0 0 {name=l51 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 500 30 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l53 sig_type=std_logic lab=vss}
+T {capm plate (first terminal) is top, met3 plate is bottom} 0 -590 0 0 0.25 0.25 {}

@@ -11,7 +11,6 @@ C {iopin.sym} -300 -530 0 0 {name=p4 lab=hold}
 C {iopin.sym} -300 -500 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -470 0 0 {name=p6 lab=vss}
 T {bootstrap capacitor} 0 -620 0 0 0.4 0.4 {}
-T {capm plate (first terminal) is top, met3 plate is bottom} 0 -590 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -520 0 0 {name=Cboot[33:0] model=cap_mim_m3_1 W=3.725 L=3.725 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 -550 0 1 {name=l7 sig_type=std_logic lab=top}
 C {lab_pin.sym} 40 -490 0 1 {name=l8 sig_type=std_logic lab=bottom}
@@ -115,3 +114,4 @@ C {lab_pin.sym} 740 -290 0 1 {name=l37 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 700 -260 0 0 {name=l38 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 740 -230 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -260 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {capm plate (first terminal) is top, met3 plate is bottom} 0 -590 0 0 0.25 0.25 {}
