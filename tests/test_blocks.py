@@ -5,7 +5,9 @@ import klayout.db as db
 import pytest
 
 from resin.blocks import BLOCKS
+from resin.blocks.bootstrap import CBOOT_UNITS as BOOTSTRAP_UNITS
 from resin.blocks.bootstrap import bootstrap
+from resin.blocks.sum_driver import CBOOT_UNITS as DRIVER_UNITS
 from resin.blocks.sum_driver import sum_driver
 from resin.cells.common import ParameterError
 
@@ -38,7 +40,7 @@ def top_labels(canvas, tech):
 
 
 def test_both_blocks_build_with_their_cboot_units(drawn, sky130):
-    for name, units in (("bootstrap", 8), ("sum_driver", 34)):
+    for name, units in (("bootstrap", BOOTSTRAP_UNITS), ("sum_driver", DRIVER_UNITS)):
         canvas = drawn[name].canvas
         capm = region(canvas, sky130, "capm")
         assert capm.count() == units
@@ -68,8 +70,8 @@ def test_switch_finger_below_the_diffusion_rule_stops_the_build(sky130):
         bootstrap(sky130, switch_finger=0.42)
     narrow = bootstrap(sky130, switch_finger=1.0)
     gates = region(narrow.canvas, sky130, "poly") & region(narrow.canvas, sky130, "diff")
-    # twelve switch fingers and the six other 1 um devices
-    assert sum(1 for g in gates.each() if g.bbox().height() == 1000) == 12 + 6
+    # twelve switch fingers and the eight other 1 um devices
+    assert sum(1 for g in gates.each() if g.bbox().height() == 1000) == 12 + 8
 
 
 @pytest.mark.parametrize("name", ["bootstrap", "sum_driver"])

@@ -82,17 +82,26 @@ PORTS = {"track": ("west", "lower"), "hold": ("west", "lower"), "vdd": ("west", 
          "vss": ("west", "upper"), "in": ("east", "upper")}
 
 
-def driver_row(sizes: dict, vss_extra: tuple = ()) -> list:
+def driver_row(sizes: dict, vdd_extra: tuple = (), vss_extra: tuple = (), input_extra: tuple = (),
+               trunks: tuple = (), nets: dict | None = None) -> list:
     """The driver's groups and slots west to east, each group's (w, fingers) taken from sizes.
-    vss_extra stands among the nfets on vss, after Mbottom."""
+    Groups of a cell's own stand in three places: vdd_extra in the n-well of Mlink_reset,
+    vss_extra among the nfets on vss after Mbottom, input_extra just before Minput. trunks
+    are further nets that cross the row, and nets moves a driver terminal to another net,
+    as {"Minput": {"d": "feed"}}."""
+    nets = nets or {}
+
     def part(name, polarity, d, g, s, body):
         w, fingers = sizes[name]
-        return Part(name, polarity, w, 0.35 if polarity == "p" else 0.15, fingers, d, g, s, body)
+        moved = {"d": d, "g": g, "s": s, **nets.get(name, {})}
+        return Part(name, polarity, w, 0.35 if polarity == "p" else 0.15, fingers,
+                    moved["d"], moved["g"], moved["s"], body)
 
     return [
         Slot((("ring", "vss"),)),
         part("Mlink_reset", "p", "link", "track", "vdd", "vdd"),
-        Slot((("trunk", "link"), ("trunk", "vdd"))),
+        *vdd_extra,
+        Slot((("trunk", "link"), ("trunk", "vdd")) + tuple(("trunk", net) for net in trunks)),
         part("Mlink_down", "n", "link", "track", "bottom", "vss"),
         part("Mpull_down", "n", "cascode", "hold", "vss", "vss"),
         part("Mbottom", "n", "bottom", "hold", "vss", "vss"),
@@ -101,6 +110,7 @@ def driver_row(sizes: dict, vss_extra: tuple = ()) -> list:
         part("Mlink", "p", "gate", "link", "top", "top"),
         Slot((("trunk", "gate"),)),
         part("Mcascode", "n", "gate", "vdd", "cascode", "vss"),
+        *input_extra,
         part("Minput", "n", "in", "gate", "bottom", "vss"),
     ]
 
@@ -192,15 +202,15 @@ def draw_part(canvas: Canvas, part: Part, x: float, prefix: str) -> tuple[Box, l
 
     # A pfet takes its body through its n-tap strip, which is joined in met1 to the source
     # column. Source and drain swap freely, so the column on the body net is called the source.
+    # A pfet with its body on neither is tied through the taps of its well's other pfets.
     source, drain = part.s, part.d
     if part.polarity == "p":
         if part.body == part.d:
             source, drain = part.d, part.s
-        elif part.body != part.s:
-            raise ParameterError(f"{prefix}: {part.name} has body {part.body}, on neither its source nor its drain")
-        tap, strap = pins["b"], pins["s"]
-        middle = part.w / 2
-        canvas.box("met1", Box(tap.x1, middle - 0.1, strap.x1 + 0.2, middle + 0.1))
+        if part.body in (part.d, part.s):
+            tap, strap = pins["b"], pins["s"]
+            middle = part.w / 2
+            canvas.box("met1", Box(tap.x1, middle - 0.1, strap.x1 + 0.2, middle + 0.1))
 
     # straps out to their stubs, drain east and source west
     t = canvas.tech
@@ -228,7 +238,7 @@ def _lay_row(canvas: Canvas, items: list, prefix: str, x: float = 0.0):
     """Place groups and slots west to east from x; returns the outline, the terminals, each
     slot tie as (kind, net, x), and the outline of every pfet well group."""
     outline = None
-    terminals, ties, wells = [], [], []
+    terminals, ties, wells, tied = [], [], [], []
     well_net, well_box = None, None
     for item in items:
         if isinstance(item, Slot):
@@ -245,14 +255,19 @@ def _lay_row(canvas: Canvas, items: list, prefix: str, x: float = 0.0):
             if net is not None and net == well_net:
                 well_box = well_box.union(box)
                 wells[-1] = (net, well_box)
+                tied[-1] |= net in (item.d, item.s)
             elif net is not None:
                 well_net, well_box = net, box
                 wells.append((net, box))
+                tied.append(net in (item.d, item.s))
             else:
                 well_net = None
         outline = box if outline is None else outline.union(box)
         if isinstance(item, Slot):
             well_net = None
+    for (net, _), joined in zip(wells, tied):
+        if not joined:
+            raise ParameterError(f"{prefix}: an n-well on {net} holds no pfet with its source or drain on {net}")
     return outline, terminals, ties, wells
 
 
