@@ -1483,7 +1483,9 @@ The two drivers are laid out as cells of their own, ``bootstrap`` (one input
 switch with its driver and Cboot) and ``sum_driver``. Both are drawn by
 ``resin/blocks/driver.py`` from the primitives of ``resin/cells``, and the cell
 files ``resin/blocks/bootstrap.py`` and ``resin/blocks/sum_driver.py`` give only
-their device sizes, bus order, port sides and Cboot count. ``make
+their device sizes, bus order, port sides and Cboot count, and the groups that
+only the bootstrap has (the input feed pass gate, Msense and the drive of
+Mbottom, Mbulk_hold and the switch itself). ``make
 build/gds/bootstrap.gds`` (or ``python -m resin build bootstrap``) writes the
 layout alone. The netlist LVS holds it to is ``make build/spice/bootstrap.spice``,
 written by xschem from ``xschem/bootstrap.sch`` with the sampler's batch command.
@@ -1491,8 +1493,9 @@ written by xschem from ``xschem/bootstrap.sch`` with the sampler's batch command
 Every device of the schematic is one finger, and a group of equal devices
 (Minput[3:0], for example) is one finger row. The groups stand on one baseline
 inside a p-tap ring on vss. Mcharge and Mlink share an n-well on ``top``, with
-their n-taps joined in met1 to the source column on ``top``, and Mlink_reset
-has an n-well of its own on vdd. Mswitch and Mbulk_tie stand in an isolated
+their n-taps joined in met1 to the source column on ``top``. Mlink_reset,
+Mdrive_track_p, Mdrive_sense_p and Mfeed_p share an n-well on vdd, which the
+first two tie through their own source columns. Mswitch and Mbulk_tie stand in an isolated
 p-well over deep n-well, drawn as in nfet_dnw. That p-well is the net ``bulk``,
 and its tap ring is joined to the bulk wiring through one via stack only. The
 n-well ring astride the dnwell edge is on vdd. Each source and drain strap
@@ -1503,7 +1506,7 @@ outermost of the upper channel and the gate's bus the innermost, so the two
 only cross. The Cboot units (cap_mim_m3_1, 3.725 um) stand above the upper
 channel with their met3 plates meshed into ``bottom`` and their capm plates
 strapped on met4 into ``top``. The capm is the first terminal of Cboot in both
-schematics. The unit count is ``CBOOT_UNITS`` in each cell file (8 and 34), and a
+schematics. The unit count is ``CBOOT_UNITS`` in each cell file (15 and 37), and a
 count below 1 or an Mswitch finger below 0.42 um stops the build with a message
 that names the parameter.
 
@@ -1517,14 +1520,14 @@ that names the parameter.
      - East edge
      - Labelled inner nets
    * - bootstrap
-     - 56.32 x 28.28
-     - 1592.7
+     - 86.61 x 32.28
+     - 2795.6
      - track, hold, vdd, vss
      - in, out, bulk
      - top, bottom, gate
    * - sum_driver
-     - 37.42 x 43.91
-     - 1642.9
+     - 37.42 x 49.13
+     - 1838.4
      - track, hold, vdd, vss
      - in, gate
      - top, bottom
@@ -1544,22 +1547,33 @@ The pictures are rendered from the GDS by ``make doc/cells/bootstrap.png
 doc/cells/sum_driver.png`` (``resin/blocks/picture.py``).
 
 Whoever places the bootstrap must keep dnwell.2 between the two input cells.
-The deep n-well lies 1.89 um inside the east edge, 41.16 um inside the west
-edge, 5.49 um above the south edge and 14.29 um below the north edge, so two
+The deep n-well lies 1.89 um inside the east edge, 71.45 um inside the west
+edge, 7.09 um above the south edge and 16.70 um below the north edge, so two
 bootstraps must not meet east edge to east edge. Any other n-well keeps 4.5 um
 from it (Magic's nwell.7).
 
 Magic's extraction (``signoff extract signoff/sampler.toml bootstrap
-sum_driver``) holds 359 resistors and 180 capacitors in the bootstrap and 371
-resistors and 121 capacitors in the sum_driver, with 115.6 fF and 98.3 fF of
-wiring capacitance. The boosted node of the bootstrap carries 11.8 fF of wiring
-capacitance to other nets (0.9 fF of it to ``top``), and ``top`` another 10.2 fF
-to nets other than ``bottom`` and the boosted node, against the 5 fF wiring
-estimate of the sizing. Both load the boosted node while tracking, so alpha is
-read on the extracted cell before the count is settled. The coupling from ``in`` to
-``out`` is 3.62 fF, of which 3.29 fF belongs to the Mswitch finger row itself
-(the same row extracted alone). The cross-coupled dummy in the sampler must be
-drawn with the same row if it is to cancel it.
+sum_driver``) holds 537 resistors and 305 capacitors in the bootstrap and 384
+resistors and 121 capacitors in the sum_driver, with 200.9 fF and 102.7 fF of
+wiring capacitance. In the bootstrap the boosted node carries 14.9 fF of wiring
+capacitance (1.4 fF of it to ``top``), and ``top`` carries 11.6 fF to
+``bottom``, which adds to Cboot, and 12.8 fF to other nets, 10.3 fF of it to
+vss. The 15 units drawn alone in a vss ring and extracted the same way give 4.8 fF
+from ``top`` to vss and 10.9 fF to ``bottom``, and narrowing the met4 strap between them from 0.73 um to 0.4 um
+changes the first by 0.1 fF only, so that share belongs to the units
+themselves. The rest of ``top`` is its bus, its via stack to met4 and the
+n-well of Mcharge and Mlink. All of these load the boosted node while tracking,
+against the 5 fF wiring estimate of the sizing, so alpha is read on the
+extracted cell. The coupling from ``in`` to ``out`` is 3.60 fF, of which 3.29
+fF belongs to the Mswitch finger row itself (the same row extracted alone). The
+cross-coupled dummy in the sampler must be drawn with the same row if it is to
+cancel it.
+
+``tests/faults/bulk_via_open.patch`` leaves out the one via1 cut that joins the
+isolated p-well's tap ring to the bulk wiring, so the bodies of Mswitch and
+Mbulk_tie lose the drains of Mbulk_tie and Mbulk_hold. LVS of the bootstrap
+catches it (fault entry ``bulk_via_open``), and ``tests/test_blocks.py`` checks
+the split on the patched generator.
 
 Planted faults
 --------------
