@@ -74,7 +74,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 60 -290 0 1 {name=l26 sig_type=std_logic lab=feed}
+C {lab_pin.sym} 60 -290 0 1 {name=l26 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -260 0 0 {name=l27 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 60 -230 0 1 {name=l28 sig_type=std_logic lab=bottom}
 C {lab_pin.sym} 60 -260 0 1 {name=l29 sig_type=std_logic lab=vss}
@@ -150,34 +150,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 500 -30 0 1 {name=l50 sig_type=std_logic lab=bulk}
-C {lab_pin.sym} 460 0 0 0 {name=l51 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 460 0 0 0 {name=l51 sig_type=std_logic lab=bottom_drive}
 C {lab_pin.sym} 500 30 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {input feed} 0 140 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 220 0 0 {name=Mfeed_n
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 60 190 0 1 {name=l54 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 220 0 0 {name=l55 sig_type=std_logic lab=track}
-C {lab_pin.sym} 60 250 0 1 {name=l56 sig_type=std_logic lab=feed}
-C {lab_pin.sym} 60 220 0 1 {name=l57 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 220 0 0 {name=Mfeed_p
-L=0.35
-W=0.42
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 260 190 0 1 {name=l58 sig_type=std_logic lab=feed}
-C {lab_pin.sym} 220 220 0 0 {name=l59 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 260 250 0 1 {name=l60 sig_type=std_logic lab=in}
-C {lab_pin.sym} 260 220 0 1 {name=l61 sig_type=std_logic lab=vdd}
 T {bottom plate drive} 440 140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 220 0 0 {name=Msense
 L=0.15

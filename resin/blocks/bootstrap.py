@@ -13,7 +13,7 @@ SWITCH_FINGER = 2.0
 SIZES = {"Mlink_reset": (0.42, 1), "Mlink_down": (1.0, 1), "Mpull_down": (1.0, 1), "Mbottom": (2.0, 1),
          "Mcharge": (1.0, 1), "Mlink": (2.0, 1), "Mcascode": (1.0, 1), "Minput": (2.0, 1)}
 
-UPPER = [("gate", "out"), ("vdd",), ("link",), ("cascode", "drive_stack"), ("feed",), ("in",), ("sense",),
+UPPER = [("gate", "out"), ("vdd",), ("link",), ("cascode", "drive_stack"), ("in",), ("sense",),
          ("bottom_drive",), ("bulk",), ("vss",), ("top",), ("bottom",)]
 LOWER_OWN = [("sense",), ("bottom_drive",)]
 
@@ -26,21 +26,19 @@ def plan(tech, name: str = "bootstrap", cboot_units=CBOOT_UNITS, switch_finger=S
         raise ParameterError(f"{name}: switch_finger = {finger:g} um does not divide the "
                              f"{SWITCH_WIDTH:g} um of Mswitch into whole fingers")
 
-    # the input feed pass gate and the drive of Mbottom, which waits for the boosted gate to fall
+    # the drive of Mbottom and Mbulk_hold, which waits for the boosted gate to fall
     vdd_pfets = (
         Part("Mdrive_track_p", "p", 1.0, 0.35, 1, d="drive_stack", g="track", s="vdd", body="vdd"),
         Part("Mdrive_sense_p", "p", 1.0, 0.35, 1, d="bottom_drive", g="sense", s="drive_stack", body="vdd"),
-        Part("Mfeed_p", "p", 0.42, 0.35, 1, d="in", g="hold", s="feed", body="vdd"),
     )
     vss_nfets = (
-        Part("Mbulk_hold", "n", 1.0, 0.15, 1, d="bulk", g="hold", s="vss", body="vss"),
+        Part("Mbulk_hold", "n", 1.0, 0.15, 1, d="bulk", g="bottom_drive", s="vss", body="vss"),
         Part("Mdrive_track_n", "n", 0.42, 0.15, 1, d="bottom_drive", g="track", s="vss", body="vss"),
         Part("Mdrive_sense_n", "n", 0.42, 0.15, 1, d="bottom_drive", g="sense", s="vss", body="vss"),
         Part("Msense", "n", 0.42, 0.15, 1, d="gate", g="vdd", s="sense", body="vss"),
     )
-    feed = (Part("Mfeed_n", "n", 0.42, 0.15, 1, d="in", g="track", s="feed", body="vss"),)
-    row = driver_row(SIZES, vdd_pfets, vss_nfets, feed, trunks=("sense", "bottom_drive"),
-                     nets={"Minput": {"d": "feed"}, "Mbottom": {"g": "bottom_drive"}})
+    row = driver_row(SIZES, vdd_pfets, vss_nfets, trunks=("sense", "bottom_drive"),
+                     nets={"Mbottom": {"g": "bottom_drive"}})
 
     island = [
         Part("Mbulk_tie", "n", 1.0, 0.15, 1, d="bulk", g="gate", s="in", body="bulk"),

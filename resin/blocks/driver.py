@@ -88,7 +88,7 @@ def driver_row(sizes: dict, vdd_extra: tuple = (), vss_extra: tuple = (), input_
     Groups of a cell's own stand in three places: vdd_extra in the n-well of Mlink_reset,
     vss_extra among the nfets on vss after Mbottom, input_extra just before Minput. trunks
     are further nets that cross the row, and nets moves a driver terminal to another net,
-    as {"Minput": {"d": "feed"}}."""
+    as {"Mbottom": {"g": "bottom_drive"}}."""
     nets = nets or {}
 
     def part(name, polarity, d, g, s, body):
