@@ -25,7 +25,7 @@ Xdut inp inn xp xn b1p b1n c1p c1n
 .tran 5p 108n 0 {tmax}
 
 .control
-save i(vinp) i(vinn) v(inp) v(vdd) v(xdut.phi1_b)
+save i(vinp) i(vinn) v(inp) v(inn) v(vdd) v(xdut.phi1_b)
 + v(xdut.xboot_p.gate) v(xdut.xboot_n.gate) v(xdut.sum_gate)
 + v(xdut.xboot_p.bottom) v(xdut.xboot_n.bottom) v(xdut.xdriver.bottom)
 + @m.xdut.xboot_p.xminput.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -87,11 +87,15 @@ meas tran gate_v_lo find v(xdut.xboot_n.gate) at=92.3n
 
 * overlap window for the hand estimate, from Mbottom's gate at vdd/2 to Minput's gate 0.5 V above the input
 let gate_over_hi = v(xdut.xboot_p.gate) - v(inp)
+let gate_over_lo = v(xdut.xboot_n.gate) - v(inn)
 let half_vdd = 0.5 * v(vdd)
 meas tran hold_on_time when v(xdut.phi1_b)=half_vdd rise=1 td=92.5n
-meas tran gate_off_time when gate_over_hi=0.5 fall=1 td=92.5n
-let overlap_ps_hi = 1e12 * (gate_off_time - hold_on_time)
+meas tran gate_off_time_hi when gate_over_hi=0.5 fall=1 td=92.5n
+meas tran gate_off_time_lo when gate_over_lo=0.5 fall=1 td=92.5n
+let overlap_ps_hi = 1e12 * (gate_off_time_hi - hold_on_time)
+let overlap_ps_lo = 1e12 * (gate_off_time_lo - hold_on_time)
 echo overlap_ps_hi = $&overlap_ps_hi
+echo overlap_ps_lo = $&overlap_ps_lo
 
 * bottom plates at the start of track
 meas tran undershoot_v_hi min v(xdut.xboot_p.bottom) from=82.5n to=85n

@@ -3,8 +3,8 @@
 
 The overlap charge is taken as the DC current of Minput and Mbottom in series times the overlap time.
 Minput's gate is held at the bootstrap voltage above its source, because through the overlap the
-boosted gate follows the top plate down. The period's draw is Cp Vg plus the charge on the gate of
-Mlink, whose link node the bottom plate carries while tracking.
+boosted gate follows the top plate down. The period's draw is Cp Vg, plus the charge on the gate of
+Mlink, whose link node the bottom plate carries while tracking, plus that overlap estimate.
 """
 
 import argparse
@@ -61,8 +61,8 @@ def overlap_estimate_fc(series_ua: float, overlap_ps: float) -> float:
     return series_ua * overlap_ps * 1e-3
 
 
-def draw_estimate_fc(gate_v: float, vin: float) -> float:
-    return CP_FF * gate_v + LINK_GATE_FF * (gate_v - vin)
+def draw_estimate_fc(gate_v: float, vin: float, overlap_fc: float) -> float:
+    return CP_FF * gate_v + LINK_GATE_FF * (gate_v - vin) + overlap_fc
 
 
 def header_of_run(folder: Path) -> str:
@@ -77,20 +77,20 @@ def main(argv=None) -> int:
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args(argv)
     log = (args.folder / "run.log").read_text()
-    values = figures(log, ["overlap_fc_hi", "overlap_ps_hi", "gate_v_hi", "gate_v_lo", "draw_fc_hi", "draw_fc_lo"])
-    vcm = args.vdd / 2
+    names = [f"{name}_{level}" for name in ("overlap_fc", "overlap_ps", "gate_v", "draw_fc") for level in ("hi", "lo")]
+    values = figures(log, names)
     spiceinit = next((parent / "spice" for parent in args.folder.parents if (parent / "spice" / ".spiceinit").is_file()), None)
     env = {"SPICE_USERINIT_DIR": str(spiceinit)} if spiceinit else None
-    current = series_current_ua(header_of_run(args.folder), vcm + SWING, values["gate_v_hi"] - vcm - SWING,
-                                args.vdd, args.folder, env)
-    overlap = overlap_estimate_fc(current, values["overlap_ps_hi"])
-    print(f"series_ua = {current:.1f}")
-    print(f"overlap_ps_hi = {values['overlap_ps_hi']:.1f}")
-    print(f"overlap_hand_fc_hi = {overlap:.2f}")
-    print(f"overlap_fc_hi = {values['overlap_fc_hi']:.2f}")
-    print(f"overlap_bench_over_hand = {values['overlap_fc_hi'] / overlap:.3f}")
-    for level, vin in (("hi", vcm + SWING), ("lo", vcm - SWING)):
-        draw = draw_estimate_fc(values[f"gate_v_{level}"], vin)
+    for level, vin in (("hi", args.vdd / 2 + SWING), ("lo", args.vdd / 2 - SWING)):
+        current = series_current_ua(header_of_run(args.folder), vin, values[f"gate_v_{level}"] - vin, args.vdd,
+                                    args.folder, env)
+        overlap = overlap_estimate_fc(current, values[f"overlap_ps_{level}"])
+        draw = draw_estimate_fc(values[f"gate_v_{level}"], vin, overlap)
+        print(f"series_ua_{level} = {current:.1f}")
+        print(f"overlap_ps_{level} = {values[f'overlap_ps_{level}']:.1f}")
+        print(f"overlap_hand_fc_{level} = {overlap:.2f}")
+        print(f"overlap_fc_{level} = {values[f'overlap_fc_{level}']:.2f}")
+        print(f"overlap_bench_over_hand_{level} = {values[f'overlap_fc_{level}'] / overlap:.3f}")
         print(f"draw_hand_fc_{level} = {draw:.2f}")
         print(f"draw_fc_{level} = {values[f'draw_fc_{level}']:.2f}")
         print(f"draw_bench_over_hand_{level} = {values[f'draw_fc_{level}'] / draw:.3f}")

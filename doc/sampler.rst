@@ -57,6 +57,13 @@ the bottom plate. The top plate and the boosted node then sit at about
 vin + VDD. The link gate follows the bottom plate, so Mlink sees about VDD
 across its gate and source.
 
+At the end of track phi1_b turns on Mbottom and Mpull_down together. The
+boosted node then falls only as the bottom plate is pulled down, through Cboot
+and Mlink, so Minput stays on while Mbottom conducts and the input loses
+20 to 47 fC a period to vss. This is read under End-of-track overlap below, and
+the schematic keeps this order because no change tried so far removes it
+without missing another row.
+
 Mcascode has its gate on vdd, so Mpull_down never sees more than VDD minus a
 threshold on its drain, and no device has the full vin + VDD across its gate
 and drain. The n-wells of Mcharge and Mlink
@@ -304,6 +311,13 @@ gate passes 1.0 V 0.35 ns after phi1 rises at tt and 0.57 ns after at
 ss_lv_cold. sum_gate passes 1.2 V after 0.65 ns at tt and 1.20 ns at
 ss_lv_cold.
 
+At the end of track the input bootstraps and the sum-side driver take no care
+of order. phi1_b (phi1e_b for the driver) turns Mbottom on one inverter delay
+after phi1 falls, while the boosted node still holds Minput on, and the
+overlap lasts 107 to 208 ps at the top of the input range
+(overlap.overlap_ps_hi). It happens after the sum side has taken the sample,
+so the held charge is not moved, but the input source carries it.
+
 Netlist
 -------
 
@@ -429,9 +443,12 @@ The thd, settling, stress, feedthrough, dac_ratio and mc_yield rows of
 which ``signoff run signoff/sampler.toml`` runs at every corner of the limits
 file (mc_yield at ss_lv_cold alone, as its row says). Until the layout exists
 they run on the schematic's netlist. The ktc bench measures the stretch row
-ktc_snr, which is printed and gates nothing. The thd, settle, stress and mc
-benches clock the block as described under Clock timing, from ideal sources
-with 50 ps edges and the first rising edge at 7.5 ns. The hold and dac benches
+ktc_snr, which is printed and gates nothing. The overlap bench measures a
+figure of our own that no row of the specification holds, and
+``make build/reports/overlap.txt`` holds it instead (see End-of-track
+overlap). The thd, settle, stress, mc and overlap benches clock the block as
+described under Clock timing, from ideal sources with 50 ps edges and the first
+rising edge at 7.5 ns. The hold and dac benches
 keep both clocks at 0 V and the ktc bench holds them at vdd, as described in
 their sections below. Every bench other than dac ties the sixteen DAC drive
 nets to vcm.
@@ -467,6 +484,11 @@ nets to vcm.
      - ``dac.sp``, ``dac_post.py``
      - dac.unit_error_pct
      - the charge that each DAC drive plate alone puts on the summing nodes
+   * - overlap
+     - ``overlap.sp``, ``overlap_post.py``
+     - overlap.overlap_fc
+     - the charge through Minput after phi1 falls, and the charge drawn from
+       each input in one period
 
 The thd and settle benches read the held output as the voltage across each
 array, as defined under Operation, never the in-side plates alone, and their
@@ -1254,6 +1276,295 @@ cperim = 2.55 fF, 25.13 fF in all, within 0.6 % of the bench.
 ``tests/test_dac_bench.py`` reads the combined model's parameters from the kit
 and holds the bench within 2 % of it.
 
+End-of-track overlap
+~~~~~~~~~~~~~~~~~~~~
+
+At the end of every track phase phi1_b turns on Mbottom and Mpull_down
+together. Mbottom pulls the bottom plate of Cboot down, the top plate follows
+it, and Mlink, which still conducts, takes the boosted node down with the top
+plate. Minput therefore keeps about the bootstrap voltage between its gate and
+its source and passes current from the input through the bottom plate to vss,
+until phi1_d has fallen, Mlink_reset has lifted the link gate and the boosted
+node has come down. In a clean clock order Minput would be off by the time
+Mbottom conducts.
+
+``overlap.sp`` reads this with DC inputs, inp at vcm + 0.25 V and inn at
+vcm - 0.25 V, so xboot_p shows the top of the input range and xboot_n the
+bottom in one run (the ``hi`` and ``lo`` figures). The clocks are those of the
+other benches, the maximum step is 5 ps, three periods are left to warm up, and
+the period from the track edge at 82.5 ns is read. The deck prints
+
+* overlap_fc_hi and overlap_fc_lo, the charge through Minput after phi1 falls.
+  It is the integral of Minput's channel current (``@m...xminput...[id]``) from
+  92.5 ns, where phi1 starts to fall, to 107.5 ns, where phi1 next rises and
+  before phi1_d can lift the boosted node again. The integral is signed, from
+  the input toward the bottom plate, so charge that flows back into the input
+  within the window is netted and the figure is the charge that the input
+  loses. The current of the kit's model is the channel current alone, so the
+  overlap capacitances, whose charge returns, are not counted.
+* draw_fc_hi and draw_fc_lo, the whole charge drawn from each input source over
+  the period (the integral of the source's current from 82.5 ns to 107.5 ns).
+* the boosted gate just before phi1 falls (gate_v_hi, gate_v_lo), the overlap
+  time from phi1_b at VDD/2 to the boosted gate at 0.5 V above the input
+  (overlap_ps_hi, overlap_ps_lo), the charge that Mbulk_tie and Mbulk_hold
+  pass in the same window, and the least voltage of each bottom plate in the
+  first 2.5 ns of track.
+
+``overlap_post.py`` prints the worse level as overlap.overlap_fc, with
+worst_level 1 for the top of the range and 0 for the bottom. The limit is 1 fC
+at every corner, 0.25 % of the 420 fC that the arrays take at full scale.
+
+On the schematic the figure is missed at every corner, by a factor of 20 to
+47, from ``signoff sim signoff/sampler.toml overlap -j 3 --out
+build/signoff/kept_overlap2`` (15 and 37 units of Cboot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - overlap_fc_hi (fC)
+     - overlap_fc_lo (fC)
+     - draw_fc_hi (fC)
+     - draw_fc_lo (fC)
+     - overlap_ps_hi (ps)
+   * - tt
+     - 42.94
+     - 27.24
+     - 85.8
+     - 57.3
+     - 145
+   * - ss_cold
+     - 39.19
+     - 26.52
+     - 78.1
+     - 54.1
+     - 162
+   * - ss_hot
+     - 46.65
+     - 29.13
+     - 91.1
+     - 60.0
+     - 201
+   * - ff_cold
+     - 40.60
+     - 25.66
+     - 82.6
+     - 55.3
+     - 107
+   * - ff_hot
+     - 45.04
+     - 27.04
+     - 95.4
+     - 58.7
+     - 127
+   * - sf_cold
+     - 40.37
+     - 26.38
+     - 82.4
+     - 56.4
+     - 125
+   * - sf_hot
+     - 46.96
+     - 28.20
+     - 94.6
+     - 61.2
+     - 146
+   * - fs_cold
+     - 39.09
+     - 25.79
+     - 77.9
+     - 52.9
+     - 147
+   * - fs_hot
+     - 43.64
+     - 27.31
+     - 93.1
+     - 56.5
+     - 177
+   * - ss_lv_cold
+     - 33.37
+     - 20.56
+     - 66.3
+     - 42.5
+     - 208
+
+The worst is 46.96 fC at sf_hot at the top of the range. With a 2 ps step
+(``--at tmax=2p``) it reads 46.956 fC there against 46.959 fC, and the
+undershoot at fs_cold moves by at most 2.2 mV. The whole draw is
+about twice the charge of a clean order, because the overlap adds as much
+again as the bootstrap needs. On the 8-unit schematic of the earlier runs the
+same bench read 17.7 to 41.4 fC (worst at sf_hot), so the 40 fC first quoted
+for this fault was the overlap itself and not the normal draw.
+
+Two hand estimates hold the bench. ``python3 benches/overlap_hand.py
+build/signoff/kept_overlap2/spec/overlap/tt`` runs a DC deck of Minput and
+Mbottom in series, with the input at its level, Mbottom's gate at VDD and
+Minput's gate held at gate_v minus the input above its source, since the
+boosted gate follows the top plate down through the overlap. The current times
+the overlap time is the hand figure of the overlap. The hand figure of the
+whole draw is Cp Vg, with the 15.8 fF of doc/sizing.rst at tt without the
+wiring estimate, plus the charge on the gate of Mlink, whose link node the
+bottom plate carries while tracking (4.8 fF across gate_v minus the input),
+plus that overlap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At tt
+     - top of the range
+     - bottom of the range
+   * - series current of Minput and Mbottom (uA)
+     - 322.8
+     - 218.8
+   * - overlap time, overlap_ps (ps)
+     - 145.4
+     - 198.5
+   * - overlap, hand (fC)
+     - 46.93
+     - 43.43
+   * - overlap, bench (fC)
+     - 42.94
+     - 27.24
+   * - whole draw, hand (fC)
+     - 83.62
+     - 72.36
+   * - whole draw, bench (fC)
+     - 85.85
+     - 57.33
+
+The bench reads 0.92 and 0.63 of the hand overlap and 1.03 and 0.79 of the
+hand draw. The hand overlap reads high at the bottom of the range because it
+holds the series current for the whole overlap time, while the current falls
+as the bottom plate comes down.
+
+``tests/test_overlap_bench.py`` builds the netlist in a copy of the project,
+runs the deck at tt in plain ngspice and holds both estimates within a factor
+of 2 at both levels.
+
+Repair attempts
+^^^^^^^^^^^^^^^
+
+The schematic is not repaired. The boosted node cannot fall without pulling
+the top plate, and with it the bottom plate, as long as Mlink conducts, and
+Mlink_reset can lift the link gate only to vdd, which leaves Mlink on at the
+top of the input range. Delaying Mbottom therefore does not stop the input's
+current, because the bottom plate then falls with the top plate while Minput is
+still on. Only a device in the input's path that opens before the boosted node
+moves stops it, and such a pass gate leaves its own turn-off charge for Minput
+to pass and has a dead zone in the middle of the range at 1.08 V. The attempts
+below were made on study copies of the netlist, which are not kept, except the
+last one, which was committed and withdrawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - overlap_fc
+     - Other rows
+   * - Mbottom on the NOR of phi1_d and the cascode node (8 units)
+     - 5.2 fC tt, 9.9 fC ss_hot
+     - not run
+   * - Mbottom on the NOR of phi1_d and the boosted node clipped below VDD by
+       an nfet with its gate on vdd (8 units)
+     - 5.4 fC tt
+     - not run
+   * - the same, with a pfet from the top plate to the link gate, driven by
+       the boosted node, and Mpull_down after phi1_d (8 units)
+     - 3.8 fC tt
+     - not run
+   * - pass gate between Minput and the bottom plate, Mbottom after phi1_d,
+       0.42 um devices (8 units)
+     - 1.10 fC tt, 1.16 fC ss_hot, 1.25 fC fs_hot
+     - not run
+   * - pass gate between the input and Minput (0.42 um) and Mbottom on the NOR
+       of phi1_d and the clipped boosted node (15 units)
+     - 0.45 to 1.31 fC, over 1 fC at tt, ss_hot, ff_hot, sf_hot and fs_hot
+     - thd -42.71 dBc at ss_lv_cold, -62.47 dBc at ss_cold
+   * - the same with 2 um pass devices (15 units)
+     - 2.15 fC at sf_hot
+     - thd -58.65 dBc at ss_lv_cold
+
+The sum-side driver has the same order, with its input on vcm. A study copy of
+the 34-unit netlist with its Minput fingers renamed, so that their currents can
+be saved, read 79 to 96 fC through its four Minput fingers after phi1e falls
+(tt, ss_hot, ff_hot, fs_cold). The pass gate of the fifth attempt cut that to
+2.2 to 4.8 fC but left sum_gate below 0.9 (VDD + vcm), which is 1.62 V,
+at ss_hot (1.607 V) and fs_cold (1.591 V), so the driver is not changed
+either. The overlap deck cannot probe those fingers, because ngspice does not
+accept the brackets of their names in a device current.
+
+Mbulk_hold ties the p-well to vss at phi1_b while Mbulk_tie, on the boosted
+node, still ties it to the input, so the p-well path has the same order.
+In the same window Mbulk_tie passes, net, 7.2 to 20.1 fC from the p-well back
+into the input (bulk_fc_hi and bulk_fc_lo are negative at every corner), and
+Mbulk_hold passes 11.7 to 24.7 fC from the p-well to vss. The p-well path
+therefore returns charge to the input rather than taking it, and it is left
+as it is.
+
+The bottom plates still dip below ground at the start of track, to -0.448 V,
+-0.465 V and -0.521 V at fs_cold with the 5 ps step (input at the top and
+bottom of the range, and the sum-side driver), which matches the figures of
+the earlier reading within 10 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - input at vcm + 0.25 V (V)
+     - input at vcm - 0.25 V (V)
+     - sum-side driver (V)
+   * - tt
+     - -0.395
+     - -0.415
+     - -0.475
+   * - ss_cold
+     - -0.432
+     - -0.445
+     - -0.499
+   * - ss_hot
+     - -0.391
+     - -0.408
+     - -0.464
+   * - ff_cold
+     - -0.384
+     - -0.409
+     - -0.463
+   * - ff_hot
+     - -0.327
+     - -0.356
+     - -0.407
+   * - sf_cold
+     - -0.368
+     - -0.387
+     - -0.443
+   * - sf_hot
+     - -0.334
+     - -0.355
+     - -0.400
+   * - fs_cold
+     - -0.448
+     - -0.465
+     - -0.521
+   * - fs_hot
+     - -0.378
+     - -0.397
+     - -0.470
+   * - ss_lv_cold
+     - -0.420
+     - -0.434
+     - -0.482
+
+The overlap figure is held at every corner by ``make
+build/reports/overlap.txt``, which runs the bench over the ten corners and
+fails when any corner is over 1 fC, or when a corner's folder, log or figure is
+missing or unreadable (``benches/overlap_report.py``). It is not part of
+``make all`` while the figure is missed. signoff cannot hold it. A scratch
+configuration with a settling row at three corners and two goals showed that
+``signoff run --only spec,goals`` records as figures of the run only each
+row's worst value (``spec.settling.schematic``), so a goal on any other figure
+that a bench prints, even one printed by that row's own bench, fails with "this
+run measured no figure".
+
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1475,6 +1786,69 @@ schematic and open only for the missing layout.
      - -113.16
      - -252.7
      - 89.9
+
+Rerun on the 15-unit schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench was run again at the ten corners on the schematic with Cboot of
+15 units in each input bootstrap and 37 in the sum-side driver, and with the
+end-of-track order unchanged. The old figures are those of the 8- and 34-unit
+schematic above. Each bench was run with
+``signoff sim signoff/sampler.toml BENCH -j 3 --out build/signoff/kept_BENCH``,
+and the mc row with ``signoff sim signoff/sampler.toml mc --corner ss_lv_cold
+--samples 40 -j 3 --out build/signoff/kept_mc``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Old worst (8 and 34 units)
+     - New worst (15 and 37 units)
+     - Limit
+   * - thd (50 ps)
+     - -84.773 dBc, tt
+     - -79.327 dBc, ff_cold
+     - at most -60 dBc
+   * - settling
+     - 0.00019 %, fs_hot
+     - 0.000091 %, fs_hot
+     - at most 0.05 %
+   * - stress (25 ps)
+     - 1.7025 V, fs_cold
+     - 1.7025 V, fs_cold
+     - at most 1.98 V
+   * - feedthrough
+     - -109.78 dB, fs_hot
+     - -109.785 dB, fs_hot
+     - at most -60 dB
+   * - dac_ratio
+     - 0.00000 %, every corner
+     - 0.00000 %, every corner
+     - at most 0.1 %
+   * - mc_yield
+     - 1 (40 of 40)
+     - 1 (40 of 40)
+     - at least 0.95
+   * - ktc_snr (stretch)
+     - 71.916 dB, ff_hot
+     - 71.916 dB, ff_hot
+     - at least 76 dB
+   * - overlap_fc (our own)
+     - 41.36 fC, sf_hot
+     - 46.96 fC, sf_hot
+     - at most 1 fC
+
+The thd row reads 5.4 dB worse than before, at another corner. The 50 ps step
+is not converged there. ``signoff sim signoff/sampler.toml thd --corner
+ff_cold --at tmax=10p`` gives -88.09 dBc at ff_cold, against -88.40 dBc with
+10 ps on the 8-unit schematic, so the change is the coarse step's error and not
+the circuit's. The 50 ps run reads 8.8 dB worse than the 10 ps run there, which
+is on the safe side for the row. Over the 40 mc samples the worst THD is
+-82.070 dBc (sample 7, against -87.684 dBc before) and the worst settling
+error 4.2e-06 % (sample 17), from ``python3 benches/mc_yield.py
+build/signoff/kept_mc/spec/mc 40``. The settling figure falls to half, since
+the larger Cboot lifts the boosted gates higher. No other row moves by more
+than 0.01 dB or 0.1 %.
 
 Planted faults
 --------------

@@ -48,17 +48,12 @@ def bench(tmp_path_factory):
     return folder, run_overlap(folder, sampler_netlist(folder / "project"))
 
 
-def test_overlap_against_series_current(bench):
-    folder, values = bench
-    vin = VDD / 2 + overlap_hand.SWING
-    current = overlap_hand.series_current_ua(f'.lib "{KIT / "combined" / "sky130.lib.spice"}" tt', vin,
-                                             values["gate_v_hi"] - vin, VDD, folder)
-    hand = overlap_hand.overlap_estimate_fc(current, values["overlap_ps_hi"])
-    assert 0.5 < values["overlap_fc_hi"] / hand < 2
-
-
 @pytest.mark.parametrize("level,vin", [("hi", VDD / 2 + 0.25), ("lo", VDD / 2 - 0.25)])
-def test_period_draw_against_cp_vg(bench, level, vin):
-    values = bench[1]
-    hand = overlap_hand.draw_estimate_fc(values[f"gate_v_{level}"], vin)
-    assert 0.5 < values[f"draw_fc_{level}"] / hand < 2
+def test_overlap_and_draw_against_hand_estimates(bench, level, vin):
+    folder, values = bench
+    current = overlap_hand.series_current_ua(f'.lib "{KIT / "combined" / "sky130.lib.spice"}" tt', vin,
+                                             values[f"gate_v_{level}"] - vin, VDD, folder)
+    overlap = overlap_hand.overlap_estimate_fc(current, values[f"overlap_ps_{level}"])
+    assert 0.5 < values[f"overlap_fc_{level}"] / overlap < 2
+    draw = overlap_hand.draw_estimate_fc(values[f"gate_v_{level}"], vin, overlap)
+    assert 0.5 < values[f"draw_fc_{level}"] / draw < 2
