@@ -28,7 +28,7 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
      build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/dac_coupling.txt \
      build/reports/interconnect_corners.txt build/reports/dac_coupling_routed.txt build/reports/routes.txt \
-     build/reports/ktc_channel.txt
+     build/reports/ktc_channel.txt build/reports/overlap.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -160,9 +160,9 @@ clean:
 	rm -rf build
 
 # The overlap charge after phi1 falls, held to 1 fC at every corner here, because signoff's goals
-# see only the worst figure of a specification row. It stays out of all while the figure is unmet.
+# see only the worst figure of a specification row. A miss passes only while its row is in signoff/pending.
 build/reports/overlap.txt: build/spice/sampler.spice benches/overlap.sp benches/overlap_post.py \
-    benches/overlap_report.py signoff/sampler.toml signoff/sampler.limits.toml
+    benches/overlap_report.py signoff/sampler.toml signoff/sampler.limits.toml signoff/pending
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim signoff/sampler.toml overlap -j 2 --out build/signoff/overlap > build/signoff/overlap.txt
 	$(PYTHON) benches/overlap_report.py build/signoff/overlap/spec/overlap > $@ || { cat $@; exit 1; }

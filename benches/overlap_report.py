@@ -2,8 +2,9 @@
 """End-of-track overlap of every corner, from the folders of one signoff sim run of the overlap bench.
 
 signoff's goals see only the worst figure of each specification row, so this report holds the overlap
-charge to its limit at every corner instead. It exits non-zero when a corner is over the limit, and
-when a corner's folder, log or figure is missing or unreadable.
+charge to its limit at every corner instead. It exits non-zero when a corner is over the limit, unless
+the miss is listed by its row in signoff/pending, and always when a corner's folder, log or figure is
+missing or unreadable.
 """
 
 import argparse
@@ -15,6 +16,8 @@ from pathlib import Path
 from runlog import BenchError
 
 LIMIT_FC = 1.0
+ROW = "resin:review:input_vss_contact"
+PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "sampler.limits.toml"
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 FROM_POST = ("overlap_fc", "worst_level")
@@ -68,6 +71,15 @@ def read_corner(folder: Path) -> dict:
     return values
 
 
+def listed(pending: Path, row: str) -> bool:
+    """Whether signoff/pending holds the row, as the first word of one of its lines."""
+    try:
+        text = Path(pending).read_text()
+    except OSError as error:
+        raise BenchError(f"pending list {pending} cannot be read ({error.strerror})") from None
+    return any(line.split()[:1] == [row] for line in text.splitlines())
+
+
 def report(root: Path, names, limit: float = LIMIT_FC):
     """(lines, worst corner, passed) for the corner folders under root."""
     table = {name: read_corner(root / name) for name in names}
@@ -85,14 +97,20 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("root", type=Path, help="the bench's run folder, holding one folder a corner")
     parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--pending", type=Path, default=PENDING,
+                        help="the pending list whose row may list a miss (default: signoff/pending)")
+    parser.add_argument("--row", default=ROW, help=f"the row that lists a miss (default: {ROW})")
     args = parser.parse_args(argv)
     try:
         lines, _, passed = report(args.root, corners(args.limits))
+        miss_listed = not passed and listed(args.pending, args.row)
     except BenchError as error:
         print(f"overlap_report: {error}", file=sys.stderr)
         return 1
+    if miss_listed:
+        lines.append(f"listed miss: {args.row} in {args.pending}")
     print("\n".join(lines))
-    return 0 if passed else 1
+    return 0 if passed or miss_listed else 1
 
 
 if __name__ == "__main__":

@@ -9,8 +9,11 @@ requirements and the architecture were read three times, each reading looking
 for one kind of failure (ordinary operation, limits and mode changes, and
 budgets). The eight findings are listed below with the failing case each
 reading showed, the fix now in the architecture, and the test or run that must
-cover it. The ninth row comes from a second review, described in the last
-section.
+cover it. The ninth row comes from a second review, described in the section
+after the table. The last five rows come from the third reading of the plan,
+made before the sampler layout was started, which read the layout work orders
+against the plan, the locked rows, the landed schematic and the extracted
+routed arrays.
 
 A row is closed when its covering test has run. The open rows stay listed on
 ``signoff/pending`` under their keys until their tests run, and a closed row is
@@ -164,6 +167,89 @@ taken off that list.
        (``signoff run signoff/sampler.toml --only faults``). The loop is not
        built, and its row ``resin:loop`` carries the rule that it takes the
        same weights.
+   * - ``resin:review:input_vss_contact``
+     - The end-of-track figure counts the bootstrap's normal gate charge.
+     - In every track phase the input refills the bottom plate of Cboot by the
+       charge that the top plate gave the boosted node, Cp Vg, which is 37 to
+       41 fC at vcm + 0.25 V, and Mbottom passes it to vss in hold whatever
+       the clock order. A 1 fC limit on the whole draw of a period fails every
+       corner after any repair.
+     - High
+     - The gated figure is the charge through Minput after phi1 falls, at most
+       1 fC at every corner. The whole draw of a period is printed beside it
+       and compared once with Cp Vg plus the bottom plate's own charge.
+     - The overlap bench at every corner in CI, with its hand comparison made
+       before the repair.
+     - Open. Before the repair the bench read 20.6 to 47.0 fC, within a factor
+       of 2 of the hand estimate at tt (0.92 and 0.63). Mbottom and
+       Mbulk_hold now wait for the boosted node to fall, so the input is no
+       longer tied to vss, and the figure reads 3.8 to 8.6 fC
+       (``make build/reports/overlap.txt``). Ten forms were tried, and the
+       only one under 1 fC at some corners missed thd. The whole draw reads
+       0.80 of Cp Vg plus the bottom plate's charge at tt
+       (``doc/sampler.rst``, End-of-track overlap).
+   * - ``resin:review:dac_fault_layout``
+     - The layout form of the DAC coupling fault keeps an ideal capacitor in
+       the schematic.
+     - LVS fails on an ideal element, so a fault copy whose schematic carries a
+       50 aF capacitor stops in the match, and a crash is no catch.
+     - Medium
+     - Once the sampler layout exists, the patch changes only the layout
+       generator and draws a dacp0 wire beside b1p with at least 50 aF of
+       extracted coupling (0.175 %, against 29 aF at the 0.1 % limit).
+     - The [[fault]] entry dac_summing_coupling on the extracted sampler, with
+       the extracted coupling in the fault table.
+     - Open. The sampler has no layout yet, and the entry still plants the
+       schematic form, which is caught by dac_ratio on the schematic at every
+       corner.
+   * - ``resin:review:fault_views``
+     - Spec faults rebuild only the schematic, so the patched layout is never
+       extracted.
+     - Every spec fault was built with ``make build/spice/sampler.spice``. The
+       fault copy keeps the clean GDS, and the GDS rule did not depend on the
+       block generators, so signoff would extract the clean block. A change of
+       the Cboot unit count also leaves the bootstrap_quarter patch pointing at
+       the old count.
+     - High
+     - Each fault's build remakes every view that signoff reads, the block GDS
+       rules depend on ``resin/blocks/``, and the bootstrap_quarter patch keeps
+       a quarter of whatever count the extracted alpha settles.
+     - Every [[fault]] entry of ``signoff/sampler.toml`` after the sampler
+       layout lands.
+     - Open. The bootstrap GDS rule depends on ``resin/blocks/``,
+       bulk_via_open remakes the bootstrap GDS and is caught by lvs, and
+       bootstrap_quarter keeps a quarter of the 15 units in the schematic and
+       the generator. The sampler's spec faults wait for its layout.
+   * - ``resin:review:solver_judgement``
+     - The solver change was judged below the simulator's resolution.
+     - A 50 ps THD figure far from the limit moves by several dB with any
+       change of the time grid (the array-only proxy read -82.4 dBc with the
+       default solver and -81.9 dBc with KLU), and settling at ss_lv_cold reads
+       about 2 nV of a 1 V step, below ngspice's 1 uV vntol, so a two-sided
+       0.5 dB and 10 % acceptance test can never pass.
+     - Medium
+     - KLU is judged like the step, one-sided at the corner with the least THD
+       margin (at most 1 dB better than the default solver there), with every
+       row passing or failing alike under both. The remedies are KLU, then an
+       own extraction with Magic's resistance thresholds. The 45 s bound on one
+       THD run is replaced by the 60-minute CI total.
+     - The budget table of ``doc/sampler.rst`` with the times of the extracted
+       block.
+     - Open. No remedy is in use, and the extracted sampler is not built yet.
+   * - ``resin:review:summing_parasitic``
+     - The summing-node parasitic is about ten times the plan's estimate.
+     - On the extracted mim_b1c1_routed, b1p has 77.5 fF to everything but xp
+       (52.8 fF to the vss shields, 12.0 fF to the substrate, 11.6 fF to c1p),
+       32 % of b1, and c1p has 107.9 fF, 18 % of c1. A hand check of 0.9 fF a
+       unit within a factor of 2 fails by 10.8 times.
+     - Medium
+     - The substrate share alone is held to 0.9 fF a unit (12.0 fF is 1.5 fF a
+       unit), and the shield coupling has a budget line of its own with the
+       measured figure, for the next release's integrator.
+     - The summing-node table of ``doc/sampler.rst`` on the extracted
+       sampler.
+     - Open. The architecture's hand budget carries both lines, and the
+       extracted sampler is not built yet.
 
 Charge coupled into the summing node
 ------------------------------------

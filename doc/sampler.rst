@@ -57,12 +57,18 @@ the bottom plate. The top plate and the boosted node then sit at about
 vin + VDD. The link gate follows the bottom plate, so Mlink sees about VDD
 across its gate and source.
 
-At the end of track phi1_b turns on Mbottom and Mpull_down together. The
-boosted node then falls only as the bottom plate is pulled down, through Cboot
-and Mlink, so Minput stays on while Mbottom conducts and the input loses
-20 to 47 fC a period to vss. This is read under End-of-track overlap below, and
-the schematic keeps this order because no change tried so far removes it
-without missing another row.
+At the end of track phi1_b turns on Mpull_down, which pulls the boosted node
+down through Mcascode. Mbottom and Mbulk_hold are driven by bottom_drive, the
+NOR of the track clock and sense, where sense is the boosted node passed
+through Msense (gate on vdd), so it follows the node but never rises above
+about VDD less a threshold. bottom_drive rises only after phi1_d has fallen
+and the boosted node has come down below the NOR's threshold, when Minput and
+Mbulk_tie are already off, so the bottom plate and the p-well are tied to vss
+only after the input has been let go. The first drawing drove Mbottom and
+Mbulk_hold from phi1_b, and then Minput and Mbottom conducted together and
+the input lost 20 to 47 fC a period to vss. The input still gives 3.8 to
+8.6 fC to the bottom plate while the node falls, which End-of-track overlap
+below reads.
 
 Mcascode has its gate on vdd, so Mpull_down never sees more than VDD minus a
 threshold on its drain, and no device has the full vin + VDD across its gate
@@ -75,7 +81,8 @@ rise and the capacitor lost part of its charge in the next hold phase.
 
 The input switch sits in its own isolated p-well, which is the port ``bulk``.
 Mbulk_tie, with its gate on the boosted node, ties the p-well to the input
-while tracking, and Mbulk_hold ties it to vss in hold.
+while tracking, and Mbulk_hold ties it to vss in hold, once bottom_drive has
+risen.
 
 The sum-side driver is the same circuit with its input on vcm and no switch of
 its own. Its boosted node is the net ``sum_gate``, which drives the gates of
@@ -164,7 +171,7 @@ A sampler holds two bootstrap blocks, one for each input.
      - Mbulk_hold
      - 1 x 1 um
      - 1 um
-     - only the p-well to discharge
+     - only the p-well to discharge, driven by bottom_drive
    * - bootstrap
      - Mcascode
      - 1 x 1 um
@@ -179,7 +186,8 @@ A sampler holds two bootstrap blocks, one for each input.
      - Mbottom
      - 1 x 2 um
      - 2 um
-     - discharges the bottom plate of Cboot at the start of hold
+     - discharges the bottom plate of Cboot at the start of hold, driven by
+       bottom_drive
    * - bootstrap
      - Mlink_down
      - 1 x 1 um
@@ -201,6 +209,23 @@ A sampler holds two bootstrap blocks, one for each input.
      - 1 x 0.42 um
      - 0.42 um
      - minimum width, drives only the gate of Mlink
+   * - bootstrap
+     - Msense
+     - 1 x 0.42 um
+     - 0.42 um
+     - gate on vdd, passes the boosted node to sense clipped below VDD, so the
+       NOR never sees vin + VDD
+   * - bootstrap
+     - Mdrive_track_n, Mdrive_sense_n
+     - 1 x 0.42 um each
+     - 0.42 um
+     - the NOR of track and sense on bottom_drive, which drives only the gates
+       of Mbottom and Mbulk_hold
+   * - bootstrap
+     - Mdrive_track_p, Mdrive_sense_p (pfets in series)
+     - 1 x 1 um each
+     - 1 um
+     - the NOR's pull-up, two in series
    * - sampler
      - Mdummy_p, Mdummy_n
      - 6 x 2 um each
@@ -311,12 +336,13 @@ gate passes 1.0 V 0.35 ns after phi1 rises at tt and 0.57 ns after at
 ss_lv_cold. sum_gate passes 1.2 V after 0.65 ns at tt and 1.20 ns at
 ss_lv_cold.
 
-At the end of track the input bootstraps and the sum-side driver take no care
-of order. phi1_b (phi1e_b for the driver) turns Mbottom on one inverter delay
-after phi1 falls, while the boosted node still holds Minput on, and the
-overlap lasts 107 to 208 ps at the top of the input range
-(overlap.overlap_ps_hi). It happens after the sum side has taken the sample,
-so the held charge is not moved, but the input source carries it.
+At the end of track the input bootstraps keep an order. phi1_b starts the
+pull-down of the boosted node one inverter delay after phi1 falls, phi1_d
+falls one delay later, and bottom_drive turns Mbottom and Mbulk_hold on only
+once the node is down. The sum-side driver takes no care of order: phi1e_b
+turns its Mbottom on while its boosted node still holds its Minput on, so vcm
+is tied to vss for a moment. All of this happens after the sum side has taken
+the sample, so the held charge is not moved.
 
 Netlist
 -------
@@ -706,7 +732,7 @@ flat subcircuit as Magic extracts it, and names each terminal as ngspice does
 starts at 0 V. vdd ramps from 0 V to the corner's supply in 100 ns with phi1,
 phi1e and vcm following it, and from then on the input steps across the whole
 1.0 V differential range at every mid-hold until 400 ns. Only the terminal nodes
-are saved. The script takes the largest |Vgs| and |Vgd| of every device from
+are saved. The script takes the largest \|Vgs\| and \|Vgd\| of every device from
 the node table and prints the worst with the device that has it. A MOSFET line
 it cannot read, an instance of an unknown subcircuit, a node missing from the
 table and an ngspice error each fail the run. The transient uses a 25 ps step,
@@ -729,7 +755,7 @@ bottom plate dips below ground when tracking starts, to -0.51 V at fs_cold,
 before Minput lifts it to vcm. As a second reading,
 ``python3 benches/stress.py sampler --meas xdut.xdriver.xmlink_down`` adds a
 ``meas`` of the device's own vgs and vds at fs_cold. It reads 1.7018 V for
-|Vgs| and 1.6976 V for |Vgd|, against 1.7025 V and 1.6970 V from the node
+\|Vgs\| and 1.6976 V for \|Vgd\|, against 1.7025 V and 1.6970 V from the node
 table.
 
 Hold feedthrough
@@ -1279,14 +1305,17 @@ and holds the bench within 2 % of it.
 End-of-track overlap
 ~~~~~~~~~~~~~~~~~~~~
 
-At the end of every track phase phi1_b turns on Mbottom and Mpull_down
-together. Mbottom pulls the bottom plate of Cboot down, the top plate follows
-it, and Mlink, which still conducts, takes the boosted node down with the top
-plate. Minput therefore keeps about the bootstrap voltage between its gate and
-its source and passes current from the input through the bottom plate to vss,
-until phi1_d has fallen, Mlink_reset has lifted the link gate and the boosted
-node has come down. In a clean clock order Minput would be off by the time
-Mbottom conducts.
+In the bootstrap as first drawn, phi1_b turned on Mbottom and Mpull_down
+together at the end of every track phase. Mbottom pulled the bottom plate of
+Cboot down, the top plate followed it, and Mlink, which still conducted, took
+the boosted node down with the top plate. Minput therefore kept about the
+bootstrap voltage between its gate and its source and passed current from the
+input through the bottom plate to vss, until phi1_d had fallen, Mlink_reset had
+lifted the link gate and the boosted node had come down. In a clean clock order
+Minput is off by the time Mbottom conducts. The kept schematic drives Mbottom
+and Mbulk_hold from bottom_drive, which rises only once the boosted node has
+fallen (Bootstrapped switch above), so the input is no longer tied to vss. A
+smaller charge still flows, described below.
 
 ``overlap.sp`` reads this with DC inputs, inp at vcm + 0.25 V and inn at
 vcm - 0.25 V, so xboot_p shows the top of the input range and xboot_n the
@@ -1314,9 +1343,10 @@ the period from the track edge at 82.5 ns is read. The deck prints
 worst_level 1 for the top of the range and 0 for the bottom. The limit is 1 fC
 at every corner, 0.25 % of the 420 fC that the arrays take at full scale.
 
-On the schematic the figure is missed at every corner, by a factor of 20 to
+Before the repair the figure was missed at every corner, by a factor of 20 to
 47, from ``signoff sim signoff/sampler.toml overlap -j 3 --out
-build/signoff/kept_overlap2`` (15 and 37 units of Cboot):
+build/signoff/kept_overlap2`` on the schematic with 15 and 37 units of Cboot
+and Mbottom on phi1_b (now ``tests/cases/sampler_before_repair.spice``):
 
 .. list-table::
    :header-rows: 1
@@ -1396,8 +1426,8 @@ again as the bootstrap needs. On the 8-unit schematic of the earlier runs the
 same bench read 17.7 to 41.4 fC (worst at sf_hot), so the 40 fC first quoted
 for this fault was the overlap itself and not the normal draw.
 
-Two hand estimates hold the bench. ``python3 benches/overlap_hand.py
-build/signoff/kept_overlap2/spec/overlap/tt`` runs a DC deck of Minput and
+Two hand estimates hold the bench before the repair.
+``python3 benches/overlap_hand.py build/signoff/kept_overlap2/spec/overlap/tt`` runs a DC deck of Minput and
 Mbottom in series, with the input at its level, Mbottom's gate at VDD and
 Minput's gate held at gate_v minus the input above its source, since the
 boosted gate follows the top plate down through the overlap. The current times
@@ -1437,23 +1467,136 @@ hand draw. The hand overlap reads high at the bottom of the range because it
 holds the series current for the whole overlap time, while the current falls
 as the bottom plate comes down.
 
-``tests/test_overlap_bench.py`` builds the netlist in a copy of the project,
-runs the deck at tt in plain ngspice and holds both estimates within a factor
-of 2 at both levels.
+``tests/test_overlap_bench.py`` runs the deck at tt in plain ngspice on
+``tests/cases/sampler_before_repair.spice`` and holds both estimates within a
+factor of 2 at both levels. The series model no longer applies after the
+repair, since Mbottom is off while Minput conducts, so on the kept schematic
+the test holds the whole draw against Cp Vg, the charge on Mlink's gate and the
+bench's own overlap figure (34.74 fC against 43.4 fC at the top of the range
+and 27.86 fC against 35.3 fC at the bottom at tt, 0.80 and 0.79), and reads
+the overlap a second way, as the current of a 0 V source put in Minput's drain
+in a copy of the netlist. The source reads 8.14 fC against the bench's 6.85 fC
+at the top of the range at tt. The difference is the displacement current of
+Minput's gate-drain overlap as the boosted node falls, which the source carries
+and the model's channel current leaves out, and the test holds the source's
+figure between 1 and 1.3 times the bench's.
+
+After the repair
+^^^^^^^^^^^^^^^^
+
+The kept schematic reads 3.8 to 8.6 fC over the ten corners, from
+``signoff sim signoff/sampler.toml overlap -j 4 --out build/rerun/overlap``
+(5 ps step), and ``make build/reports/overlap.txt`` gives the same table. The
+worst is 8.58 fC at ss_hot, at the top of the range. The figure still misses
+1 fC at every corner, so the row ``resin:review:input_vss_contact`` stays open
+with it. What remains is the charge that Minput passes into the bottom plate
+while the boosted node falls. Mpull_down pulls the node down through Mcascode,
+Mlink still joins it to the top plate, and the top plate drags the floating
+bottom plate below the input through Cboot, so Minput refills it from the input
+until its gate is within a threshold of the input. The bottom plate is then
+tied to vss by Mbottom after Minput is off, and nothing flows from the input to
+vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - overlap_fc_hi (fC)
+     - overlap_fc_lo (fC)
+     - draw_fc_hi (fC)
+     - draw_fc_lo (fC)
+     - bulk_fc_hi (fC)
+     - bulk_fc_lo (fC)
+   * - tt
+     - 6.85
+     - 6.47
+     - 34.7
+     - 27.9
+     - -0.29
+     - -0.30
+   * - ss_cold
+     - 5.40
+     - 5.79
+     - 31.6
+     - 25.6
+     - -0.24
+     - -0.25
+   * - ss_hot
+     - 8.58
+     - 7.41
+     - 36.7
+     - 28.6
+     - -0.32
+     - -0.32
+   * - ff_cold
+     - 5.98
+     - 5.89
+     - 33.7
+     - 27.3
+     - -0.29
+     - -0.30
+   * - ff_hot
+     - 7.95
+     - 7.50
+     - 42.0
+     - 30.0
+     - -0.35
+     - -0.38
+   * - sf_cold
+     - 5.45
+     - 6.19
+     - 33.4
+     - 28.3
+     - -0.30
+     - -0.31
+   * - sf_hot
+     - 8.48
+     - 8.15
+     - 38.9
+     - 32.1
+     - -0.39
+     - -0.40
+   * - fs_cold
+     - 5.90
+     - 5.05
+     - 30.9
+     - 23.3
+     - -0.22
+     - -0.22
+   * - fs_hot
+     - 7.93
+     - 6.73
+     - 42.7
+     - 26.7
+     - -0.27
+     - -0.29
+   * - ss_lv_cold
+     - 3.84
+     - 4.18
+     - 26.7
+     - 20.7
+     - -0.19
+     - -0.20
+
+The whole draw of a period is now 20.7 to 42.7 fC, close to Cp Vg alone, as
+finding 13 of the plan's review expected for a clean order.
 
 Repair attempts
 ^^^^^^^^^^^^^^^
 
-The schematic is not repaired. The boosted node cannot fall without pulling
-the top plate, and with it the bottom plate, as long as Mlink conducts, and
-Mlink_reset can lift the link gate only to vdd, which leaves Mlink on at the
-top of the input range. Delaying Mbottom therefore does not stop the input's
-current, because the bottom plate then falls with the top plate while Minput is
-still on. Only a device in the input's path that opens before the boosted node
-moves stops it, and such a pass gate leaves its own turn-off charge for Minput
-to pass and has a dead zone in the middle of the range at 1.08 V. The attempts
-below were made on study copies of the netlist, which are not kept, except the
-last one, which was committed and withdrawn.
+The boosted node cannot fall without pulling the top plate, and with it the
+bottom plate, as long as Mlink conducts, and Mlink_reset can lift the link gate
+only to vdd, which leaves Mlink on at the top of the input range. Delaying
+Mbottom therefore does not stop all of the input's current, because the bottom
+plate then falls with the top plate while Minput is still on. Only a device in
+the input's path that opens before the boosted node moves stops it, and such a
+pass gate leaves its own turn-off charge for Minput to pass and has a dead zone
+in the middle of the range at 1.08 V. The attempts below were made on study
+copies of the netlist, which are not kept, except the pass gate of the fifth
+row, which was committed and withdrawn, and the last row, which is the kept
+schematic. The rows with 15 units were run at ss_lv_cold unless a corner is
+named, with ``signoff sim`` on scratch configurations whose schematic is the
+edited netlist.
 
 .. list-table::
    :header-rows: 1
@@ -1483,8 +1626,32 @@ last one, which was committed and withdrawn.
    * - the same with 2 um pass devices (15 units)
      - 2.15 fC at sf_hot
      - thd -58.65 dBc at ss_lv_cold
+   * - Mbottom on the NOR of phi1_d and the clipped boosted node, no pass gate
+       (15 units)
+     - 4.26 fC at ss_lv_cold, 3.8 to 8.5 fC over the ten corners
+     - not run
+   * - the same with Mpull_down on an inverted copy of phi1_d, so that it acts
+       after Mlink_down lets go of the link gate (15 units)
+     - 2.56 fC at ss_lv_cold, 2.3 to 7.3 fC over the ten corners
+     - thd -75.42 dBc, stress 1.709 V, settling 9.3e-05 % at worst
+   * - the same with a pfet from the top plate to the link gate, driven by the
+       boosted node (15 units)
+     - 2.71 fC at ss_lv_cold
+     - not run
+   * - the same with Mlink_reset 2 um wide (15 units)
+     - 2.00 fC (top of the range) and 2.89 fC (bottom) at ss_lv_cold
+     - not run
+   * - kept: Mbottom and Mbulk_hold on the NOR of phi1_d and the clipped
+       boosted node, no pass gate, Mpull_down on phi1_b (15 units)
+     - 3.8 to 8.6 fC over the ten corners, 8.58 fC at ss_hot
+     - every row met, figures under Rerun on the repaired schematic
 
-The sum-side driver has the same order, with its input on vcm. A study copy of
+None of these reaches 1 fC. The kept form gives up about 1 fC against the
+delayed pull-down for two fewer devices, and it is the form that ties the
+bottom plate and the p-well to vss only once the boosted node has fallen.
+
+The sum-side driver has the same order, with its input on vcm, and it is not
+changed. A study copy of
 the 34-unit netlist with its Minput fingers renamed, so that their currents can
 be saved, read 79 to 96 fC through its four Minput fingers after phi1e falls
 (tt, ss_hot, ff_hot, fs_cold). The pass gate of the fifth attempt cut that to
@@ -1493,18 +1660,23 @@ at ss_hot (1.607 V) and fs_cold (1.591 V), so the driver is not changed
 either. The overlap deck cannot probe those fingers, because ngspice does not
 accept the brackets of their names in a device current.
 
-Mbulk_hold ties the p-well to vss at phi1_b while Mbulk_tie, on the boosted
-node, still ties it to the input, so the p-well path has the same order.
-In the same window Mbulk_tie passes, net, 7.2 to 20.1 fC from the p-well back
-into the input (bulk_fc_hi and bulk_fc_lo are negative at every corner), and
-Mbulk_hold passes 11.7 to 24.7 fC from the p-well to vss. The p-well path
-therefore returns charge to the input rather than taking it, and it is left
-as it is.
+Before the repair Mbulk_hold tied the p-well to vss at phi1_b while
+Mbulk_tie, on the boosted node, still tied it to the input, so the p-well path
+had the same order. In the same window Mbulk_tie passed, net, 7.2 to 20.1 fC
+from the p-well back into the input (bulk_fc_hi and bulk_fc_lo negative at
+every corner), and Mbulk_hold passed 11.7 to 24.7 fC from the p-well to vss.
+With the NOR drive of Mbottom the delayed gate fall made that path worse
+(-33 fC at ss_lv_cold), so Mbulk_hold moved to bottom_drive as well, and
+Mbulk_tie now passes 0.19 to 0.40 fC back into the input.
 
-The bottom plates still dip below ground at the start of track, to -0.448 V,
--0.465 V and -0.521 V at fs_cold with the 5 ps step (input at the top and
-bottom of the range, and the sum-side driver), which matches the figures of
-the earlier reading within 10 mV.
+The bottom plates still dip below ground at the start of track. Before the
+repair the dip was -0.448 V, -0.465 V and -0.521 V at fs_cold with the 5 ps
+step (input at the top and bottom of the range, and the sum-side driver),
+within 10 mV of the earlier reading. On the kept schematic Mbottom lets go one
+inverter later, when phi1_d rises, and the input bootstraps dip less, to
+-0.423 V and -0.439 V at worst (sf_cold), while the unchanged driver still
+reaches -0.521 V at fs_cold. The table is the kept schematic's
+(``build/rerun/overlap``).
 
 .. list-table::
    :header-rows: 1
@@ -1514,51 +1686,53 @@ the earlier reading within 10 mV.
      - input at vcm - 0.25 V (V)
      - sum-side driver (V)
    * - tt
-     - -0.395
-     - -0.415
-     - -0.475
+     - -0.371
+     - -0.392
+     - -0.476
    * - ss_cold
-     - -0.432
-     - -0.445
-     - -0.499
+     - -0.419
+     - -0.434
+     - -0.500
    * - ss_hot
-     - -0.391
-     - -0.408
-     - -0.464
-   * - ff_cold
-     - -0.384
-     - -0.409
-     - -0.463
-   * - ff_hot
-     - -0.327
-     - -0.356
-     - -0.407
-   * - sf_cold
-     - -0.368
-     - -0.387
-     - -0.443
-   * - sf_hot
-     - -0.334
-     - -0.355
-     - -0.400
-   * - fs_cold
-     - -0.448
+     - -0.292
+     - -0.314
      - -0.465
+   * - ff_cold
+     - -0.385
+     - -0.412
+     - -0.465
+   * - ff_hot
+     - -0.262
+     - -0.294
+     - -0.409
+   * - sf_cold
+     - -0.423
+     - -0.439
+     - -0.445
+   * - sf_hot
+     - -0.336
+     - -0.357
+     - -0.403
+   * - fs_cold
+     - -0.308
+     - -0.331
      - -0.521
    * - fs_hot
-     - -0.378
-     - -0.397
+     - -0.206
+     - -0.234
      - -0.470
    * - ss_lv_cold
-     - -0.420
-     - -0.434
+     - -0.417
+     - -0.432
      - -0.482
 
 The overlap figure is held at every corner by ``make
-build/reports/overlap.txt``, which runs the bench over the ten corners and
-fails when any corner is over 1 fC, or when a corner's folder, log or figure is
-missing or unreadable (``benches/overlap_report.py``). It is not part of
-``make all`` while the figure is missed. signoff cannot hold it. A scratch
+build/reports/overlap.txt``, part of ``make all``, which runs the bench over
+the ten corners (``benches/overlap_report.py``). It fails when a corner's
+folder, log or figure is missing or unreadable, and when any corner is over
+1 fC, unless the row ``resin:review:input_vss_contact`` is on
+``signoff/pending``, where it then prints the miss as listed. signoff cannot
+hold it. A scratch
 configuration with a settling row at three corners and two goals showed that
 ``signoff run --only spec,goals`` records as figures of the run only each
 row's worst value (``spec.settling.schematic``), so a goal on any other figure
@@ -1787,68 +1961,87 @@ schematic and open only for the missing layout.
      - -252.7
      - 89.9
 
-Rerun on the 15-unit schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Rerun on the repaired schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every bench was run again at the ten corners on the schematic with Cboot of
-15 units in each input bootstrap and 37 in the sum-side driver, and with the
-end-of-track order unchanged. The old figures are those of the 8- and 34-unit
-schematic above. Each bench was run with
-``signoff sim signoff/sampler.toml BENCH -j 3 --out build/signoff/kept_BENCH``,
-and the mc row with ``signoff sim signoff/sampler.toml mc --corner ss_lv_cold
---samples 40 -j 3 --out build/signoff/kept_mc``.
+Every bench was run again at the ten corners, first on the schematic with Cboot
+of 15 units in each input bootstrap and 37 in the sum-side driver and the
+end-of-track order unchanged, then on the kept schematic, which adds the
+bottom_drive of Mbottom and Mbulk_hold. The old figures are those of the 8- and
+34-unit schematic above. The 15-unit runs were made with ``signoff sim
+signoff/sampler.toml BENCH -j 3 --out build/signoff/kept_BENCH`` and the kept
+schematic's with ``signoff sim signoff/sampler.toml BENCH -j 4 --out
+build/rerun/BENCH``, and the mc row with ``signoff sim signoff/sampler.toml mc
+--corner ss_lv_cold --samples 40`` into the same folders.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Old worst (8 and 34 units)
-     - New worst (15 and 37 units)
+     - 15 and 37 units, first order
+     - Kept schematic
      - Limit
    * - thd (50 ps)
      - -84.773 dBc, tt
      - -79.327 dBc, ff_cold
+     - -77.428 dBc, fs_hot
      - at most -60 dBc
    * - settling
      - 0.00019 %, fs_hot
      - 0.000091 %, fs_hot
+     - 0.000093 %, fs_hot
      - at most 0.05 %
    * - stress (25 ps)
      - 1.7025 V, fs_cold
      - 1.7025 V, fs_cold
+     - 1.7077 V, fs_cold
      - at most 1.98 V
    * - feedthrough
      - -109.78 dB, fs_hot
      - -109.785 dB, fs_hot
+     - -109.786 dB, fs_hot
      - at most -60 dB
    * - dac_ratio
+     - 0.00000 %, every corner
      - 0.00000 %, every corner
      - 0.00000 %, every corner
      - at most 0.1 %
    * - mc_yield
      - 1 (40 of 40)
      - 1 (40 of 40)
+     - 1 (40 of 40)
      - at least 0.95
    * - ktc_snr (stretch)
+     - 71.916 dB, ff_hot
      - 71.916 dB, ff_hot
      - 71.916 dB, ff_hot
      - at least 76 dB
    * - overlap_fc (our own)
      - 41.36 fC, sf_hot
      - 46.96 fC, sf_hot
+     - 8.58 fC, ss_hot
      - at most 1 fC
 
-The thd row reads 5.4 dB worse than before, at another corner. The 50 ps step
-is not converged there. ``signoff sim signoff/sampler.toml thd --corner
-ff_cold --at tmax=10p`` gives -88.09 dBc at ff_cold, against -88.40 dBc with
-10 ps on the 8-unit schematic, so the change is the coarse step's error and not
-the circuit's. The 50 ps run reads 8.8 dB worse than the 10 ps run there, which
-is on the safe side for the row. Over the 40 mc samples the worst THD is
--82.070 dBc (sample 7, against -87.684 dBc before) and the worst settling
-error 4.2e-06 % (sample 17), from ``python3 benches/mc_yield.py
-build/signoff/kept_mc/spec/mc 40``. The settling figure falls to half, since
-the larger Cboot lifts the boosted gates higher. No other row moves by more
-than 0.01 dB or 0.1 %.
+The thd row reads 7.3 dB worse than the old worst, at another corner. Part of
+it is the coarse step. On the 15-unit schematic before the repair the 50 ps run
+read -79.33 dBc at ff_cold and a 10 ps run -88.09 dBc there (``--at
+tmax=10p``), against -88.40 dBc with 10 ps on the 8-unit schematic. On the kept
+schematic the worst corner is fs_hot, where ``signoff sim signoff/sampler.toml
+thd --corner fs_hot --at tmax=10p`` reads -76.446 dBc against -77.428 dBc at
+50 ps, so the coarse step reads 0.98 dB better than the fine one at the corner
+with the least margin, inside the 1 dB that the plan allows. The kept
+schematic is worse at fs_hot in fact. The same 10 ps run on the 15-unit
+netlist before the repair, on a scratch configuration whose schematic is that
+netlist, reads -79.763 dBc, so the repair costs 3.3 dB at fs_hot. Its cause has
+not been traced. The margin to the -60 dBc
+limit is 16.4 dB at 10 ps.
+
+Over the 40 mc samples the worst THD is -96.066 dBc and the worst settling
+error 9.7e-06 %, against -82.070 dBc and 4.2e-06 % on the 15-unit schematic
+before the repair and -87.684 dBc and 6.9e-06 % on the 8-unit one, all at
+50 ps. The settling figure fell to half with the larger Cboot, which lifts the
+boosted gates higher. No other row moves by more than 0.01 dB or 0.1 %.
 
 Cell layouts
 ------------
@@ -1858,8 +2051,8 @@ switch with its driver and Cboot) and ``sum_driver``. Both are drawn by
 ``resin/blocks/driver.py`` from the primitives of ``resin/cells``, and the cell
 files ``resin/blocks/bootstrap.py`` and ``resin/blocks/sum_driver.py`` give only
 their device sizes, bus order, port sides and Cboot count, and the groups that
-only the bootstrap has (the input feed pass gate, Msense and the drive of
-Mbottom, Mbulk_hold and the switch itself). ``make
+only the bootstrap has (Msense and the NOR that drives Mbottom and Mbulk_hold,
+Mbulk_hold and the switch itself). ``make
 build/gds/bootstrap.gds`` (or ``python -m resin build bootstrap``) writes the
 layout alone. The netlist LVS holds it to is ``make build/spice/bootstrap.spice``,
 written by xschem from ``xschem/bootstrap.sch`` with the sampler's batch command.
@@ -1868,8 +2061,8 @@ Every device of the schematic is one finger, and a group of equal devices
 (Minput[3:0], for example) is one finger row. The groups stand on one baseline
 inside a p-tap ring on vss. Mcharge and Mlink share an n-well on ``top``, with
 their n-taps joined in met1 to the source column on ``top``. Mlink_reset,
-Mdrive_track_p, Mdrive_sense_p and Mfeed_p share an n-well on vdd, which the
-first two tie through their own source columns. Mswitch and Mbulk_tie stand in an isolated
+Mdrive_track_p and Mdrive_sense_p share an n-well on vdd, which the first two
+tie through their own source columns. Mswitch and Mbulk_tie stand in an isolated
 p-well over deep n-well, drawn as in nfet_dnw. That p-well is the net ``bulk``,
 and its tap ring is joined to the bulk wiring through one via stack only. The
 n-well ring astride the dnwell edge is on vdd. Each source and drain strap
@@ -1894,8 +2087,8 @@ that names the parameter.
      - East edge
      - Labelled inner nets
    * - bootstrap
-     - 86.61 x 32.28
-     - 2795.6
+     - 78.36 x 31.48
+     - 2466.6
      - track, hold, vdd, vss
      - in, out, bulk
      - top, bottom, gate
@@ -1921,24 +2114,25 @@ The pictures are rendered from the GDS by ``make doc/cells/bootstrap.png
 doc/cells/sum_driver.png`` (``resin/blocks/picture.py``).
 
 Whoever places the bootstrap must keep dnwell.2 between the two input cells.
-The deep n-well lies 1.89 um inside the east edge, 71.45 um inside the west
-edge, 7.09 um above the south edge and 16.70 um below the north edge, so two
+The deep n-well lies 1.97 um inside the east edge, 63.12 um inside the west
+edge, 7.09 um above the south edge and 15.90 um below the north edge, so two
 bootstraps must not meet east edge to east edge. Any other n-well keeps 4.5 um
 from it (Magic's nwell.7).
 
 Magic's extraction (``signoff extract signoff/sampler.toml bootstrap
-sum_driver``) holds 537 resistors and 305 capacitors in the bootstrap and 384
-resistors and 121 capacitors in the sum_driver, with 200.9 fF and 102.7 fF of
-wiring capacitance. In the bootstrap the boosted node carries 14.9 fF of wiring
-capacitance (1.4 fF of it to ``top``), and ``top`` carries 11.6 fF to
-``bottom``, which adds to Cboot, and 12.8 fF to other nets, 10.3 fF of it to
-vss. The 15 units drawn alone in a vss ring and extracted the same way give 4.8 fF
+sum_driver``) holds 523 resistors and 249 capacitors in the bootstrap and 384
+resistors and 121 capacitors in the sum_driver, with 174.0 fF and 102.7 fF of
+wiring capacitance (pex figures CELL.wiring_fF of ``signoff run
+signoff/sampler.toml --only drc,lvs,pex``). In the bootstrap the boosted node
+carries 14.5 fF of wiring capacitance (5.5 fF of it to vss, 2.9 fF to vdd and
+1.4 fF to ``top``), and ``top`` carries 11.7 fF to ``bottom``, which adds to
+Cboot, and 13.8 fF to other nets, 10.3 fF of it to vss. The 15 units drawn alone in a vss ring and extracted the same way give 4.8 fF
 from ``top`` to vss and 10.9 fF to ``bottom``, and narrowing the met4 strap between them from 0.73 um to 0.4 um
 changes the first by 0.1 fF only, so that share belongs to the units
 themselves. The rest of ``top`` is its bus, its via stack to met4 and the
 n-well of Mcharge and Mlink. All of these load the boosted node while tracking,
 against the 5 fF wiring estimate of the sizing, so alpha is read on the
-extracted cell. The coupling from ``in`` to ``out`` is 3.60 fF, of which 3.29
+extracted cell. The coupling from ``in`` to ``out`` is 3.62 fF, of which 3.29
 fF belongs to the Mswitch finger row itself (the same row extracted alone). The
 cross-coupled dummy in the sampler must be drawn with the same row if it is to
 cancel it.

@@ -54,10 +54,12 @@ def corner_folder(root, name, worst, hi=None, lo=None, post=None, run=None):
                                     "undershoot_v_lo = -0.438\nundershoot_v_driver = -0.477\n")
 
 
-def run_report(root):
+def run_report(root, pending_text=""):
     limits = root / "limits.toml"
     limits.write_text("".join(f'[[corner]]\nname = "{name}"\n' for name in CORNERS))
-    return overlap_report.main([str(root / "runs"), "--limits", str(limits)])
+    pending = root / "pending"
+    pending.write_text(pending_text)
+    return overlap_report.main([str(root / "runs"), "--limits", str(limits), "--pending", str(pending)])
 
 
 @pytest.mark.parametrize("worst,passes", [(1.0001, False), (0.9999, True)])
@@ -99,4 +101,34 @@ def test_missing_corner_fails(tmp_path, capsys):
 
 def test_unreadable_limits_file_fails(tmp_path, capsys):
     assert overlap_report.main([str(tmp_path), "--limits", str(tmp_path / "nokit.toml")]) == 1
+    assert "cannot be read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("pending_text,passes", [
+    ("resin:review:input_vss_contact  open: 8.6 fC at ss_hot\n", True),
+    ("resin:review:cb_bottom_undershoot  open: mentions resin:review:input_vss_contact\n", False),
+    ("resin:review:input_vss_contact_old  open\n", False),
+    ("", False),
+])
+def test_miss_over_the_limit_passes_only_when_its_row_is_listed(tmp_path, pending_text, passes, capsys):
+    for name in CORNERS:
+        corner_folder(tmp_path / "runs", name, 1.0001 if name == "ff_hot" else 0.5)
+    assert (run_report(tmp_path, pending_text) == 0) is passes
+    assert ("listed miss" in capsys.readouterr().out) is passes
+
+
+def test_listed_row_does_not_excuse_a_garbled_corner(tmp_path, capsys):
+    for name in CORNERS:
+        corner_folder(tmp_path / "runs", name, 2.0, post="" if name == "tt" else None)
+    assert run_report(tmp_path, "resin:review:input_vss_contact  open\n") == 1
+    assert "no overlap_fc" in capsys.readouterr().err
+
+
+def test_missing_pending_list_fails_a_miss(tmp_path, capsys):
+    for name in CORNERS:
+        corner_folder(tmp_path / "runs", name, 2.0)
+    limits = tmp_path / "limits.toml"
+    limits.write_text("".join(f'[[corner]]\nname = "{name}"\n' for name in CORNERS))
+    assert overlap_report.main([str(tmp_path / "runs"), "--limits", str(limits),
+                                "--pending", str(tmp_path / "nokit_pending")]) == 1
     assert "cannot be read" in capsys.readouterr().err

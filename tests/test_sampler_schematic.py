@@ -32,6 +32,11 @@ SIZES = [
     ("bootstrap", "Mcharge", PFET, 1, 0.35, 1),
     ("bootstrap", "Mlink", PFET, 2, 0.35, 1),
     ("bootstrap", "Mlink_reset", PFET, 0.42, 0.35, 1),
+    ("bootstrap", "Msense", NFET, 0.42, 0.15, 1),
+    ("bootstrap", "Mdrive_track_n", NFET, 0.42, 0.15, 1),
+    ("bootstrap", "Mdrive_sense_n", NFET, 0.42, 0.15, 1),
+    ("bootstrap", "Mdrive_track_p", PFET, 1, 0.35, 1),
+    ("bootstrap", "Mdrive_sense_p", PFET, 1, 0.35, 1),
     ("sum_driver", "Minput", NFET, 2, 0.15, 4),
     ("sum_driver", "Mcascode", NFET, 2, 0.15, 2),
     ("sum_driver", "Mpull_down", NFET, 2, 0.15, 2),
@@ -160,8 +165,20 @@ def test_main_switch_bulk_is_switched(subckts):
     for finger in by_name(boot, "Mswitch"):
         assert finger.nets == ["out", "gate", "in", "bulk"]
     assert by_name(boot, "Mbulk_tie")[0].nets == ["bulk", "gate", "in", "bulk"]
-    assert by_name(boot, "Mbulk_hold")[0].nets == ["bulk", "hold", "vss", "vss"]
+    assert by_name(boot, "Mbulk_hold")[0].nets == ["bulk", "bottom_drive", "vss", "vss"]
     assert boot.ports == ["in", "out", "bulk", "track", "hold", "vdd", "vss"]
+
+
+def test_bottom_plate_waits_for_the_gate(subckts):
+    boot = subckts["bootstrap"]
+    assert by_name(boot, "Minput")[0].nets == ["in", "gate", "bottom", "vss"]
+    assert by_name(boot, "Mbottom")[0].nets == ["bottom", "bottom_drive", "vss", "vss"]
+    assert by_name(boot, "Mpull_down")[0].nets == ["cascode", "hold", "vss", "vss"]
+    assert by_name(boot, "Msense")[0].nets == ["gate", "vdd", "sense", "vss"]
+    assert by_name(boot, "Mdrive_track_p")[0].nets == ["drive_stack", "track", "vdd", "vdd"]
+    assert by_name(boot, "Mdrive_sense_p")[0].nets == ["bottom_drive", "sense", "drive_stack", "vdd"]
+    assert by_name(boot, "Mdrive_track_n")[0].nets == ["bottom_drive", "track", "vss", "vss"]
+    assert by_name(boot, "Mdrive_sense_n")[0].nets == ["bottom_drive", "sense", "vss", "vss"]
 
 
 def test_sampler_wiring(subckts):
