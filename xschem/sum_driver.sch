@@ -114,3 +114,4 @@ C {lab_pin.sym} 740 -290 0 1 {name=l37 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 700 -260 0 0 {name=l38 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 740 -230 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -260 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {capm plate (first terminal) is top, met3 plate is bottom} 0 -590 0 0 0.25 0.25 {}

@@ -76,6 +76,44 @@ class Plan:
     isolated: tuple = ("bulk", "vdd")   # the island's p-well net and n-well ring net
 
 
+# tracks below the ring, nearest first, and the ports that every driver has
+LOWER = [("gate",), ("vdd",), ("link",), ("track",), ("hold",)]
+PORTS = {"track": ("west", "lower"), "hold": ("west", "lower"), "vdd": ("west", "upper"),
+         "vss": ("west", "upper"), "in": ("east", "upper")}
+
+
+def driver_row(sizes: dict, vdd_extra: tuple = (), vss_extra: tuple = (), input_extra: tuple = (),
+               trunks: tuple = (), nets: dict | None = None) -> list:
+    """The driver's groups and slots west to east, each group's (w, fingers) taken from sizes.
+    Groups of a cell's own stand in three places: vdd_extra in the n-well of Mlink_reset,
+    vss_extra among the nfets on vss after Mbottom, input_extra just before Minput. trunks
+    are further nets that cross the row, and nets moves a driver terminal to another net,
+    as {"Mbottom": {"g": "bottom_drive"}}."""
+    nets = nets or {}
+
+    def part(name, polarity, d, g, s, body):
+        w, fingers = sizes[name]
+        moved = {"d": d, "g": g, "s": s, **nets.get(name, {})}
+        return Part(name, polarity, w, 0.35 if polarity == "p" else 0.15, fingers,
+                    moved["d"], moved["g"], moved["s"], body)
+
+    return [
+        Slot((("ring", "vss"),)),
+        part("Mlink_reset", "p", "link", "track", "vdd", "vdd"),
+        *vdd_extra,
+        Slot((("trunk", "link"), ("trunk", "vdd")) + tuple(("trunk", net) for net in trunks)),
+        part("Mlink_down", "n", "link", "track", "bottom", "vss"),
+        part("Mpull_down", "n", "cascode", "hold", "vss", "vss"),
+        part("Mbottom", "n", "bottom", "hold", "vss", "vss"),
+        *vss_extra,
+        part("Mcharge", "p", "top", "gate", "vdd", "top"),
+        part("Mlink", "p", "gate", "link", "top", "top"),
+        Slot((("trunk", "gate"),)),
+        part("Mcascode", "n", "gate", "vdd", "cascode", "vss"),
+        *input_extra,
+        part("Minput", "n", "in", "gate", "bottom", "vss"),
+    ]
+
 @dataclass
 class Terminal:
     net: str
@@ -164,15 +202,15 @@ def draw_part(canvas: Canvas, part: Part, x: float, prefix: str) -> tuple[Box, l
 
     # A pfet takes its body through its n-tap strip, which is joined in met1 to the source
     # column. Source and drain swap freely, so the column on the body net is called the source.
+    # A pfet with its body on neither is tied through the taps of its well's other pfets.
     source, drain = part.s, part.d
     if part.polarity == "p":
         if part.body == part.d:
             source, drain = part.d, part.s
-        elif part.body != part.s:
-            raise ParameterError(f"{prefix}: {part.name} has body {part.body}, on neither its source nor its drain")
-        tap, strap = pins["b"], pins["s"]
-        middle = part.w / 2
-        canvas.box("met1", Box(tap.x1, middle - 0.1, strap.x1 + 0.2, middle + 0.1))
+        if part.body in (part.d, part.s):
+            tap, strap = pins["b"], pins["s"]
+            middle = part.w / 2
+            canvas.box("met1", Box(tap.x1, middle - 0.1, strap.x1 + 0.2, middle + 0.1))
 
     # straps out to their stubs, drain east and source west
     t = canvas.tech
@@ -200,7 +238,7 @@ def _lay_row(canvas: Canvas, items: list, prefix: str, x: float = 0.0):
     """Place groups and slots west to east from x; returns the outline, the terminals, each
     slot tie as (kind, net, x), and the outline of every pfet well group."""
     outline = None
-    terminals, ties, wells = [], [], []
+    terminals, ties, wells, tied = [], [], [], []
     well_net, well_box = None, None
     for item in items:
         if isinstance(item, Slot):
@@ -217,14 +255,19 @@ def _lay_row(canvas: Canvas, items: list, prefix: str, x: float = 0.0):
             if net is not None and net == well_net:
                 well_box = well_box.union(box)
                 wells[-1] = (net, well_box)
+                tied[-1] |= net in (item.d, item.s)
             elif net is not None:
                 well_net, well_box = net, box
                 wells.append((net, box))
+                tied.append(net in (item.d, item.s))
             else:
                 well_net = None
         outline = box if outline is None else outline.union(box)
         if isinstance(item, Slot):
             well_net = None
+    for (net, _), joined in zip(wells, tied):
+        if not joined:
+            raise ParameterError(f"{prefix}: an n-well on {net} holds no pfet with its source or drain on {net}")
     return outline, terminals, ties, wells
 
 
@@ -279,7 +322,9 @@ def _island(top: Canvas, plan: Plan, x: float) -> tuple[Box, list, object]:
     top.place(cell, dx, 0.0)
     for terminal in terminals:
         terminal.x += dx
-    island.dnwell = Box(island.dnwell.x1 + dx, island.dnwell.y1, island.dnwell.x2 + dx, island.dnwell.y2)
+    for name in ("dnwell", "pwell_top", "nring_top", "outer"):
+        box = getattr(island, name)
+        setattr(island, name, Box(box.x1 + dx, box.y1, box.x2 + dx, box.y2))
     return Box(drawn.x1 + dx, drawn.y1, drawn.x2 + dx, drawn.y2), terminals, island
 
 
@@ -392,7 +437,7 @@ def draw(tech, plan: Plan) -> Drawn:
     highest = max(y for (channel, _), y in track_y.items() if channel == "upper")
     array, strap, bottoms = _cboot(top, plan, outer.x1, highest + BUS / 2 + PLATE_CLEAR, outer.width)
     _join_bottom(top, wiring, plan, array, bottoms, track_y[("upper", "bottom")], taps)
-    _join_top(top, wiring, strap, array, track_y[("upper", "top")], taps)
+    _join_top(top, wiring, plan, strap, track_y[("upper", "top")], taps)
 
     # buses, each out to its port's edge
     west = min(outer.x1, array.x1) - EDGE
@@ -428,10 +473,15 @@ def draw(tech, plan: Plan) -> Drawn:
     return drawn
 
 
+def _nearest(taps: list, fallback: float) -> float:
+    return sum(taps) / len(taps) if taps else fallback
+
+
 def _join_bottom(top: Canvas, wiring: Wiring, plan: Plan, array: Box, bottoms: list, y: float, taps: dict) -> None:
-    """A met3 tab from a plate of the first row down to the bottom bus."""
+    """A met3 tab down to the bottom bus from the plate nearest the bus's own stubs."""
     plate_bottom = array.y1
-    for x in sorted(bottoms, key=lambda x: abs(x - (array.x1 + array.x2) / 2)):
+    near = round(_nearest(taps[("upper", "bottom")], (array.x1 + array.x2) / 2), 2)
+    for x in sorted(bottoms, key=lambda x: abs(x - near)):
         for shift in (0.0, 0.5, -0.5, 1.0, -1.0):
             box = Box(x + shift - STUB / 2, y - STUB / 2, x + shift + STUB / 2, plate_bottom + 0.1)
             if wiring.free(box):
@@ -441,14 +491,19 @@ def _join_bottom(top: Canvas, wiring: Wiring, plan: Plan, array: Box, bottoms: l
     raise ParameterError(f"{plan.name}: no room for the tab from the Cboot plates to the bottom bus")
 
 
-def _join_top(top: Canvas, wiring: Wiring, strap: Box, array: Box, y: float, taps: dict) -> None:
-    """A via2 on the top bus, met3 east to a via3 and met4 up to the first row's strap."""
-    t = top.tech
-    start = array.x1 + mim.GAP / 2 + 3.725 + t.m3_capm
-    x = start
-    while not wiring.free(Box(x - STUB / 2, y - STUB / 2, x + 0.6 + STUB / 2, y + STUB / 2)):
-        x += 0.1
-    wiring.add("top", Box(x - STUB / 2, y - STUB / 2, x + 0.6 + STUB / 2, y + STUB / 2))
+def _join_top(top: Canvas, wiring: Wiring, plan: Plan, strap: Box, y: float, taps: dict) -> None:
+    """A via2 on the top bus near its own stubs, met3 east to a via3 and met4 up to the
+    first row's strap, so that the bus stays short."""
+    near = round(_nearest(taps[("upper", "top")], strap.x1), 2)
+
+    def pad(x):
+        return Box(x - STUB / 2, y - STUB / 2, x + 0.6 + STUB / 2, y + STUB / 2)
+
+    steps = (k * sign for k in range(400) for sign in (1, -1))
+    x = next((near + 0.1 * k for k in steps if wiring.free(pad(near + 0.1 * k))), None)
+    if x is None:
+        raise ParameterError(f"{plan.name}: no room for the join of the top bus to the Cboot straps")
+    wiring.add("top", pad(x))
     taps[("upper", "top")].append(x)
     via3(top, x + 0.6, y)
     rise = x + 0.6
