@@ -5,7 +5,7 @@ from __future__ import annotations
 from resin.blocks.driver import LOWER, PORTS, Drawn, Part, Plan, Slot, draw, driver_row
 from resin.cells.common import ParameterError, need_count, need_number
 
-CBOOT_UNITS = 15
+CBOOT_UNITS = 21
 SWITCH_WIDTH = 12.0
 SWITCH_FINGER = 2.0
 
