@@ -62,8 +62,8 @@ def clean(clean_folder):
 
 def test_clean_sum_switches_and_bootstrap(clean, clean_folder):
     assert sum_gates(clean) == {plate: {"sum_gate"} for plate in ("b1p", "c1p", "sump", "b1n", "c1n", "sumn")}
-    assert boot_units(clean) == 15
-    assert generator_units(clean_folder) == 15
+    assert boot_units(clean) == 21
+    assert generator_units(clean_folder) == 21
 
 
 def test_sum_switch_open_holds_b1_and_c1_switches_off(tmp_path, clean):
@@ -76,8 +76,8 @@ def test_sum_switch_open_holds_b1_and_c1_switches_off(tmp_path, clean):
 
 def test_bootstrap_quarter_keeps_a_quarter_of_cb(tmp_path, clean):
     faulty = patched_netlist(tmp_path, "bootstrap_quarter.patch")
-    assert boot_units(faulty) == boot_units(clean) // 4 == 3
-    assert generator_units(tmp_path) == 3
+    assert boot_units(faulty) == boot_units(clean) // 4 == 5
+    assert generator_units(tmp_path) == 5
     driver = sum(1 for i in faulty["sum_driver"].instances if i.target == MIM)
     assert driver == sum(1 for i in clean["sum_driver"].instances if i.target == MIM)
     assert sum_gates(faulty) == sum_gates(clean)
