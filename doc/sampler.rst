@@ -154,8 +154,8 @@ A sampler holds two bootstrap blocks, one for each input.
      - doc/sizing.rst, main switch
    * - bootstrap
      - Cboot
-     - 15 x cap_mim_m3_1 3.725 um
-     - 450 fF at tt
+     - 21 x cap_mim_m3_1 3.725 um
+     - 630 fF at tt
      - alpha of 0.9 at every corner on the extracted cell, see Bootstrap
        capacitors on the extracted cells
    * - bootstrap
@@ -347,13 +347,19 @@ missing. ``signoff run`` does not run the alpha bench, because no row of the
 specification uses it, so it carries no [[goal]] (a goal on a bench that is not
 run fails with no figure).
 
-With 8 and 34 units the extracted cells read alpha_min 0.846 and alpha_driver
-0.895 at ff_hot. The least alpha is at ff_hot at every count we ran. 14 units
-read 0.8993 there and 15 units 0.9045, and for the driver 36 units read 0.8995
-and 37 units 0.9014 (``signoff sim signoff/sampler.toml alpha --corner ff_hot``
-after each change of count). Both views therefore hold 15 and 37 units, the
-fewest that hold alpha at 0.9 at every corner on the extracted cells, and both
-cells still pass ``signoff run signoff/sampler.toml --only drc,lvs,pex``.
+The least alpha is at ff_hot at every count we ran, and each count below was
+read there with ``signoff sim signoff/sampler.toml alpha --corner ff_hot``. On
+the first drawn cells, with 8 and 34 units, the extracted cells read alpha_min
+0.846 and alpha_driver 0.895. For the driver 36 units read 0.8995 and 37 units
+0.9014. The first bootstrap held 0.9045 with 15 units, where 14 read 0.8993.
+The final bootstrap adds Msense and the NOR that drives Mbottom and Mbulk_hold,
+and with 15 units it reads 0.8752. Msense hangs its drain on the boosted node
+and charges the sense node and the two gates it drives each time the node
+rises, and the larger cell has more wiring. 20 units read 0.8983 and 21 units
+0.9016. Both views therefore hold 21 units in each input bootstrap and 37 in
+the sum-side driver, the fewest that hold alpha at 0.9 at every corner on the
+extracted cells, and both cells pass ``signoff run signoff/sampler.toml --only
+drc,lvs,pex`` with them.
 
 .. list-table::
    :header-rows: 1
@@ -363,49 +369,49 @@ cells still pass ``signoff run signoff/sampler.toml --only drc,lvs,pex``.
      - alpha at vcm + 0.25 V
      - alpha of the driver
    * - tt
-     - 0.92717
-     - 0.93046
-     - 0.92593
+     - 0.92370
+     - 0.92870
+     - 0.92614
    * - ss_cold
-     - 0.93735
-     - 0.93944
-     - 0.93654
+     - 0.93313
+     - 0.93569
+     - 0.93675
    * - ss_hot
-     - 0.93164
-     - 0.93581
-     - 0.92920
+     - 0.92387
+     - 0.92859
+     - 0.92940
    * - ff_cold
-     - 0.91807
-     - 0.92130
-     - 0.91772
+     - 0.91799
+     - 0.92385
+     - 0.91793
    * - ff_hot
-     - 0.90445
-     - 0.90983
-     - 0.90143
+     - 0.90158
+     - 0.90970
+     - 0.90161
    * - sf_cold
-     - 0.92792
-     - 0.93104
-     - 0.92636
+     - 0.92329
+     - 0.92801
+     - 0.92657
    * - sf_hot
-     - 0.92225
-     - 0.92766
-     - 0.91835
+     - 0.91470
+     - 0.92183
+     - 0.91855
    * - fs_cold
-     - 0.93022
-     - 0.93206
-     - 0.93046
+     - 0.92936
+     - 0.93303
+     - 0.93068
    * - fs_hot
-     - 0.91218
-     - 0.91708
-     - 0.91269
+     - 0.90936
+     - 0.91591
+     - 0.91289
    * - ss_lv_cold
-     - 0.93544
-     - 0.93787
-     - 0.93464
+     - 0.92875
+     - 0.93049
+     - 0.93486
 
 The figures come from ``make build/reports/alpha.txt`` with a 10 ps maximum
-step. At ff_hot a 2 ps step (``--at tmax=2p``) reads the same three figures to
-five digits.
+step. On the first bootstrap with 15 units, a 2 ps step at ff_hot
+(``--at tmax=2p``) read the same three figures to five digits.
 
 The extracted capacitance of each boosted node comes from
 ``benches/node_cap.py``, which sums every extracted capacitor with one end on
@@ -425,42 +431,46 @@ of 2.
      - Cp_eff from alpha (fF)
      - Cp over Cp_eff
    * - bootstrap gate, top of the range
-     - 11.81
+     - 14.46
      - 16.35
-     - 28.15
-     - 381.5
-     - 37.81
-     - 0.745
+     - 30.80
+     - 534.1
+     - 53.02
+     - 0.581
    * - bootstrap gate, bottom of the range
-     - 11.81
+     - 14.46
      - 16.35
-     - 28.15
-     - 381.5
-     - 40.31
-     - 0.698
+     - 30.80
+     - 534.1
+     - 58.30
+     - 0.528
    * - sum_driver gate
      - 8.62
      - 73.93
      - 82.55
      - 941.0
-     - 102.90
-     - 0.802
+     - 102.69
+     - 0.804
 
-The input switch's boosted node carries 11.8 fF of wiring against the 5 fF that
-doc/sizing.rst assumed, most of it to vss (4.6 fF), vdd (2.0 fF), the switch's
-p-well (1.4 fF) and the cascode node (1.3 fF). Cp_eff is still about 10 fF
-above the counted Cp at both nodes. The top plate of Cboot joins the boosted
-node while tracking and has its own wiring (10.5 fF to vss in the bootstrap with
-15 units, 12.6 fF in the sum_driver), and the count also leaves out the gate of
-Mcharge and the junctions of the drawn diffusions. The top plate is precharged
-to vdd, so its wiring costs less alpha than the same capacitance on the gate.
+The input switch's boosted node carries 14.5 fF of wiring against the 5 fF that
+doc/sizing.rst assumed, most of it to vss (5.5 fF), vdd (2.9 fF), the top plate
+(1.4 fF), the switch's p-well (1.4 fF) and the cascode node (1.3 fF). The
+first bootstrap carried 11.8 fF. Cp_eff lies well above the counted Cp, by
+22 to 28 fF in the bootstrap and 20 fF in the driver. The count leaves out the
+top plate of Cboot, which joins the boosted node while tracking and has its own
+wiring (10.9 fF to vss in the bootstrap with 21 units, 12.6 fF in the
+sum_driver), the gate of Mcharge, the junctions of the drawn diffusions and,
+in the bootstrap, the sense node behind Msense. The top plate is precharged to
+vdd, so its wiring costs less alpha than the same capacitance on the gate. The
+bootstrap's ratio of 0.53 sits close to the factor of 2, and it is this
+uncounted load that brings it there.
 
 The sum_driver cell holds only the driver, so its extracted gate lacks the
 sum_gate wiring to the six switch groups of the sampler. The 34-unit sizing
 above allowed about 10 fF for that wiring. With 37 units at ff_hot alpha stays
 at 0.9 up to a Cp_eff of 941.0 x (1 / 0.9 - 1) = 104.6 fF, and the cell alone
-reads 102.9 fF, so only about 1.7 fF is left. 10 fF more would take about
-(102.9 + 10) x 9 / 25.43 = 40 units, so the driver's count must be read again
+reads 102.7 fF, so only about 1.9 fF is left. 10 fF more would take about
+(102.7 + 10) x 9 / 25.43 = 40 units, so the driver's count must be read again
 on the extracted sampler. The input switch's boosted node lies wholly inside
 the bootstrap cell with its Mswitch, so the sampler should add little to it.
 
@@ -515,7 +525,7 @@ phi1e falls, the hold step at mid-hold against that, and the drift over the
 following 7 ns. The droop is the fall of the boosted gate from 3 ns into the
 track phase to its end. The table below was made with 8 Cboot units in each
 input bootstrap and 34 in the sum-side driver, before the counts were raised to
-15 and 37.
+21 and 37.
 
 .. list-table::
    :header-rows: 1
@@ -1933,13 +1943,14 @@ and open only for the missing layout, and the stretch row ktc_snr is missed.
      - at least 76 dB
 
 The table above was made with 8 Cboot units in each input bootstrap and 34 in
-the sum-side driver. With 15 and 37 units the clean run inside ``signoff run
+the sum-side driver. With 15 and 37 units, on the first bootstrap schematic
+without Msense, the clean run inside ``signoff run
 signoff/sampler.toml --only faults -j 2`` still meets every binding row on the
 schematic. thd reads -79.327 dBc at worst, now at ff_cold (50 ps), settling
 9.1e-05 % at fs_hot, stress 1.7025 V at fs_cold (25 ps), feedthrough
 -109.78 dB at fs_hot, dac_ratio 0.00000 %, and mc_yield 1 (40 of 40). ktc_snr
-stays at 71.916 dB (ff_hot). The corner with the least THD margin moves from tt
-to ff_cold, so the 50 ps against 10 ps comparison must be made there.
+stays at 71.916 dB (ff_hot). The final bootstrap with 21 units has not been run
+through these rows here.
 
 The thd, settle and stress figures of each corner follow. They were first
 made with ``signoff run -j 2 signoff/sampler.toml`` before the other benches
@@ -2232,7 +2243,7 @@ outermost of the upper channel and the gate's bus the innermost, so the two
 only cross. The Cboot units (cap_mim_m3_1, 3.725 um) stand above the upper
 channel with their met3 plates meshed into ``bottom`` and their capm plates
 strapped on met4 into ``top``. The capm is the first terminal of Cboot in both
-schematics. The unit count is ``CBOOT_UNITS`` in each cell file (15 and 37), and a
+schematics. The unit count is ``CBOOT_UNITS`` in each cell file (21 and 37), and a
 count below 1 or an Mswitch finger below 0.42 um stops the build with a message
 that names the parameter.
 
@@ -2278,8 +2289,8 @@ edge, 7.09 um above the south edge and 15.90 um below the north edge, so two
 bootstraps must not meet east edge to east edge. Any other n-well keeps 4.5 um
 from it (Magic's nwell.7).
 
-Magic's extraction (``signoff extract signoff/sampler.toml bootstrap
-sum_driver``) holds 523 resistors and 249 capacitors in the bootstrap and 384
+With 15 units in the bootstrap, Magic's extraction (``signoff extract
+signoff/sampler.toml bootstrap sum_driver``) holds 523 resistors and 249 capacitors in the bootstrap and 384
 resistors and 121 capacitors in the sum_driver, with 174.0 fF and 102.7 fF of
 wiring capacitance (pex figures CELL.wiring_fF of ``signoff run
 signoff/sampler.toml --only drc,lvs,pex``). In the bootstrap the boosted node

@@ -42,7 +42,7 @@ def test_report_says_it_is_generated_and_names_its_command():
     assert "Every budget below is met at every corner" in text
     assert "     - below Vth" in text
     assert "\nAgainst the extracted cells\n" in text
-    assert "15 for each input switch" in text and "37 for the sum-side driver" in text
+    assert "21 for each input switch and 37 for the sum-side driver" in text
 
 
 def test_report_flags_alpha_just_below_the_limit():

@@ -263,21 +263,22 @@ EXTRACTED = [
     "===========================",
     "",
     "The drawn bootstrap and sum_driver cells hold more Cboot units than this report recommends, because "
-    "their extracted boosted nodes carry more than the code counts. Magic's extraction of the bootstrap "
+    "their extracted boosted nodes carry more than the code counts. Magic's extraction of the final bootstrap "
     "(signoff extract signoff/sampler.toml bootstrap sum_driver, through make build/reports/node_cap.txt) "
-    "puts 11.8 fF of wiring on the boosted gate against the 5 fF estimate, most of it to vss (4.6 fF), "
-    "vdd (2.0 fF), the p-well of the switch (1.4 fF) and the cascode node (1.3 fF). The top plate of Cboot "
-    "joins the gate while tracking and adds its own wiring, about 10.5 fF to vss with 15 units, which the "
-    "code leaves out, and so do the gate of Mcharge and the junctions of the drawn diffusions.",
+    "puts 14.5 fF of wiring on the boosted gate against the 5 fF estimate, most of it to vss (5.5 fF) and "
+    "vdd (2.9 fF). The top plate of Cboot joins the gate while tracking and adds its own wiring, about "
+    "10.9 fF to vss with 21 units, and the code also leaves out the gate of Mcharge, the junctions of the "
+    "drawn diffusions and the sense node that Msense charges from the gate.",
     "",
     "With 8 units the alpha bench (benches/alpha.sp, make build/reports/alpha.txt) read 0.846 at "
-    "vcm - 0.25 V at ff_hot on the extracted bootstrap, and 0.895 for the sum-side driver with 34 units. "
-    "The fewest units that hold alpha at 0.9 at every corner on the extracted cells are 15 for each input "
-    "switch, which read 0.9045 at ff_hot where 14 read 0.8993, and 37 for the sum-side driver, which read "
-    "0.9014 where 36 read 0.8995. Both views draw those counts. At ff_hot the bench's Cp_eff = "
-    "Cb (1 / alpha - 1) is 37.8 fF at the top of the range and 40.3 fF at the bottom, against 28.2 fF "
-    "for the code's device part (16.3 fF) plus the extracted gate wiring, and 102.9 fF for the sum-side "
-    "driver against 82.6 fF. The tables above keep the code's own count and its 5 fF estimate.",
+    "vcm - 0.25 V at ff_hot on the first extracted bootstrap, and 0.895 for the sum-side driver with 34 "
+    "units. On the final bootstrap 15 units read 0.875 there, 20 units 0.898 and 21 units 0.902, and the "
+    "driver reads 0.8995 with 36 units and 0.9016 with 37. The fewest units that hold alpha at 0.9 at every "
+    "corner on the extracted cells are therefore 21 for each input switch and 37 for the sum-side driver, "
+    "and both views draw those counts. At ff_hot the bench's Cp_eff = Cb (1 / alpha - 1) is 53.0 fF at "
+    "the top of the range and 58.3 fF at the bottom, against 30.8 fF for the code's device part (16.3 fF) "
+    "plus the extracted gate wiring, and 102.7 fF for the sum-side driver against 82.6 fF. The tables "
+    "above keep the code's own count and its 5 fF estimate.",
     "",
 ]
 
