@@ -2332,18 +2332,20 @@ patched copy, it misses the thd row at every corner, from -53.1 dBc (ss_cold)
 to -41.0 dBc (fs_hot), with about 5 mV of held fundamental across b1 where the
 good schematic holds 0.5 V.
 
-``bootstrap_quarter.patch`` keeps 3 of the 15 units of each input bootstrap
+``bootstrap_quarter.patch`` keeps 5 of the 21 units of each input bootstrap
 capacitor, a quarter rounded down, in xschem/bootstrap.sch and in the count of
 the bootstrap generator, and its build remakes the schematic netlists and the
-bootstrap GDS. On the extracted bootstrap alpha then falls to 0.72 to 0.79. The
+bootstrap GDS. On the extracted bootstrap alpha then falls to 0.75 to 0.83. The
 switched bulk keeps the input switch on with that weaker gate, so the schematic
-still settles within 0.0013 % of full scale at worst (fs_hot) and 0.00000028 %
-at ss_lv_cold, against the 0.05 % limit, and the fault is not caught. Its THD
-form reads -68.86 dBc at worst (fs_hot) and -88.36 dBc at ss_lv_cold against
--60 dBc, so it is not caught either. Both figures come from ``signoff sim
-signoff/sampler.toml settle -j 2`` and ``thd -j 2`` at every corner on a copy of
-the project with the patch applied, and ``signoff run signoff/sampler.toml
---only faults`` reads the same settling figures. Both faults stay listed in
+still settles within 0.00046 % of full scale at worst (fs_hot) and
+0.00000013 % at ss_lv_cold, against the 0.05 % limit, and the fault is not
+caught. Its THD form reads -77.32 dBc at worst (fs_hot) and -92.53 dBc at
+ss_lv_cold against -60 dBc, so it is not caught either. These figures come
+from ``signoff sim signoff/sampler.toml settle -j 2`` and ``thd -j 2`` at every
+corner on a copy of the project with the patch applied. With the earlier
+patch, 3 of the 15 units of the first bootstrap, ``signoff run
+signoff/sampler.toml --only faults`` read the same settling figures as
+``signoff sim`` on its patched copy. Both faults stay listed in
 ``signoff/pending`` with these figures. The design is not weakened to catch
 them.
 
