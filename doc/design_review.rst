@@ -183,7 +183,7 @@ taken off that list.
      - Open. Before the repair the bench read 20.6 to 47.0 fC, within a factor
        of 2 of the hand estimate at tt (0.92 and 0.63). Mbottom and
        Mbulk_hold now wait for the boosted node to fall, so the input is no
-       longer tied to vss, and the figure reads 3.8 to 8.6 fC
+       longer tied to vss, and the figure reads 4.1 to 9.2 fC
        (``make build/reports/overlap.txt``). Ten forms were tried, and the
        only one under 1 fC at some corners missed thd. The whole draw reads
        0.80 of Cp Vg plus the bottom plate's charge at tt

@@ -66,8 +66,8 @@ and the boosted node has come down below the NOR's threshold, when Minput and
 Mbulk_tie are already off, so the bottom plate and the p-well are tied to vss
 only after the input has been let go. The first drawing drove Mbottom and
 Mbulk_hold from phi1_b, and then Minput and Mbottom conducted together and
-the input lost 20 to 47 fC a period to vss. The input still gives 3.8 to
-8.6 fC to the bottom plate while the node falls, which End-of-track overlap
+the input lost 20 to 47 fC a period to vss. The input still gives 4.1 to
+9.2 fC to the bottom plate while the node falls, which End-of-track overlap
 below reads.
 
 Mcascode has its gate on vdd, so Mpull_down never sees more than VDD minus a
@@ -1632,10 +1632,10 @@ as the bottom plate comes down.
 factor of 2 at both levels. The series model no longer applies after the
 repair, since Mbottom is off while Minput conducts, so on the kept schematic
 the test holds the whole draw against Cp Vg, the charge on Mlink's gate and the
-bench's own overlap figure (34.74 fC against 43.4 fC at the top of the range
-and 27.86 fC against 35.3 fC at the bottom at tt, 0.80 and 0.79), and reads
+bench's own overlap figure (35.75 fC against 44.4 fC at the top of the range
+and 28.63 fC against 36.1 fC at the bottom at tt, 0.81 and 0.79), and reads
 the overlap a second way, as the current of a 0 V source put in Minput's drain
-in a copy of the netlist. The source reads 8.14 fC against the bench's 6.85 fC
+in a copy of the netlist. The source reads 8.78 fC against the bench's 7.46 fC
 at the top of the range at tt. The difference is the displacement current of
 Minput's gate-drain overlap as the boosted node falls, which the source carries
 and the model's channel current leaves out, and the test holds the source's
@@ -1644,10 +1644,12 @@ figure between 1 and 1.3 times the bench's.
 After the repair
 ^^^^^^^^^^^^^^^^
 
-The kept schematic reads 3.8 to 8.6 fC over the ten corners, from
-``signoff sim signoff/sampler.toml overlap -j 4 --out build/rerun/overlap``
+The kept schematic, with 21 units of Cboot in each input bootstrap (Bootstrap
+capacitors on the extracted cells), reads 4.1 to 9.2 fC over the ten corners,
+from ``signoff sim signoff/sampler.toml overlap -j 5 --out build/rerun/overlap``
 (5 ps step), and ``make build/reports/overlap.txt`` gives the same table. The
-worst is 8.58 fC at ss_hot, at the top of the range. The figure still misses
+worst is 9.21 fC at ss_hot, at the top of the range. With 15 units the same
+form read 3.8 to 8.6 fC. The figure still misses
 1 fC at every corner, so the row ``resin:review:input_vss_contact`` stays open
 with it. What remains is the charge that Minput passes into the bottom plate
 while the boosted node falls. Mpull_down pulls the node down through Mcascode,
@@ -1668,77 +1670,77 @@ vss.
      - bulk_fc_hi (fC)
      - bulk_fc_lo (fC)
    * - tt
-     - 6.85
-     - 6.47
-     - 34.7
+     - 7.46
+     - 6.89
+     - 35.7
+     - 28.6
+     - -0.31
+     - -0.31
+   * - ss_cold
+     - 5.75
+     - 6.10
+     - 32.2
+     - 26.1
+     - -0.25
+     - -0.26
+   * - ss_hot
+     - 9.21
+     - 7.78
+     - 37.6
+     - 29.2
+     - -0.33
+     - -0.33
+   * - ff_cold
+     - 6.64
+     - 6.37
+     - 34.8
+     - 28.2
+     - -0.30
+     - -0.31
+   * - ff_hot
+     - 9.04
+     - 8.19
+     - 43.9
+     - 31.3
+     - -0.38
+     - -0.39
+   * - sf_cold
+     - 5.80
+     - 6.60
+     - 34.2
+     - 29.0
+     - -0.31
+     - -0.32
+   * - sf_hot
+     - 9.13
+     - 8.63
+     - 40.0
+     - 32.9
+     - -0.41
+     - -0.42
+   * - fs_cold
+     - 6.62
+     - 5.41
+     - 32.0
+     - 24.0
+     - -0.23
+     - -0.23
+   * - fs_hot
+     - 9.12
+     - 7.36
+     - 44.6
      - 27.9
      - -0.29
      - -0.30
-   * - ss_cold
-     - 5.40
-     - 5.79
-     - 31.6
-     - 25.6
-     - -0.24
-     - -0.25
-   * - ss_hot
-     - 8.58
-     - 7.41
-     - 36.7
-     - 28.6
-     - -0.32
-     - -0.32
-   * - ff_cold
-     - 5.98
-     - 5.89
-     - 33.7
-     - 27.3
-     - -0.29
-     - -0.30
-   * - ff_hot
-     - 7.95
-     - 7.50
-     - 42.0
-     - 30.0
-     - -0.35
-     - -0.38
-   * - sf_cold
-     - 5.45
-     - 6.19
-     - 33.4
-     - 28.3
-     - -0.30
-     - -0.31
-   * - sf_hot
-     - 8.48
-     - 8.15
-     - 38.9
-     - 32.1
-     - -0.39
-     - -0.40
-   * - fs_cold
-     - 5.90
-     - 5.05
-     - 30.9
-     - 23.3
-     - -0.22
-     - -0.22
-   * - fs_hot
-     - 7.93
-     - 6.73
-     - 42.7
-     - 26.7
-     - -0.27
-     - -0.29
    * - ss_lv_cold
-     - 3.84
-     - 4.18
-     - 26.7
-     - 20.7
-     - -0.19
+     - 4.11
+     - 4.40
+     - 27.2
+     - 21.1
      - -0.20
+     - -0.21
 
-The whole draw of a period is now 20.7 to 42.7 fC, close to Cp Vg alone, as
+The whole draw of a period is now 21.1 to 44.6 fC, close to Cp Vg alone, as
 finding 13 of the plan's review expected for a clean order.
 
 Repair attempts
@@ -1802,8 +1804,9 @@ edited netlist.
      - 2.00 fC (top of the range) and 2.89 fC (bottom) at ss_lv_cold
      - not run
    * - kept: Mbottom and Mbulk_hold on the NOR of phi1_d and the clipped
-       boosted node, no pass gate, Mpull_down on phi1_b (15 units)
-     - 3.8 to 8.6 fC over the ten corners, 8.58 fC at ss_hot
+       boosted node, no pass gate, Mpull_down on phi1_b (15 units, then 21)
+     - 3.8 to 8.6 fC over the ten corners with 15 units, 4.1 to 9.2 fC
+       (9.21 fC at ss_hot) with 21
      - every row met, figures under Rerun on the repaired schematic
 
 None of these reaches 1 fC. The kept form gives up about 1 fC against the
@@ -1827,14 +1830,14 @@ from the p-well back into the input (bulk_fc_hi and bulk_fc_lo negative at
 every corner), and Mbulk_hold passed 11.7 to 24.7 fC from the p-well to vss.
 With the NOR drive of Mbottom the delayed gate fall made that path worse
 (-33 fC at ss_lv_cold), so Mbulk_hold moved to bottom_drive as well, and
-Mbulk_tie now passes 0.19 to 0.40 fC back into the input.
+Mbulk_tie now passes 0.20 to 0.42 fC back into the input.
 
 The bottom plates still dip below ground at the start of track. Before the
 repair the dip was -0.448 V, -0.465 V and -0.521 V at fs_cold with the 5 ps
 step (input at the top and bottom of the range, and the sum-side driver),
 within 10 mV of the earlier reading. On the kept schematic Mbottom lets go one
 inverter later, when phi1_d rises, and the input bootstraps dip less, to
--0.423 V and -0.439 V at worst (sf_cold), while the unchanged driver still
+-0.424 V and -0.440 V at worst (sf_cold), while the unchanged driver still
 reaches -0.521 V at fs_cold. The table is the kept schematic's
 (``build/rerun/overlap``).
 
@@ -1850,23 +1853,23 @@ reaches -0.521 V at fs_cold. The table is the kept schematic's
      - -0.392
      - -0.476
    * - ss_cold
-     - -0.419
+     - -0.420
      - -0.434
      - -0.500
    * - ss_hot
-     - -0.292
-     - -0.314
+     - -0.293
+     - -0.315
      - -0.465
    * - ff_cold
      - -0.385
-     - -0.412
+     - -0.413
      - -0.465
    * - ff_hot
-     - -0.262
-     - -0.294
+     - -0.263
+     - -0.295
      - -0.409
    * - sf_cold
-     - -0.423
+     - -0.424
      - -0.439
      - -0.445
    * - sf_hot
@@ -1874,15 +1877,15 @@ reaches -0.521 V at fs_cold. The table is the kept schematic's
      - -0.357
      - -0.403
    * - fs_cold
-     - -0.308
-     - -0.331
+     - -0.307
+     - -0.330
      - -0.521
    * - fs_hot
-     - -0.206
+     - -0.207
      - -0.234
      - -0.470
    * - ss_lv_cold
-     - -0.417
+     - -0.418
      - -0.432
      - -0.482
 
@@ -1949,8 +1952,8 @@ signoff/sampler.toml --only faults -j 2`` still meets every binding row on the
 schematic. thd reads -79.327 dBc at worst, now at ff_cold (50 ps), settling
 9.1e-05 % at fs_hot, stress 1.7025 V at fs_cold (25 ps), feedthrough
 -109.78 dB at fs_hot, dac_ratio 0.00000 %, and mc_yield 1 (40 of 40). ktc_snr
-stays at 71.916 dB (ff_hot). The final bootstrap with 21 units has not been run
-through these rows here.
+stays at 71.916 dB (ff_hot). The kept schematic with 21 units is run through
+every row under Rerun on the repaired schematic below.
 
 The thd, settle and stress figures of each corner follow. They were first
 made with ``signoff run -j 2 signoff/sampler.toml`` before the other benches
@@ -2137,12 +2140,13 @@ Rerun on the repaired schematic
 Every bench was run again at the ten corners, first on the schematic with Cboot
 of 15 units in each input bootstrap and 37 in the sum-side driver and the
 end-of-track order unchanged, then on the kept schematic, which adds the
-bottom_drive of Mbottom and Mbulk_hold. The old figures are those of the 8- and
-34-unit schematic above. The 15-unit runs were made with ``signoff sim
-signoff/sampler.toml BENCH -j 3 --out build/signoff/kept_BENCH`` and the kept
-schematic's with ``signoff sim signoff/sampler.toml BENCH -j 4 --out
-build/rerun/BENCH``, and the mc row with ``signoff sim signoff/sampler.toml mc
---corner ss_lv_cold --samples 40`` into the same folders.
+bottom_drive of Mbottom and Mbulk_hold and holds 21 units in each input
+bootstrap. The old figures are those of the 8- and 34-unit schematic above. The
+15-unit runs were made with ``signoff sim signoff/sampler.toml BENCH -j 3 --out
+build/signoff/kept_BENCH`` and the kept schematic's with ``signoff sim
+signoff/sampler.toml BENCH -j 5 --out build/rerun/BENCH``, and the mc row with
+``signoff sim signoff/sampler.toml mc --corner ss_lv_cold --samples 40`` into
+the same folders.
 
 .. list-table::
    :header-rows: 1
@@ -2150,22 +2154,22 @@ build/rerun/BENCH``, and the mc row with ``signoff sim signoff/sampler.toml mc
    * - Row
      - Old worst (8 and 34 units)
      - 15 and 37 units, first order
-     - Kept schematic
+     - Kept schematic (21 and 37 units)
      - Limit
    * - thd (50 ps)
      - -84.773 dBc, tt
      - -79.327 dBc, ff_cold
-     - -77.428 dBc, fs_hot
+     - -77.630 dBc, fs_hot
      - at most -60 dBc
    * - settling
      - 0.00019 %, fs_hot
      - 0.000091 %, fs_hot
-     - 0.000093 %, fs_hot
+     - 0.000065 %, fs_hot
      - at most 0.05 %
    * - stress (25 ps)
      - 1.7025 V, fs_cold
      - 1.7025 V, fs_cold
-     - 1.7077 V, fs_cold
+     - 1.7085 V, fs_cold
      - at most 1.98 V
    * - feedthrough
      - -109.78 dB, fs_hot
@@ -2190,28 +2194,28 @@ build/rerun/BENCH``, and the mc row with ``signoff sim signoff/sampler.toml mc
    * - overlap_fc (our own)
      - 41.36 fC, sf_hot
      - 46.96 fC, sf_hot
-     - 8.58 fC, ss_hot
+     - 9.21 fC, ss_hot
      - at most 1 fC
 
-The thd row reads 7.3 dB worse than the old worst, at another corner. Part of
+The thd row reads 7.1 dB worse than the old worst, at another corner. Part of
 it is the coarse step. On the 15-unit schematic before the repair the 50 ps run
 read -79.33 dBc at ff_cold and a 10 ps run -88.09 dBc there (``--at
 tmax=10p``), against -88.40 dBc with 10 ps on the 8-unit schematic. On the kept
 schematic the worst corner is fs_hot, where ``signoff sim signoff/sampler.toml
-thd --corner fs_hot --at tmax=10p`` reads -76.446 dBc against -77.428 dBc at
-50 ps, so the coarse step reads 0.98 dB better than the fine one at the corner
-with the least margin, inside the 1 dB that the plan allows. The kept
-schematic is worse at fs_hot in fact. The same 10 ps run on the 15-unit
-netlist before the repair, on a scratch configuration whose schematic is that
-netlist, reads -79.763 dBc, so the repair costs 3.3 dB at fs_hot. Its cause has
-not been traced. The margin to the -60 dBc
-limit is 16.4 dB at 10 ps.
+thd --corner fs_hot --at tmax=10p`` reads -76.929 dBc against -77.630 dBc at
+50 ps, so the coarse step reads 0.70 dB better than the fine one at the corner
+with the least margin, inside the 1 dB that the plan allows. With 15 units and
+the repair the pair read -76.446 and -77.428 dBc (0.98 dB). The kept schematic
+is worse at fs_hot in fact. The same 10 ps run on the 15-unit netlist before
+the repair, on a scratch configuration whose schematic is that netlist, reads
+-79.763 dBc, so the repair costs about 3 dB at fs_hot. Its cause has not been
+traced. The margin to the -60 dBc limit is 16.9 dB at 10 ps.
 
-Over the 40 mc samples the worst THD is -96.066 dBc and the worst settling
-error 9.7e-06 %, against -82.070 dBc and 4.2e-06 % on the 15-unit schematic
+Over the 40 mc samples the worst THD is -95.564 dBc and the worst settling
+error 5.5e-06 %, against -82.070 dBc and 4.2e-06 % on the 15-unit schematic
 before the repair and -87.684 dBc and 6.9e-06 % on the 8-unit one, all at
-50 ps. The settling figure fell to half with the larger Cboot, which lifts the
-boosted gates higher. No other row moves by more than 0.01 dB or 0.1 %.
+50 ps. The settling figure fell to a third with the larger Cboot, which lifts
+the boosted gates higher. No other row moves by more than 0.01 dB or 0.4 %.
 
 Cell layouts
 ------------
@@ -2257,8 +2261,8 @@ that names the parameter.
      - East edge
      - Labelled inner nets
    * - bootstrap
-     - 78.36 x 31.48
-     - 2466.6
+     - 78.36 x 36.71
+     - 2876.0
      - track, hold, vdd, vss
      - in, out, bulk
      - top, bottom, gate
@@ -2285,19 +2289,21 @@ doc/cells/sum_driver.png`` (``resin/blocks/picture.py``).
 
 Whoever places the bootstrap must keep dnwell.2 between the two input cells.
 The deep n-well lies 1.97 um inside the east edge, 63.12 um inside the west
-edge, 7.09 um above the south edge and 15.90 um below the north edge, so two
+edge, 7.09 um above the south edge and 21.12 um below the north edge, so two
 bootstraps must not meet east edge to east edge. Any other n-well keeps 4.5 um
 from it (Magic's nwell.7).
 
-With 15 units in the bootstrap, Magic's extraction (``signoff extract
-signoff/sampler.toml bootstrap sum_driver``) holds 523 resistors and 249 capacitors in the bootstrap and 384
-resistors and 121 capacitors in the sum_driver, with 174.0 fF and 102.7 fF of
-wiring capacitance (pex figures CELL.wiring_fF of ``signoff run
-signoff/sampler.toml --only drc,lvs,pex``). In the bootstrap the boosted node
-carries 14.5 fF of wiring capacitance (5.5 fF of it to vss, 2.9 fF to vdd and
-1.4 fF to ``top``), and ``top`` carries 11.7 fF to ``bottom``, which adds to
-Cboot, and 13.8 fF to other nets, 10.3 fF of it to vss. The 15 units drawn alone in a vss ring and extracted the same way give 4.8 fF
-from ``top`` to vss and 10.9 fF to ``bottom``, and narrowing the met4 strap between them from 0.73 um to 0.4 um
+With 21 units in the bootstrap, Magic's extraction (``signoff extract
+signoff/sampler.toml bootstrap sum_driver``) holds 555 resistors and 249
+capacitors in the bootstrap and 384 resistors and 121 capacitors in the
+sum_driver, with 182.2 fF and 102.7 fF of wiring capacitance (pex figures
+CELL.wiring_fF of ``signoff run signoff/sampler.toml --only drc,lvs,pex``). In
+the bootstrap the boosted node carries 14.5 fF of wiring capacitance (5.5 fF of
+it to vss, 2.9 fF to vdd and 1.4 fF to ``top``), and ``top`` carries 16.5 fF to
+``bottom``, which adds to Cboot, and 14.4 fF to other nets, 10.9 fF of it to
+vss. The 15 units of an earlier drawing, drawn alone in a vss ring and
+extracted the same way, gave 4.8 fF from ``top`` to vss and 10.9 fF to
+``bottom``, and narrowing the met4 strap between them from 0.73 um to 0.4 um
 changes the first by 0.1 fF only, so that share belongs to the units
 themselves. The rest of ``top`` is its bus, its via stack to met4 and the
 n-well of Mcharge and Mlink. All of these load the boosted node while tracking,
