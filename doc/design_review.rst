@@ -10,9 +10,9 @@ for one kind of failure (ordinary operation, limits and mode changes, and
 budgets). The eight findings are listed below with the failing case each
 reading showed, the fix now in the architecture, and the test or run that must
 cover it. The ninth row comes from a second review, described in the section
-after the table. The last five rows come from the third reading of the plan,
+after the table. The last five rows come from the third reading of the architecture,
 made before the sampler layout was started, which read the layout work orders
-against the plan, the locked rows, the landed schematic and the extracted
+against the architecture, the locked rows, the landed schematic and the extracted
 routed arrays.
 
 A row is closed when its covering test has run. The open rows stay listed on
@@ -237,7 +237,7 @@ taken off that list.
        block.
      - Open. No remedy is in use, and the extracted sampler is not built yet.
    * - ``resin:review:summing_parasitic``
-     - The summing-node parasitic is about ten times the plan's estimate.
+     - The summing-node parasitic is about ten times the architecture's estimate.
      - On the extracted mim_b1c1_routed, b1p has 77.5 fF to everything but xp
        (52.8 fF to the vss shields, 12.0 fF to the substrate, 11.6 fF to c1p),
        32 % of b1, and c1p has 107.9 fF, 18 % of c1. A hand check of 0.9 fF a

@@ -1741,7 +1741,7 @@ vss.
      - -0.21
 
 The whole draw of a period is now 21.1 to 44.6 fC, close to Cp Vg alone, as
-finding 13 of the plan's review expected for a clean order.
+finding 13 of the architecture's design review expected for a clean order.
 
 Repair attempts
 ^^^^^^^^^^^^^^^
@@ -2204,7 +2204,7 @@ tmax=10p``), against -88.40 dBc with 10 ps on the 8-unit schematic. On the kept
 schematic the worst corner is fs_hot, where ``signoff sim signoff/sampler.toml
 thd --corner fs_hot --at tmax=10p`` reads -76.929 dBc against -77.630 dBc at
 50 ps, so the coarse step reads 0.70 dB better than the fine one at the corner
-with the least margin, inside the 1 dB that the plan allows. With 15 units and
+with the least margin, inside the 1 dB that the architecture allows. With 15 units and
 the repair the pair read -76.446 and -77.428 dBc (0.98 dB). The kept schematic
 is worse at fs_hot in fact. The same 10 ps run on the 15-unit netlist before
 the repair, on a scratch configuration whose schematic is that netlist, reads
