@@ -66,16 +66,19 @@ taken off that list.
      - At a 10 ps step a THD run on the extracted sampler would take over
        100 s, so 62 runs would exceed 60 wall minutes on 2 cores.
      - High
-     - The THD transient uses a 50 ps maximum step and reltol = 1e-4, must
-       agree with a 10 ps run within 1 dB at tt, and must take at most 45 s on
-       one core. The budget is about 40 wall minutes on 2 cores.
+     - The THD transient uses a 50 ps maximum step and reltol = 1e-4. At the
+       corner with the least THD margin the 50 ps figure may read at most 1 dB
+       better than a 10 ps run, and the 60-minute CI total on 2 cores is the
+       only time bound (finding 16 replaced the 45 s bound on one run).
      - The timed THD run and the 10 ps comparison on the first extracted
        sampler in part 6, and the CI wall time in every closing note after it.
      - Open. On the schematic one THD run at 50 ps takes 39 to 43 s on one
        core and 154 to 170 s at 10 ps, at tt and ss_lv_cold
        (``doc/sampler.rst``). With every row's bench on the schematic,
-       ``.ci/run`` takes 1436 s pinned to 2 cores (CI budget in
-       ``doc/sampler.rst``). The extracted sampler is not built yet.
+       ``.ci/run`` took 1436 s pinned to 2 cores, and 2260 s with the
+       bootstrap and sum_driver cells, the 21-unit schematic and the overlap
+       and alpha reports (CI budget in ``doc/sampler.rst``). The extracted
+       sampler is not built yet.
    * - ``resin:review:loop_coefficients``
      - The block's arrays do not realise the loop of Table III.
      - Sampling the input on both arrays gives an input coefficient of 28/22

@@ -1228,17 +1228,25 @@ pinned to 2 cores, with its spec check at 1239 s, while another ``.ci/run`` on
 the machine's other six cores took 811 s beside it. The shared machine
 slowed the 2-core run, so we take 24 to 27 minutes as the present figure.
 
-The total stands at 24 to 27 of the 60 minutes, below half the limit, so none of the
-remedies of the architecture's CI budget is used yet. The layout will add
-DRC, LVS and extraction of the sampler (about 4 CPU minutes in the
-architecture's budget) and slower runs on the extracted netlist. If every run
-took twice as long there, the spec check would need about 37 wall minutes and
-CI about 45, which passes half the limit. The first remedy is then a coarser
-step for the mc transient, which the 10 ps comparison above allows (the 50 ps
-step already reads worse than 10 ps by less than 5 dB against 37 dB of
-margin), followed by a smaller RC network from Magic's resistance thresholds
-and fewer saved nodes. The THD run on the extracted netlist must still meet
-the 45 s bound of ``resin:sampler:thd_timing``.
+With the bootstrap and sum_driver cells laid out, the kept schematic at 21 and
+37 Cboot units, and the overlap, alpha and node capacitance reports in ``make
+all``, ``.ci/run`` on a clean clone of commit 491450c took 2260 s (37 min 40 s)
+pinned to 2 cores, while another ``.ci/run`` of the same commit took 1123 s on
+the machine's other six cores beside it. Of the 2-core run, the unit tests took
+259 s, the sampler's spec check 1636 s, its faults 86 s (bulk_via_open
+included), DRC, LVS and extraction of the two cells 13 s, the overlap report
+181 s and the alpha and node capacitance reports 46 s. The spec check runs the
+same benches as before, and it took 1105 s and 1239 s in the two earlier
+2-core runs, so part of the rise is the machine shared with the 6-core run and
+part the larger Cboot. We have not timed it alone.
+
+The total stands at about 38 of the 60 minutes. The sampler's spec check still
+runs on the schematic, and the extracted sampler will slow every run of it, so
+the budget is measured again on the first extracted netlist. If it then passes
+60 minutes, the remedies are those of the architecture's CI budget, in order:
+the KLU solver, then an extraction of our own with Magic's resistance
+thresholds, each judged at the corner with the least THD margin. No corner,
+sample, record length or row is dropped to fit.
 
 kT/C noise
 ~~~~~~~~~~
