@@ -4,12 +4,11 @@ mid-hold sample to mc_samples.txt; the 128 samples from 175 ns on are the THD re
 
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import settle_post
 import thd_post
-from runlog import BenchError, run
+from runlog import BenchError, read_limits, run
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "sampler.limits.toml"
 ROWS = {"thd": "thd.thd_dbc", "settling": "settle.error_pct"}
@@ -20,12 +19,7 @@ FIRST_SAMPLE = 175e-9
 
 def limits(path: Path = LIMITS) -> dict:
     """The max of the thd and settling rows, by row name, checked against the figure each judges."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise BenchError(f"limits file {path} cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"limits file {path} is not readable TOML ({error})") from None
+    data = read_limits(path)
     rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
     bounds = {}
     for name, figure in ROWS.items():

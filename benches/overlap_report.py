@@ -10,10 +10,9 @@ missing or unreadable.
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from runlog import BenchError
+from runlog import BenchError, read_limits
 
 LIMIT_FC = 1.0
 ROW = "resin:review:input_vss_contact"
@@ -28,12 +27,7 @@ COLUMNS = ("corner", "overlap_fc", "overlap_fc_hi", "overlap_fc_lo", "draw_fc_hi
 
 
 def corners(path: Path = LIMITS) -> list:
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise BenchError(f"limits file {path} cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"limits file {path} is not readable TOML ({error})") from None
+    data = read_limits(path)
     names = [corner.get("name") for corner in data.get("corner", [])]
     if not names or None in names:
         raise BenchError(f"limits file {path} lists no named corners")

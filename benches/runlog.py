@@ -2,11 +2,22 @@
 
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def read_limits(path) -> dict:
+    """The locked limits file as TOML; an unreadable or garbled file is a BenchError."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise BenchError(f"limits file {path} cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"limits file {path} is not readable TOML ({error})") from None
 
 
 def read_values(text: str, pattern, names, noun: str, rejected: str = "bad or repeated",
