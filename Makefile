@@ -14,7 +14,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := $(wildcard resin/*.py resin/cells/*.py resin/route/*.py)
 # blocks drawn in resin/blocks, each held to the netlist of its own xschem schematic
-BLOCKS := bootstrap sum_driver
+BLOCKS := bootstrap sum_driver sampler
 BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 BLOCK_SPICE := $(BLOCKS:%=build/spice/%.spice)
 FLOOR_CORNERS := tt:1.2:27 ss:1.08:-40 ff:1.32:125
@@ -44,7 +44,7 @@ doc/cells/bootstrap.png doc/cells/sum_driver.png: doc/cells/%.png: build/gds/%.g
 	$(PYTHON) -m resin.blocks.picture $< $@
 
 # xschem needs a settings folder under HOME, and parallel runs need the undo buffer in memory
-build/spice/sampler.spice $(BLOCK_SPICE): build/spice/%.spice: $(SCHEMATICS) resin/schematic.py
+$(BLOCK_SPICE): build/spice/%.spice: $(SCHEMATICS) resin/schematic.py
 	@mkdir -p $(@D) build/xschem/home/.xschem
 	rm -f build/xschem/$*.spice
 	HOME=$(CURDIR)/build/xschem/home PDK_ROOT=$(PDK_ROOT) xschem -n -s -q --no_x --rcfile xschem/xschemrc \

@@ -62,6 +62,10 @@ class Box:
         return ((self.x1 + self.x2) / 2, (self.y1 + self.y2) / 2)
 
 
+# placement orientations: none, x into -x, y into -y, both
+MIRRORS = {"": db.DTrans.R0, "x": db.DTrans.M90, "y": db.DTrans.M0, "xy": db.DTrans.R180}
+
+
 @dataclass
 class Pin:
     net: str
@@ -112,13 +116,19 @@ class Canvas:
         x, y = box.centre
         self.cell.shapes(self._index(layer, "label")).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
 
-    def place(self, child: "Canvas", dx: float = 0.0, dy: float = 0.0) -> None:
+    def place(self, child: "Canvas", dx: float = 0.0, dy: float = 0.0, mirror: str = "") -> None:
+        """Place child with its origin at (dx, dy); mirror "x" turns x into -x first, "y" turns
+        y into -y, and "xy" does both."""
+        if mirror not in MIRRORS:
+            raise ValueError(f"mirror is one of {', '.join(repr(m) for m in MIRRORS)}, got {mirror!r}")
+        sx, sy = (-1 if "x" in mirror else 1), (-1 if "y" in mirror else 1)
         self.cell.insert(db.DCellInstArray(child.cell.cell_index(),
-                                           db.DTrans(snap(dx), snap(dy))))
+                                           db.DTrans(MIRRORS[mirror], snap(dx), snap(dy))))
         for pin in child.pins:
             b = pin.box
-            self.pins.append(Pin(pin.net, pin.layer,
-                                 Box(b.x1 + dx, b.y1 + dy, b.x2 + dx, b.y2 + dy)))
+            xs = sorted((sx * b.x1 + dx, sx * b.x2 + dx))
+            ys = sorted((sy * b.y1 + dy, sy * b.y2 + dy))
+            self.pins.append(Pin(pin.net, pin.layer, Box(xs[0], ys[0], xs[1], ys[1])))
 
     def bbox(self) -> Box:
         b = self.cell.dbbox()

@@ -109,6 +109,12 @@ _RULES = {
     "m4_width": Rule(0.3, "m4.1", "minimum met4 width"),
     "m4_space": Rule(0.3, "m4.2", "minimum met4 spacing"),
     "m4_via3": Rule(0.065, "m4.3", "met4 enclosure of via3"),
+    # via4 and met5, for the sampler's crossings over the summing wiring
+    "via4": Rule(0.8, "via4.1", "via4 size"),
+    "m4_via4": Rule(0.19, "via4.4", "met4 enclosure of via4"),
+    "m5_width": Rule(1.6, "m5.1", "minimum met5 width"),
+    "m5_space": Rule(1.6, "m5.2", "minimum met5 spacing"),
+    "m5_via4": Rule(0.31, "m5.3", "met5 enclosure of via4"),
     "m4_area": Rule(0.24, "m4.4a", "minimum met4 area (um2)"),
     # MIM capacitor
     "capm_width": Rule(1.0, "capm.1", "minimum capm width"),
@@ -135,6 +141,7 @@ _LAYERS = (
     ("via", "drawing"), ("met2", "drawing"), ("met2", "label"), ("met2", "pin"),
     ("via2", "drawing"), ("met3", "drawing"), ("met3", "label"), ("met3", "pin"),
     ("via3", "drawing"), ("met4", "drawing"), ("met4", "label"), ("met4", "pin"),
+    ("via4", "drawing"), ("met5", "drawing"), ("met5", "label"), ("met5", "pin"),
     ("capm", "drawing"), ("dnwell", "drawing"), ("pwell", "drawing"),
 )
 

@@ -7,9 +7,10 @@ from pathlib import Path
 
 from resin import tech as kit
 from resin.blocks.bootstrap import bootstrap
+from resin.blocks.sampler import sampler
 from resin.blocks.sum_driver import sum_driver
 
-BLOCKS = {"bootstrap": bootstrap, "sum_driver": sum_driver}
+BLOCKS = {"bootstrap": bootstrap, "sum_driver": sum_driver, "sampler": sampler}
 
 
 def build(name: str, out: Path, tech=None, overrides: dict | None = None):

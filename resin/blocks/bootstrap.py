@@ -49,5 +49,5 @@ def plan(tech, name: str = "bootstrap", cboot_units=CBOOT_UNITS, switch_finger=S
     return Plan(name, row, UPPER, LOWER + LOWER_OWN, ports, ("top", "bottom", "gate"), cboot_units, island)
 
 
-def bootstrap(tech, name: str = "bootstrap", **params) -> Drawn:
-    return draw(tech, plan(tech, name, **params))
+def bootstrap(tech, name: str = "bootstrap", layout=None, **params) -> Drawn:
+    return draw(tech, plan(tech, name, **params), layout)

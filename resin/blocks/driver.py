@@ -53,12 +53,14 @@ class Part:
     g: str
     s: str
     body: str
+    down: tuple = ()        # nets whose source or drain strap goes down to the lower channel
 
 
 @dataclass(frozen=True)
 class Slot:
     """Room in the row for stubs that cross it: ("trunk", net) joins a net's buses across the
-    row, ("ring", net) ties the vss ring, ("pwell", net) and ("nring", net) the island's rings."""
+    row, ("ring", net) ties the vss ring from the upper channel and ("ring_low", net) from the
+    lower one, ("pwell", net) and ("nring", net) the island's rings."""
 
     ties: tuple
 
@@ -74,6 +76,7 @@ class Plan:
     cboot_units: int
     island: list = field(default_factory=list)
     isolated: tuple = ("bulk", "vdd")   # the island's p-well net and n-well ring net
+    through: tuple = ()                 # nets whose buses run to both edges of the cell
 
 
 # tracks below the ring, nearest first, and the ports that every driver has
@@ -132,6 +135,7 @@ class Drawn:
     buses: dict = field(default_factory=dict)        # (channel, net): met2 box
     terminals: list = field(default_factory=list)
     island: object = None
+    plan: object = None
 
 
 class Wiring:
@@ -227,8 +231,11 @@ def draw_part(canvas: Canvas, part: Part, x: float, prefix: str) -> tuple[Box, l
     gate_x = (g.x1 + g.x2) / 2
     up_from_met1(canvas, gate_x, g.y1)
 
-    terminals = [Terminal(drain, "upper", drain_x, (d.y1 + d.y2) / 2),
-                 Terminal(source, "upper", source_x, (s.y1 + s.y2) / 2),
+    def channel(net):
+        return "lower" if net in part.down else "upper"
+
+    terminals = [Terminal(drain, channel(drain), drain_x, (d.y1 + d.y2) / 2),
+                 Terminal(source, channel(source), source_x, (s.y1 + s.y2) / 2),
                  Terminal(part.g, "lower", gate_x, g.y1)]
     placed = Box(outline.x1 + dx, outline.y1, outline.x2 + dx, outline.y2)
     return placed.union(Box(source_x - PAD2 / 2, 0, drain_x + PAD2 / 2, 0)), terminals
@@ -378,9 +385,11 @@ def _cboot(top: Canvas, plan: Plan, x1: float, y1: float, width: float) -> tuple
 
 # the block
 
-def draw(tech, plan: Plan) -> Drawn:
-    need_count(plan.name, "cboot_units", plan.cboot_units, 1)
-    top = Canvas.new(tech, plan.name)
+def draw(tech, plan: Plan, layout=None) -> Drawn:
+    """The row in its ring with its channels, and Cboot above unless plan.cboot_units is 0;
+    drawn into layout when given, so that a block can place it."""
+    need_count(plan.name, "cboot_units", plan.cboot_units, 0)
+    top = Canvas.new(tech, plan.name, layout)
     wiring = Wiring(top)
 
     # device row, then the island east of it
@@ -400,10 +409,10 @@ def draw(tech, plan: Plan) -> Drawn:
     outer = core.grown(width)
     trunks = []
     for kind, net, position in ties:
-        if kind == "ring":
-            y = core.y2 + width / 2
+        if kind in ("ring", "ring_low"):
+            y = core.y2 + width / 2 if kind == "ring" else core.y1 - width / 2
             up_from_met1(top, position, y)
-            terminals.append(Terminal(net, "upper", position, y))
+            terminals.append(Terminal(net, "upper" if kind == "ring" else "lower", position, y))
         elif kind == "trunk":
             trunks.append((net, position))
         else:
@@ -411,8 +420,12 @@ def draw(tech, plan: Plan) -> Drawn:
 
     # bus tracks
     track_y = {}
-    for channel, tracks, base, step in (("upper", plan.upper, outer.y2 + CHANNEL, PITCH),
-                                        ("lower", plan.lower, outer.y1 - CHANNEL, -PITCH)):
+    # Tracks sit on whole multiples of the pitch, so that a block placing the cell on that grid
+    # finds every port end on a router track.
+    upper_base = math.ceil(round((outer.y2 + CHANNEL) / PITCH, 6)) * PITCH
+    lower_base = math.floor(round((outer.y1 - CHANNEL) / PITCH, 6)) * PITCH
+    for channel, tracks, base, step in (("upper", plan.upper, upper_base, PITCH),
+                                        ("lower", plan.lower, lower_base, -PITCH)):
         for k, nets in enumerate(tracks):
             for net in nets:
                 track_y[(channel, net)] = base + k * step
@@ -434,15 +447,17 @@ def draw(tech, plan: Plan) -> Drawn:
         taps[("upper", net)].append(position)
 
     # Cboot above the upper channel
-    highest = max(y for (channel, _), y in track_y.items() if channel == "upper")
-    array, strap, bottoms = _cboot(top, plan, outer.x1, highest + BUS / 2 + PLATE_CLEAR, outer.width)
-    _join_bottom(top, wiring, plan, array, bottoms, track_y[("upper", "bottom")], taps)
-    _join_top(top, wiring, plan, strap, track_y[("upper", "top")], taps)
+    array = outer
+    if plan.cboot_units:
+        highest = max(y for (channel, _), y in track_y.items() if channel == "upper")
+        array, strap, bottoms = _cboot(top, plan, outer.x1, highest + BUS / 2 + PLATE_CLEAR, outer.width)
+        _join_bottom(top, wiring, plan, array, bottoms, track_y[("upper", "bottom")], taps)
+        _join_top(top, wiring, plan, strap, track_y[("upper", "top")], taps)
 
     # buses, each out to its port's edge
     west = min(outer.x1, array.x1) - EDGE
     east = max(outer.x2, array.x2) + EDGE
-    drawn = Drawn(top, outer, array, terminals=terminals, island=island)
+    drawn = Drawn(top, outer, array, terminals=terminals, island=island, plan=plan)
     for (channel, net), xs in taps.items():
         if not xs:
             continue
@@ -450,6 +465,8 @@ def draw(tech, plan: Plan) -> Drawn:
         side, port_channel = plan.ports.get(net, (None, None))
         if port_channel == channel:
             x1, x2 = (west, x2) if side == "west" else (x1, east)
+        if net in plan.through:
+            x1, x2 = west, east
         y = track_y[(channel, net)]
         drawn.buses[(channel, net)] = Box(x1, y - BUS / 2, x2, y + BUS / 2)
         for x in xs:

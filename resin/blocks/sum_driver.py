@@ -20,5 +20,5 @@ def plan(tech, name: str = "sum_driver", cboot_units=CBOOT_UNITS) -> Plan:
     return Plan(name, driver_row(SIZES), UPPER, LOWER, ports, ("top", "bottom"), cboot_units)
 
 
-def sum_driver(tech, name: str = "sum_driver", **params) -> Drawn:
-    return draw(tech, plan(tech, name, **params))
+def sum_driver(tech, name: str = "sum_driver", layout=None, **params) -> Drawn:
+    return draw(tech, plan(tech, name, **params), layout)

@@ -65,9 +65,12 @@ def draw_loop(canvas: Canvas, inner: Box, width: float, implant: str, net: str) 
     for side, along_x in sides[:2]:
         _side_cuts(canvas, "licon1", side, True, t.licon, t.licon_space, t.tap_licon_end)
         _side_cuts(canvas, "mcon", side, True, t.mcon, t.mcon_space, t.m1_mcon_end)
+    # The end cuts of the upright sides keep their spacing to the cuts of the rows across, which
+    # sit width / 2 into the corner.
     for side, along_x in sides[2:]:
-        _side_cuts(canvas, "licon1", side, False, t.licon, t.licon_space, t.licon_space / 2)
-        _side_cuts(canvas, "mcon", side, False, t.mcon, t.mcon_space, t.mcon_space / 2)
+        for layer, cut, space in (("licon1", t.licon, t.licon_space), ("mcon", t.mcon, t.mcon_space)):
+            margin = max(space / 2, space - (width - cut) / 2)
+            _side_cuts(canvas, layer, side, False, cut, space, margin)
     canvas.pin(net, "met1", sides[0][0])
     return outer
 

@@ -368,14 +368,15 @@ class Router:
             raise RouteError(f"net {net}: no grid node fits on its pin at {_where(pin.box)}")
         return nodes
 
-    def route(self, net: str, start: Pin, end: Pin, shielded: bool = False) -> Path:
-        """Connect two pins of one net by the cheapest path."""
+    def route(self, net: str, start: Pin, end: Pin, shielded: bool = False, reuse: bool = False) -> Path:
+        """Connect two pins of one net by the cheapest path; with reuse the path may run over
+        the net's own earlier routes, as a pin already reached by one must be for the next."""
         _check_pin(net, start, "start")
         _check_pin(net, end, "end")
         sources = self._terminal_nodes(net, start)
         targets = self._terminal_nodes(net, end)
         exempt = self._exempt(sources + targets) | self.bare
-        nodes = self._search(net, sources, targets, shielded, exempt)
+        nodes = self._search(net, sources, targets, shielded, exempt, reuse=reuse)
         if nodes is None:
             raise RouteError(f"net {net}: no path from {_where(start.box)} to {_where(end.box)}")
         path = Path(net, nodes, shielded)
