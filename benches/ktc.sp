@@ -16,11 +16,10 @@ Vinp inp 0 dc {vcm} ac 1
 Vinn inn 0 {vcm}
 
 * Hold each bootstrap capacitor at VDD, the charge it carries into track. A DC solution alone
-* leaves the capacitors empty and the boosted gates near vdd instead of vin + VDD. The plates are
-* reached by their labels in the block's top cell, as the flat extracted netlist names them.
-Vboot_p xdut.xboot_p_top xdut.xboot_p_bottom {vdd}
-Vboot_n xdut.xboot_n_top xdut.xboot_n_bottom {vdd}
-Vboot_driver xdut.xdriver_top xdut.xdriver_bottom {vdd}
+* leaves the capacitors empty and the boosted gates near vdd instead of vin + VDD.
+Vboot_p xdut.xboot_p.top xdut.xboot_p.bottom {vdd}
+Vboot_n xdut.xboot_n.top xdut.xboot_n.bottom {vdd}
+Vboot_driver xdut.xdriver.top xdut.xdriver.bottom {vdd}
 
 Xdut inp inn xp xn b1p b1n c1p c1n
 + vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
@@ -35,7 +34,7 @@ Ec1n across_c1n 0 xn c1n 1
 .control
 * boosted gates at the track operating point
 op
-echo boosted_gate_v = $&v(xdut.xboot_p_gate)
+echo boosted_gate_v = $&v(xdut.xboot_p.gate)
 echo sum_gate_v = $&v(xdut.sum_gate)
 
 * integrated noise in V^2, so a negative contribution keeps its sign

@@ -460,14 +460,19 @@ def _route(top: Canvas, block: Block, ox: float, gy: float) -> None:
     for k, arr in ((KB, B), (KD, D)):
         for net in k.drawn.plan.upper[0]:
             bar = next(pin.box for pin in arr.drawn.canvas.pins if pin.net == net and pin.layer == "met3")
-            bus = _transform(k.drawn.buses[("upper", net)], k.dx, k.dy, k.mirror)
-            summing.append((net, Pin(net, "met3", _transform(bar, arr.dx, arr.dy, "")), Pin(net, "met2", bus)))
+            # land on the top of the drain's met3 stub, clear of the bus's own via2
+            bus = k.drawn.buses[("upper", net)]
+            drain = next(term.x for term in k.drawn.terminals if term.net == net and term.channel == "upper")
+            y = bus.centre[1]
+            stub = _transform(Box(drain - 0.2, y - 0.2, drain + 0.2, y + 0.2), k.dx, k.dy, k.mirror)
+            summing.append((net, Pin(net, "met3", _transform(bar, arr.dx, arr.dy, "")), Pin(net, "met3", stub)))
     rails = [Pin("vss", "met1", _rail(arr.box, top.layout, top.cell, top.tech, gy)) for arr in (B, D)]
     vdd_n, vss_n = tab(N, "vdd"), tab(N, "vss")
     nets = {
-        "sum_gate": [[tab(SD, "gate"), tab(KB, "sum_gate"), tab(KB, "sum_gate", "west", "lower"), tab(KD, "sum_gate")]],
-        "vcm": [[tab(SD, "in"), tab(KB, "vcm", "east", "lower"), tab(KB, "vcm"), tab(KD, "vcm", "east", "lower")],
-                [tab(KD, "vcm"), edge("vcm", "south", KD.box.x1)]],
+        # each bank's sum_gate and vcm buses cross it, so the routes join bank to bank
+        "sum_gate": [[tab(SD, "gate"), tab(KB, "sum_gate")], [tab(KB, "sum_gate", "west", "lower"), tab(KD, "sum_gate")]],
+        "vcm": [[tab(SD, "in"), tab(KB, "vcm", "east", "lower")], [tab(KB, "vcm"), tab(KD, "vcm", "east", "lower")],
+                [tab(KD, "vcm"), edge("vcm", "south", KD.box.x1 - 1.6)]],
         "phi1e_b": [[tab(CK, "phi1e_b"), tab(SD, "hold")]],
         "phi1e_d": [[tab(CK, "phi1e_d"), tab(SD, "track")]],
         "phi1_b": [[tab(CK, "phi1_b"), tab(P, "hold"), tab(N, "hold")]],
@@ -506,10 +511,23 @@ def _route(top: Canvas, block: Block, ox: float, gy: float) -> None:
             path = router.route(net, a, b, shielded, reuse=True)
             block.routes[net] = block.routes.get(net, 0.0) + path.length(router.grid)
 
-    # summing nets first, shielded, then the rest
+    # The summing nets run on met3 from the bars down to the row above their banks' buses, and no
+    # other net crosses them there or their ports below the banks.
+    channels = []
+    for k, arr in ((KB, B), (KD, D)):
+        bars = [_transform(pin.box, arr.dx, arr.dy, "") for pin in arr.drawn.canvas.pins
+                if pin.layer == "met3" and pin.net in k.drawn.plan.upper[0]]
+        x1 = min([k.box.x1] + [b.x1 for b in bars]) - 0.8
+        x2 = max([k.box.x2] + [b.x2 for b in bars]) + 0.8
+        bus = _transform(k.drawn.buses[("upper", k.drawn.plan.upper[0][0])], k.dx, k.dy, k.mirror)
+        router.block(Box(x1, bus.y2 + 0.3, x2, gy - 0.45), ("met1", "met2"))
+        channels.append((Box(x1, k.box.y2 - 0.8, x2, gy - 0.45), Box(k.box.x1, block.outline.y1, k.box.x2, k.box.y1)))
     for net, bar, bus in summing:
         chain(net, [bar, bus], shielded=True)
     router.tie_shields()
+    for above, below in channels:
+        router.block(above)
+        router.block(below)
     for net, chains in nets.items():
         for pins in chains:
             chain(net, pins)
