@@ -123,7 +123,7 @@ def test_array_units(subckts):
             assert instance.parameters["w"] == side and instance.parameters["l"] == side, instance.name
 
 
-@pytest.mark.parametrize("name, units", [("bootstrap", 21), ("sum_driver", 37)])
+@pytest.mark.parametrize("name, units", [("bootstrap", 21), ("sum_driver", 56)])
 def test_bootstrap_capacitor_units(subckts, name, units):
     caps = [i for i in subckts[name].instances if i.target == MIM]
     assert len(caps) == units

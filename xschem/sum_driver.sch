@@ -11,7 +11,7 @@ C {iopin.sym} -300 -530 0 0 {name=p4 lab=hold}
 C {iopin.sym} -300 -500 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -470 0 0 {name=p6 lab=vss}
 T {bootstrap capacitor} 0 -620 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -520 0 0 {name=Cboot[36:0] model=cap_mim_m3_1 W=3.725 L=3.725 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -520 0 0 {name=Cboot[55:0] model=cap_mim_m3_1 W=3.725 L=3.725 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 -550 0 1 {name=l7 sig_type=std_logic lab=top}
 C {lab_pin.sym} 40 -490 0 1 {name=l8 sig_type=std_logic lab=bottom}
 T {top plate charge} 200 -620 0 0 0.4 0.4 {}

@@ -300,12 +300,24 @@ def _labels(top: Canvas, block: Block) -> None:
     missing = [net for net in PORTS if net not in block.ports]
     if missing:
         raise ParameterError(f"sampler: ports {', '.join(missing)} have no labelled end at the block's edge")
+    # Router landings on the outline's own rows stand a little past it, so each port is carried
+    # out to the drawn edge on its side before it is labelled.
     o = block.outline
+    drawn = top.bbox()
     for net in PORTS:
         layer, box = block.ports[net]
-        if not (abs(box.x1 - o.x1) < 1e-6 or abs(box.x2 - o.x2) < 1e-6 or abs(box.y1 - o.y1) < 1e-6
-                or abs(box.y2 - o.y2) < 1e-6):
+        if abs(box.y1 - o.y1) < 1e-6:
+            box = Box(box.x1, drawn.y1, box.x2, box.y2)
+        elif abs(box.y2 - o.y2) < 1e-6:
+            box = Box(box.x1, box.y1, box.x2, drawn.y2)
+        elif abs(box.x2 - o.x2) < 1e-6:
+            box = Box(box.x1, box.y1, drawn.x2, box.y2)
+        elif abs(box.x1 - o.x1) < 1e-6:
+            box = Box(drawn.x1, box.y1, box.x2, box.y2)
+        else:
             raise ParameterError(f"sampler: port {net} at {box} does not reach the block's edge {o}")
+        top.box(layer, box)
+        block.ports[net] = (layer, box)
         top.label(net, layer, box)
     for name, (prefix, nets) in INNER.items():
         k = block.placed[name]

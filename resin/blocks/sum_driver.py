@@ -5,7 +5,7 @@ from __future__ import annotations
 from resin.blocks.driver import LOWER, PORTS, Drawn, Plan, draw, driver_row
 from resin.cells.common import need_count
 
-CBOOT_UNITS = 37
+CBOOT_UNITS = 56
 
 # each device's width and finger count, one finger for every device of the schematic
 SIZES = {"Mlink_reset": (0.42, 1), "Mlink_down": (1.0, 1), "Mpull_down": (2.0, 2), "Mbottom": (2.0, 2),
