@@ -40,7 +40,7 @@ $(BLOCK_GDS): build/gds/%.gds: $(SOURCES) $(wildcard resin/blocks/*.py)
 	$(PYTHON) -m resin build $*
 
 # pictures of the blocks for doc/sampler.rst, committed
-doc/cells/bootstrap.png doc/cells/sum_driver.png: doc/cells/%.png: build/gds/%.gds resin/blocks/picture.py
+doc/cells/bootstrap.png doc/cells/sum_driver.png doc/cells/sampler.png: doc/cells/%.png: build/gds/%.gds resin/blocks/picture.py
 	$(PYTHON) -m resin.blocks.picture $< $@
 
 # xschem needs a settings folder under HOME, and parallel runs need the undo buffer in memory
@@ -153,7 +153,7 @@ build/extracted/bootstrap.spice build/extracted/sum_driver.spice &: $(BLOCK_GDS)
 ALPHA_JOBS ?= 2
 build/reports/alpha.txt: $(BLOCK_GDS) $(BLOCK_SPICE) benches/alpha.sp benches/alpha_report.py benches/runlog.py \
     signoff/sampler.toml signoff/sampler.limits.toml
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) build/signoff
 	$(SIGNOFF) sim signoff/sampler.toml alpha -j $(ALPHA_JOBS) --out build/signoff/alpha > build/signoff/alpha.txt
 	$(PYTHON) benches/alpha_report.py build/signoff/alpha > $@ || { cat $@; exit 1; }
 	cat $@
@@ -182,10 +182,14 @@ clean:
 
 # The overlap charge after phi1 falls, held to 1 fC at every corner here, because signoff's goals
 # see only the worst figure of a specification row. A miss passes only while its row is in signoff/pending.
+# Run the bench on the schematic, because it reads device currents by their schematic names
+# (@m.xdut.xboot_p.xminput...), which the flat extracted netlist does not keep.
+OVERLAP_JOBS ?= 2
 build/reports/overlap.txt: build/spice/sampler.spice benches/overlap.sp benches/overlap_post.py \
     benches/overlap_report.py signoff/sampler.toml signoff/sampler.limits.toml signoff/pending
-	@mkdir -p $(@D)
-	$(SIGNOFF) sim signoff/sampler.toml overlap -j 2 --out build/signoff/overlap > build/signoff/overlap.txt
+	@mkdir -p $(@D) build/signoff
+	$(SIGNOFF) sim signoff/sampler.toml overlap --schematic -j $(OVERLAP_JOBS) --out build/signoff/overlap \
+	  > build/signoff/overlap.txt
 	$(PYTHON) benches/overlap_report.py build/signoff/overlap/spec/overlap > $@ || { cat $@; exit 1; }
 	cat $@
 
@@ -197,7 +201,7 @@ mc500: build/reports/mc500.txt
 
 build/reports/mc500.txt: build/spice/sampler.spice benches/mc.sp benches/mc_post.py benches/mc_yield.py \
     signoff/sampler.toml signoff/sampler.limits.toml
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) build/signoff
 	$(SIGNOFF) sim signoff/sampler.toml mc --corner ss_lv_cold --samples $(MC_SAMPLES) -j $(MC_JOBS) \
 	  --out build/signoff/mc500 > build/signoff/mc500.txt
 	$(PYTHON) benches/mc_yield.py build/signoff/mc500/spec/mc $(MC_SAMPLES) > $@

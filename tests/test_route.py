@@ -73,6 +73,25 @@ def test_unroutable_net_names_itself(sky130):
         router.route("inner", a, b)
 
 
+def reused_canvas(sky130):
+    canvas = Canvas.new(sky130, "reuse")
+    pins = [pad(canvas, "a", "met3", x, y) for x, y in ((0.8, 0.8), (8.0, 0.8), (8.0, 6.4))]
+    return canvas, pins
+
+
+def test_third_pin_reaches_a_routed_pin_only_with_reuse(sky130):
+    canvas, (a, b, c) = reused_canvas(sky130)
+    router = router_for(canvas)
+    router.route("a", a, b)
+    with pytest.raises(RouteError, match="net a: no path"):
+        router.route("a", c, b)
+    path = router.route("a", c, b, reuse=True)
+    assert path.nodes[-1] == node_at(router, "met3", 8.0, 0.8)
+
+    # seven steps down, 0.8 um each
+    assert path.length(router.grid) == pytest.approx(7 * 0.8)
+
+
 def test_tolerance_is_one_percent_or_half_a_micron():
     assert tolerance([100.0, 100.0]) == pytest.approx(1.0)
     assert tolerance([10.0, 10.0]) == pytest.approx(0.5)

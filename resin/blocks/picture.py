@@ -11,7 +11,7 @@ import klayout.lay as lay
 from resin import tech as kit
 
 # drawn layers only, so that implants and wells do not wash the picture out
-SHOWN = ("nwell", "dnwell", "diff", "tap", "poly", "li1", "met1", "met2", "met3", "capm", "met4")
+SHOWN = ("nwell", "dnwell", "diff", "tap", "poly", "li1", "met1", "met2", "met3", "capm", "met4", "met5")
 
 
 def render(gds: Path, png: Path, width: int = 1000) -> None:
