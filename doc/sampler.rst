@@ -1656,7 +1656,11 @@ The kept schematic, with 21 units of Cboot in each input bootstrap (Bootstrap
 capacitors on the extracted cells), reads 4.1 to 9.2 fC over the ten corners,
 from ``signoff sim signoff/sampler.toml overlap -j 5 --out build/rerun/overlap``
 (5 ps step), and ``make build/reports/overlap.txt`` gives the same table. The
-worst is 9.21 fC at ss_hot, at the top of the range. With 15 units the same
+worst is 9.21 fC at ss_hot, at the top of the range. Every figure of this
+section is the schematic's. The deck reads Minput's current by its schematic
+name (``@m.xdut.xboot_p.xminput...``), and the flat extracted netlist that
+signoff simulates once the block has a layout renumbers its devices, so the
+report target runs the bench with ``signoff sim ... --schematic``. With 15 units the same
 form read 3.8 to 8.6 fC. The figure still misses
 1 fC at every corner, so the row ``resin:review:input_vss_contact`` stays open
 with it. What remains is the charge that Minput passes into the bottom plate
@@ -1898,8 +1902,8 @@ reaches -0.521 V at fs_cold. The table is the kept schematic's
      - -0.482
 
 The overlap figure is held at every corner by ``make
-build/reports/overlap.txt``, part of ``make all``, which runs the bench over
-the ten corners (``benches/overlap_report.py``). It fails when a corner's
+build/reports/overlap.txt``, part of ``make all``, which runs the bench on the
+schematic over the ten corners (``benches/overlap_report.py``). It fails when a corner's
 folder, log or figure is missing or unreadable, and when any corner is over
 1 fC, unless the row ``resin:review:input_vss_contact`` is on
 ``signoff/pending``, where it then prints the miss as listed. signoff cannot
@@ -2269,14 +2273,14 @@ that names the parameter.
      - East edge
      - Labelled inner nets
    * - bootstrap
-     - 78.36 x 36.71
-     - 2876.0
+     - 78.36 x 37.63
+     - 2948.5
      - track, hold, vdd, vss
      - in, out, bulk
      - top, bottom, gate
    * - sum_driver
-     - 37.42 x 49.13
-     - 1838.4
+     - 37.42 x 49.73
+     - 1860.9
      - track, hold, vdd, vss
      - in, gate
      - top, bottom
@@ -2297,7 +2301,7 @@ doc/cells/sum_driver.png`` (``resin/blocks/picture.py``).
 
 Whoever places the bootstrap must keep dnwell.2 between the two input cells.
 The deep n-well lies 1.97 um inside the east edge, 63.12 um inside the west
-edge, 7.09 um above the south edge and 21.12 um below the north edge, so two
+edge, 7.27 um above the south edge and 21.87 um below the north edge, so two
 bootstraps must not meet east edge to east edge. Any other n-well keeps 4.5 um
 from it (Magic's nwell.7).
 
@@ -2326,6 +2330,154 @@ isolated p-well's tap ring to the bulk wiring, so the bodies of Mswitch and
 Mbulk_tie lose the drains of Mbulk_tie and Mbulk_hold. LVS of the bootstrap
 catches it (fault entry ``bulk_via_open``), and ``tests/test_blocks.py`` checks
 the split on the patched generator.
+
+Block layout
+------------
+
+``resin/blocks/sampler.py`` draws the whole block as the cell ``sampler``. It
+places the two routed arrays, the bootstrap cell twice, the sum_driver cell and
+four small cells of the block's own, which ``resin/blocks/driver.py`` draws
+from a plan in the same way as the drivers. These are the two sum-side switch
+banks, the two cross-coupled dummies and the clock inverters. Every connection
+between the placed cells is then drawn in the top cell. ``make
+build/gds/sampler.gds`` (or ``python -m resin build sampler``) writes the
+layout in about 8 s, and ``signoff run signoff/sampler.toml --only
+drc,lvs,pex`` passes DRC, LVS against ``build/spice/sampler.spice`` and
+extraction on the sampler, bootstrap and sum_driver cells.
+
+.. image:: cells/sampler.png
+   :width: 100%
+
+The picture is rendered from the GDS by ``make doc/cells/sampler.png``
+(``python -m resin.blocks.picture``), with met5 shown as well. North is up.
+
+Floorplan
+~~~~~~~~~
+
+The b1/c1 array is placed at the origin, and the DAC array 4.43 um west of it
+with its met3 pin bars on the same row (y = -27.14 um), which is also a row of
+the block's router grid. The switch banks stand 7 um below the bars, each
+centred under the bars of its own array. The bootstraps are mirrored in x, so
+that their in and out buses face the array, and stand on the east edge, boot_p
+below and boot_n 2.37 um above it. Between the b1/c1 array and the bootstraps
+a 16 um column carries the xp and xn feeds and holds the dummies, each under
+the feed of its plate. The sizes below are the placed outlines that
+``resin.blocks.sampler`` records for each cell (``Block.placed``) in the
+layout that ``python -m resin build sampler`` draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region
+     - Holds
+     - Size (um)
+   * - west
+     - mim_dac_routed, 16 units of 3.385 um
+     - 82.77 x 50.83
+   * - centre
+     - mim_b1c1_routed, 56 units of 3.725 um
+     - 120.37 x 71.38
+   * - under the DAC bars
+     - sampler_bank_dac (Msum_sump, Msum_sumn)
+     - 15.27 x 10.80
+   * - under the b1/c1 bars
+     - sampler_bank_b1c1 (Msum_b1p, Msum_c1p, Msum_b1n, Msum_c1n)
+     - 27.30 x 10.80
+   * - south, 8 um east of the b1/c1 bank
+     - sum_driver, turned by 180 degrees
+     - 37.42 x 49.73
+   * - south-east corner
+     - sampler_clocks (Minv1 to Minv4)
+     - 36.90 x 17.20
+   * - feed column
+     - sampler_dummy_p and sampler_dummy_n (Mdummy_p, Mdummy_n)
+     - 8.45 x 9.20 each
+   * - east edge
+     - boot_p and boot_n, two bootstrap cells mirrored in x
+     - 78.36 x 37.63 each
+
+Each sum-side switch is 5 fingers of 2 um and each dummy 6 fingers of 2 um, as
+in the schematic. The floorplan's spacings are parameters of the generator
+(``DEFAULTS`` in ``resin/blocks/sampler.py``), and a parameter that is unknown,
+not a number, too small (a column below 14 um, for example) or a finger count
+below 1 stops the build with a message that names it.
+
+The block is 306.8 x 142.8 um, or 43,816 um2 (sampler.area_um2 of ``signoff
+run signoff/sampler.toml --only drc,lvs,pex``). The specification's stretch
+row ``area`` asks for 5,000 um2 at most, and it is not met. The two arrays
+alone take 12,799 um2 (8,592.0 um2 for b1/c1 and 4,207.2 um2 for the DAC), so
+no placement of arrays with these units can meet it.
+
+Nets
+~~~~
+
+The summing nets (b1p, c1p, sump and their n-side twins) are routed first. Each
+runs from its array's met3 pin bar down to the met2 drain bus of its switch,
+7.2 to 8.0 um on met3 and met2, with vss shields on both sides. Any charge that
+another net couples into a summing node while the arrays hold is an error of
+the held sample, so nothing else runs beside them. From the bank's lower bus each summing net
+carries on straight down on met3 to its port on the south edge.
+
+xp leaves the b1/c1 array through the array's own met4 column on xp (x = 80.955
+to 81.955 um), and the block extends that column up to the north edge as the
+xp port. A met4 feed at the height of boot_p's out bus joins the column to that
+bus through a via stack, and the drain of Mdummy_p is stacked onto the same
+feed. xn cannot leave on met4, because inside the array its met4 line (y =
+15.29 to 15.79 um) is enclosed by xp, with xp's straps above and below it and
+the xp column to the east. The block therefore carries the xn line east on met4
+to a via4 at (78.5, 15.5), still inside that enclosure, and takes xn over the
+xp column on met5 to the drain of Mdummy_n and to boot_n's out bus (a via stack
+from met2 to met5), and on up to the north edge as the xn port.
+
+The DAC's upper row of drive lines (dacp0, dacn1 and so on to dacn7) runs
+straight up on met4 to the north edge. The lower row (dacn0, dacp1 and so on to
+dacp7) ends on the side of the pin bars, and on met4 its lines would pass over
+the sump and sumn bars, the DAC bank and the summing ports on met3. Each lower
+line therefore rises through a via4 at its end, and met5 (1.6 um wide) carries
+it down to the south edge over a met4 strip on vss 2.6 um wide, which runs from
+just below the line's end to the south edge. The strips are joined along the
+south edge and tied to vss there, so the summing metal under a drive line faces
+vss.
+
+The other nets (sum_gate, vcm, phi1, phi1e, the four inner clocks, inp, inn,
+vdd and vss) are drawn by ``resin/route`` on met1 to met3 once the summing nets
+and their shields are down. A net with more than two pins is routed one pin at
+a time with ``reuse=True``, so that each route may end on the net's earlier
+ones. Routes keep out of the placed cells, apart from the arrays' row of pin
+bars and the banks' upper buses, where the summing routes land. The routed
+lengths are kept in ``Block.routes``. The route of sum_gate is 128.8 um long,
+which adds to the capacitance of the driver's boosted node, so the driver's Cboot
+count must be read again on the extracted block (Bootstrap capacitors on the
+extracted cells).
+
+The router works inside the outline of the placed cells grown by 4 um and
+set on its grid (311.2 x 142.4 um). Every port is labelled in the top cell
+where it meets that outline, 18 on the south edge (inp, vcm, phi1, phi1e, the six summing nets and the lower DAC row),
+11 on the north edge (inn, xp, xn and the upper DAC row) and vdd and vss on the
+east edge. The inner nets that the benches probe carry a plain met2 label in
+the top cell, on the bus of the placed cell that holds them, under the names
+that the flat extracted netlist gives them (xboot_p_top, xboot_p_bottom,
+xboot_p_gate, the same three for xboot_n, xdriver_top, xdriver_bottom, and
+sum_gate on the driver's gate bus).
+
+Magic's extraction (``signoff extract signoff/sampler.toml sampler``) holds
+7,908 resistors, 1,141 capacitors and 322 devices. These are the 258 devices of
+the schematic (89 nfets, 18 pfets and 151 MIM units) and the 64 dummy units of
+the arrays, which have both plates on vss.
+
+``tests/test_sampler_block.py`` builds the block once and checks it. Every port
+must be labelled on metal with its pin shape on the block's bounding box, every
+inner label must lie on metal of the placed cell it names, the count of each
+device kind (nfet, pfet and MIM, each width and length) must equal that of
+the schematic with its bootstrap and sum_driver expanded (the arrays' dummy
+units left out, as signoff leaves out shorted dummies), and a bad floorplan
+parameter must stop the build. The port check fails. Every pin ends on the
+router's outline, 0.185 to 0.245 um inside the bounding box, because the
+router lays wires and via landings on the outline's own rows and these stand
+out past it. No metal reaches the west side of the outline, so the box lies
+4.6 um inside it there. The test is kept as it is, and the ports stay short of the edge
+until the router keeps off those rows or the port ends are drawn out to the
+box.
 
 Planted faults
 --------------
