@@ -1660,7 +1660,9 @@ worst is 9.21 fC at ss_hot, at the top of the range. Every figure of this
 section is the schematic's. The deck reads Minput's current by its schematic
 name (``@m.xdut.xboot_p.xminput...``), and the flat extracted netlist that
 signoff simulates once the block has a layout renumbers its devices, so the
-report target runs the bench with ``signoff sim ... --schematic``. With 15 units the same
+report target runs the bench with ``signoff sim ... --schematic``. Without it
+(``signoff sim signoff/sampler.toml overlap --corner tt``) the run on the
+extracted block fails at its measures with "no such vector as 'input_hi'". With 15 units the same
 form read 3.8 to 8.6 fC. The figure still misses
 1 fC at every corner, so the row ``resin:review:input_vss_contact`` stays open
 with it. What remains is the charge that Minput passes into the bottom plate
