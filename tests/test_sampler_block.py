@@ -5,6 +5,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from resin.blocks.bootstrap import CBOOT_UNITS as BOOT_UNITS
+from resin.blocks.sum_driver import CBOOT_UNITS as DRIVER_UNITS
+
 from resin import schematic
 from resin.blocks import build
 from resin.blocks.driver import Drawn, Part
@@ -117,7 +120,8 @@ def test_drawn_devices_match_the_schematic(block):
     assert run.returncode == 0, run.stdout + run.stderr
     subckts = schematic.parse((ROOT / "build" / "spice" / "sampler.spice").read_text())
     wanted = schematic_kinds(subckts, "sampler")
-    assert wanted[("mim", CBOOT_SIDE, CBOOT_SIDE)] == 56 + 2 * 21 + 37
+    # the b1/c1 units, two input bootstraps and the sum-side driver
+    assert wanted[("mim", CBOOT_SIDE, CBOOT_SIDE)] == 56 + 2 * BOOT_UNITS + DRIVER_UNITS
     assert drawn_kinds(block[0]) == wanted
 
 
