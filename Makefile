@@ -39,6 +39,11 @@ build/gds/%.gds build/spice/%.spice &: $(SOURCES)
 $(BLOCK_GDS): build/gds/%.gds: $(SOURCES) $(wildcard resin/blocks/*.py)
 	$(PYTHON) -m resin build $*
 
+# our own flat RC extraction of the sampler, the netlist that signoff simulates
+build/own/sampler.spice: build/gds/sampler.gds build/spice/sampler.spice resin/extract/__init__.py \
+    resin/extract/__main__.py resin/extract/extract.tcl
+	$(PYTHON) -m resin.extract build/gds/sampler.gds build/spice/sampler.spice sampler $@ --work build/own/work
+
 # pictures of the blocks for doc/sampler.rst, committed
 doc/cells/bootstrap.png doc/cells/sum_driver.png doc/cells/sampler.png: doc/cells/%.png: build/gds/%.gds resin/blocks/picture.py
 	$(PYTHON) -m resin.blocks.picture $< $@

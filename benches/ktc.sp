@@ -32,6 +32,9 @@ Ec1p across_c1p 0 xp c1p 1
 Ec1n across_c1n 0 xn c1n 1
 
 .control
+* ngspice's KLU solver has no noise analysis, so this deck goes back to the sparse one
+option sparse
+
 * boosted gates at the track operating point
 op
 echo boosted_gate_v = $&v(xdut.xboot_p.gate)

@@ -326,6 +326,9 @@ def _labels(top: Canvas, block: Block) -> None:
             top.text(f"{prefix}_{net}", "met2", _transform(bus, k.dx, k.dy, k.mirror))
     k = block.placed["sum_driver"]
     top.text("sum_gate", "met2", _transform(k.drawn.buses[("lower", "gate")], k.dx, k.dy, k.mirror))
+    for name in ("boot_p", "boot_n"):
+        k = block.placed[name]
+        top.text(k.nets["bulk"], "met2", _transform(k.drawn.buses[("upper", "bulk")], k.dx, k.dy, k.mirror))
 
 
 def _bus_end(placed: Placed, channel: str, net: str, side: str) -> tuple[Box, int]:
