@@ -2386,8 +2386,8 @@ layout that ``python -m resin build sampler`` draws.
      - sampler_bank_b1c1 (Msum_b1p, Msum_c1p, Msum_b1n, Msum_c1n)
      - 27.30 x 10.80
    * - south, 8 um east of the b1/c1 bank
-     - sum_driver, turned by 180 degrees
-     - 37.42 x 49.73
+     - sum_driver (56 Cboot units), turned by 180 degrees
+     - 37.42 x 60.18
    * - south-east corner
      - sampler_clocks (Minv1 to Minv4)
      - 36.90 x 17.20
@@ -2404,8 +2404,9 @@ in the schematic. The floorplan's spacings are parameters of the generator
 not a number, too small (a column below 14 um, for example) or a finger count
 below 1 stops the build with a message that names it.
 
-The block is 306.8 x 142.8 um, or 43,816 um2 (sampler.area_um2 of ``signoff
-run signoff/sampler.toml --only drc,lvs,pex``). The specification's stretch
+The block is 306.8 x 153.2 um, or 47,006 um2 (sampler.area_um2 of ``signoff
+run signoff/sampler.toml --only drc,lvs,pex`` on the layout with the 56-unit
+driver; the 37-unit driver gave 306.8 x 142.8 um). The specification's stretch
 row ``area`` asks for 5,000 um2 at most, and it is not met. The two arrays
 alone take 12,799 um2 (8,592.0 um2 for b1/c1 and 4,207.2 um2 for the DAC), so
 no placement of arrays with these units can meet it.
@@ -2414,10 +2415,14 @@ Nets
 ~~~~
 
 The summing nets (b1p, c1p, sump and their n-side twins) are routed first. Each
-runs from its array's met3 pin bar down to the met2 drain bus of its switch,
-7.2 to 8.0 um on met3 and met2, with vss shields on both sides. Any charge that
-another net couples into a summing node while the arrays hold is an error of
-the held sample, so nothing else runs beside them. From the bank's lower bus each summing net
+runs on met3 from its array's met3 pin bar down to the top of its switch's met3
+drain stub, 7.2 to 8.0 um, with met3 vss shields on both sides; met1 and met2
+are closed to them there, and the route lands on the stub rather than on the
+drain bus, whose own via2 would stand too near a via2 of the router. Any charge
+that another net couples into a summing node while the arrays hold is an error
+of the held sample, so once they are down the whole channel between the bars
+and the banks, and the strip under each bank where the summing ports run, is
+closed to every other route. From the bank's lower bus each summing net
 carries on straight down on met3 to its port on the south edge.
 
 xp leaves the b1/c1 array through the array's own met4 column on xp (x = 80.955
@@ -2447,14 +2452,17 @@ and their shields are down. A net with more than two pins is routed one pin at
 a time with ``reuse=True``, so that each route may end on the net's earlier
 ones. Routes keep out of the placed cells, apart from the arrays' row of pin
 bars and the banks' upper buses, where the summing routes land. The routed
-lengths are kept in ``Block.routes``. The route of sum_gate is 128.8 um long,
-which adds to the capacitance of the driver's boosted node, so the driver's Cboot
-count must be read again on the extracted block (Bootstrap capacitors on the
-extracted cells).
+lengths are kept in ``Block.routes``. sum_gate and vcm cross each bank on the
+bank's own buses, which run to both of its edges, and are routed bank to bank
+(sum_gate 90.4 um, vcm 146.4 um of route). The extracted block carries 38.0 fF
+of wiring on sum_gate against 8.6 fF in the driver cell alone, and the block's
+alpha bench read alpha_driver 0.8777 at ff_hot with 37 Cboot units, so the
+driver now draws 56 (0.9062, Bootstrap capacitors on the extracted cells).
 
 The router works inside the outline of the placed cells grown by 4 um and
-set on its grid (311.2 x 142.4 um). Every port is labelled in the top cell
-where it meets that outline, 18 on the south edge (inp, vcm, phi1, phi1e, the six summing nets and the lower DAC row),
+set on its grid. Router landings on the outline's own rows stand up to
+0.245 um past it, so each port's metal is carried out to the drawn edge on its
+side and labelled there in the top cell, 18 on the south edge (inp, vcm, phi1, phi1e, the six summing nets and the lower DAC row),
 11 on the north edge (inn, xp, xn and the upper DAC row) and vdd and vss on the
 east edge. The inner nets that the benches probe carry a plain met2 label in
 the top cell, on the bus of the placed cell that holds them, under the names
@@ -2462,10 +2470,44 @@ that the flat extracted netlist gives them (xboot_p_top, xboot_p_bottom,
 xboot_p_gate, the same three for xboot_n, xdriver_top, xdriver_bottom, and
 sum_gate on the driver's gate bus).
 
-Magic's extraction (``signoff extract signoff/sampler.toml sampler``) holds
-7,908 resistors, 1,141 capacitors and 322 devices. These are the 258 devices of
-the schematic (89 nfets, 18 pfets and 151 MIM units) and the 64 dummy units of
-the arrays, which have both plates on vss.
+The well of each input switch (the bootstrap's bulk) is labelled well_p and
+well_n in the top cell as well, the schematic's names for those nets.
+
+Extraction
+~~~~~~~~~~
+
+signoff's own extraction of the block (``signoff extract signoff/sampler.toml
+sampler``, Magic's resistance extraction on every net) holds 7,908 resistors,
+1,141 capacitors and 322 devices, of which 6,200 resistors are on vss. These
+are the 258 devices of the schematic (89 nfets, 18 pfets and 151 MIM units with
+37 driver units) and the 64 dummy units of the arrays, which have both plates
+on vss. A 300 ns cut of the tt THD deck on it took 130.8 s on one core with
+ngspice's default solver and 29.2 s with KLU, against about 4 s on the
+schematic, so a whole THD run would take over 20 minutes. The same cut took
+24.6 s with the vss subnodes merged and 9.7 s with KLU as well (decks in
+/tmp/exp, kept out of the repository).
+
+The block is therefore simulated on an extraction of our own,
+``build/own/sampler.spice`` (``make build/own/sampler.spice``, ``python -m
+resin.extract``, Magic script ``resin/extract/extract.tcl``), which
+``signoff/sampler.toml`` names as the sampler's ``extracted`` netlist. The GDS
+is flattened with the labels of its subcells dropped, so that only the top
+cell's port and probe labels name nets, and Magic extracts it with the kit's
+rules and the same settings as signoff, except that vss, vdd, well_p and well_n
+are left out of the resistance extraction (``extresist ignore``). Those nets
+carry the supply and well meshes (the guard rings, rails and shields), whose
+resistance carries no signal. The subcircuit is written with the schematic's
+port order and with ``__`` between a net and its subnodes. It holds 2,462
+resistors, 2,134 capacitors and 341 devices with the 56-unit driver.
+signoff's pex check holds it to the schematic and to at least half of Magic's
+capacitance, and passes. Magic's ``extresist tolerance``, ``threshold`` and
+``simplify`` settings were tried first and left the resistor count unchanged
+(22,958 before any reduction in each case).
+
+Every run uses ngspice's KLU solver (``[spice] options = "klu"``), apart from
+the ktc deck, whose noise analysis KLU does not support; that deck sets
+``option sparse`` before its first analysis. The judgement of both remedies and
+the run times are in CI budget.
 
 ``tests/test_sampler_block.py`` builds the block once and checks it. Every port
 must be labelled on metal with its pin shape on the block's bounding box, every
@@ -2473,13 +2515,9 @@ inner label must lie on metal of the placed cell it names, the count of each
 device kind (nfet, pfet and MIM, each width and length) must equal that of
 the schematic with its bootstrap and sum_driver expanded (the arrays' dummy
 units left out, as signoff leaves out shorted dummies), and a bad floorplan
-parameter must stop the build. The port check fails. Every pin ends on the
-router's outline, 0.185 to 0.245 um inside the bounding box, because the
-router lays wires and via landings on the outline's own rows and these stand
-out past it. No metal reaches the west side of the outline, so the box lies
-4.6 um inside it there. The test is kept as it is, and the ports stay short of the edge
-until the router keeps off those rows or the port ends are drawn out to the
-box.
+parameter must stop the build. ``tests/test_extract.py`` checks the header
+rewrite, the subnode names, the flattening and the failures of a missing port,
+a netlist cut short and a missing kit.
 
 Planted faults
 --------------

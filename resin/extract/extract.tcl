@@ -15,8 +15,10 @@ ext2spice cthresh 0
 port makeall
 extract all
 
-# resistance on every net but the ignored ones
+# resistance on every net but the ignored ones, as signoff extracts it otherwise
 extresist simplify off
+extresist threshold 0
+extresist tolerance 1e-6
 foreach net $env(RESIN_IGNORE) {
     extresist ignore $net
 }

@@ -274,11 +274,19 @@ EXTRACTED = [
     "vcm - 0.25 V at ff_hot on the first extracted bootstrap, and 0.895 for the sum-side driver with 34 "
     "units. On the final bootstrap 15 units read 0.875 there, 20 units 0.898 and 21 units 0.902, and the "
     "driver reads 0.8995 with 36 units and 0.9016 with 37. The fewest units that hold alpha at 0.9 at every "
-    "corner on the extracted cells are therefore 21 for each input switch and 37 for the sum-side driver, "
-    "and both views draw those counts. At ff_hot the bench's Cp_eff = Cb (1 / alpha - 1) is 53.0 fF at "
+    "corner on the extracted cells are therefore 21 for each input switch and 37 for the sum-side driver. "
+    "The input switches draw 21. At ff_hot the bench's Cp_eff = Cb (1 / alpha - 1) is 53.0 fF at "
     "the top of the range and 58.3 fF at the bottom, against 30.8 fF for the code's device part (16.3 fF) "
     "plus the extracted gate wiring, and 102.7 fF for the sum-side driver against 82.6 fF. The tables "
     "above keep the code's own count and its 5 fF estimate.",
+    "",
+    "In the whole block sum_gate also runs to the two switch banks, about 130 um of route and the banks' "
+    "buses, and the extracted block carries 38.0 fF of wiring on it against 8.6 fF in the driver cell "
+    "alone. With 37 units the block's alpha bench (benches/alpha_block.sp, signoff sim "
+    "signoff/sampler.toml alpha_block --corner ff_hot) read alpha_driver 0.8777, with 50 units 0.8994 and "
+    "with 56 units 0.9062, so the sum-side driver draws 56. The top plate's own wiring grows with the count, "
+    "which is why 50 units fell short of the 0.905 that the added wiring alone predicted. The input "
+    "bootstraps read 0.90055 (bottom of the range) and 0.90793 (top) in the block at ff_hot with 21 units.",
     "",
 ]
 
