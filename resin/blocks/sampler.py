@@ -387,7 +387,7 @@ def _feeds(top: Canvas, block: Block, P: Placed, N: Placed, dums: dict, y_xn: fl
 # DAC drives of the lower row leave on met5, over met4 strips on vss
 VIA_Y = -9.6            # via4 on each lower drive line, in the array's own coordinates
 STRIP = 1.3             # half width of the met4 vss strip under each met5 drive
-STRIP_TOP = -11.4       # top of the strips, 0.38 um under the drive lines' ends
+STRIP_TOP = -11.45      # top of the vss plate, 0.43 um under the drive lines' ends
 
 
 def _dac_drives(top: Canvas, block: Block, D: Placed) -> list:
@@ -413,11 +413,12 @@ def _dac_drives(top: Canvas, block: Block, D: Placed) -> list:
         strips.append(x)
     if not strips:
         raise ParameterError("sampler: the DAC array offers no lower drive lines")
-    # the strips, joined along the south edge and tied down to vss there
+    # One met4 plate on vss under all of them, tied down to vss at the south edge. Strips under
+    # each line alone left the summing metal between them to the lines' fringe, 20 to 85 aF a unit.
+    # The plate reaches the south edge, because the summing ports run on under the drive lines
+    # to their labels there, and stands 2 um past the outer lines.
     bar_y = south + 2 * TRACK_PITCH
-    for x in strips:
-        top.box("met4", Box(x - STRIP, bar_y - 0.4, x + STRIP, D.dy + STRIP_TOP))
-    top.box("met4", Box(min(strips) - STRIP, bar_y - 0.4, max(strips) + STRIP, bar_y + 0.4))
+    top.box("met4", Box(min(strips) - STRIP - 2.0, south, max(strips) + STRIP + 2.0, D.dy + STRIP_TOP))
     gx = _on_grid(min(strips) - STRIP + 0.6, block.origin[0])
     _stack(top, gx, bar_y, "met4")
     block.strip_tie = Pin("vss", "met2", Box(gx - 0.2, bar_y - 0.2, gx + 0.2, bar_y + 0.2))
