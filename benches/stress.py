@@ -193,7 +193,9 @@ def deck(header: str, netlist: str, cell: str, devices, vdd: float, check: Mosfe
     ]
     if check is not None:
         lines.append(f"save @{inner_device(check)}[vgs] @{inner_device(check)}[vds]")
-    lines += ["run", "set wr_singlescale", f"wrdata {TABLE} {vectors}"]
+    # KLU runs this start from 0 V into a timestep-too-small failure on the extracted block (tt, 114 ns,
+    # after 20 minutes), where the sparse solver takes 37 s, so the deck goes back to sparse.
+    lines += ["option sparse", "run", "set wr_singlescale", f"wrdata {TABLE} {vectors}"]
     if check is not None:
         inner = inner_device(check)
         lines += [f"let direct_vgs = abs(@{inner}[vgs])",

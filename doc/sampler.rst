@@ -2509,6 +2509,86 @@ the ktc deck, whose noise analysis KLU does not support; that deck sets
 ``option sparse`` before its first analysis. The judgement of both remedies and
 the run times are in CI budget.
 
+Rows on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/sampler.toml --only spec -j 3 --out build/signoff/spec_own1``
+ran every row on the own extraction with KLU at all ten corners (main at
+0525d0d with the later met3 summing routes and the 56-unit driver, 3,618 s on
+three cores). The DAC drives then sat over strips and the stress deck still
+used KLU; the dac and stress figures below are the reruns after both were
+changed (``signoff sim signoff/sampler.toml dac -j 2`` and ``stress -j 4``).
+With KLU the stress deck, which starts every node at 0 V, ran 1.5 to 13
+minutes a corner and failed at tt with a timestep too small at 114 ns after 20
+minutes; with the sparse solver the same tt deck takes 37 s, so the stress deck
+sets ``option sparse`` as the ktc deck does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic, worst (corner)
+     - Extracted block, worst (corner)
+   * - thd (50 ps)
+     - <= -60 dBc
+     - -77.630 dBc (fs_hot)
+     - -74.393 dBc (fs_hot); -75.739 dBc at ss_lv_cold
+   * - settling
+     - <= 0.05 %
+     - 6.5e-05 % (fs_hot)
+     - 0.0193 % (ss_lv_cold)
+   * - stress
+     - <= 1.98 V
+     - 1.7085 V (fs_cold)
+     - 1.4493 V (fs_cold); 1.4489 V with KLU at nine corners, tt failed
+   * - feedthrough
+     - <= -60 dB
+     - -109.786 dB (fs_hot)
+     - -66.393 dB (ff_hot)
+   * - dac_ratio
+     - <= 0.1 %
+     - 0.00000 %
+     - 0.0868 % (ff_cold and ff_hot); 0.417 % with the strips
+   * - mc_yield
+     - >= 0.95 of 40
+     - 40 of 40
+     - 40 of 40 (worst -74.415 dBc in sample 25, 0.0319 % in sample 39)
+   * - ktc_snr (stretch)
+     - >= 76 dB
+     - 71.92 dB (ff_hot)
+     - not measured, see below
+   * - area (stretch)
+     - <= 5,000 um2
+     - none
+     - 47,006 um2
+
+Every binding row is met after extraction, with less margin than on the
+schematic. Settling grows by about 300 times at ss_lv_cold and the time
+constant read by the bench is 0.478 ns at tt, because the routes and the
+arrays' lines add resistance in series with the switches. The feedthrough
+loses 43 dB, because the layout's in-to-out couplings no longer cancel: on the
+extracted block xp couples 3.71 fF to inp and 4.26 fF to inn, and xn 4.02 fF
+to inn and 4.26 fF to inp, so the dummies over-cancel by about 0.3 fF. That is
+also over the 0.3 fF bound on Cds,eff, which the next issue reads. The dac
+ratio is set by the lower row of drive lines. With a met4 vss strip under each
+met5 line alone, the fringe of the lines reached the summing metal between the
+strips and 20 to 85 aF more went into some units' own plates (dacn0, dacp3,
+dacn4, dacp7), 0.30 to 0.42 % at every corner. One plate under all of them,
+reaching the south edge where the summing ports end, leaves 6 to 20 aF on the
+same four units.
+
+The ktc bench does not converge on the extracted block. The noise it reads
+across the arrays at the port nodes keeps rising up to 1e12 Hz (8.8e-9 V2 to
+1e9 Hz, 1.4e-7 V2 to 1e12 Hz and 2.0e-7 V2 to 1e14 Hz for b1 at tt), and the
+largest shares come from the resistors next to the port nodes (for example
+33.3 and 14.9 ohm on c1n's port line). Each port node carries its own
+wiring's kT/C up to tens of THz, which is not the charge held on the arrays,
+so the bench's check that a decade more band moves the integral by less than
+0.1 % fails at every corner. Folding the ports' dead-end lines into their
+nets was tried and did not help (the shares moved to the next resistors). The
+row stays a listed stretch miss with the schematic's figure.
+
 ``tests/test_sampler_block.py`` builds the block once and checks it. Every port
 must be labelled on metal with its pin shape on the block's bounding box, every
 inner label must lie on metal of the placed cell it names, the count of each
