@@ -62,7 +62,7 @@ build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units
     benches/mirror.sp benches/mirror_post.py benches/pair.sp \
     benches/arrays.sp benches/arrays_post.py
 
-build/signoff/sampler.verdict: build/spice/sampler.spice $(BLOCK_GDS) $(BLOCK_SPICE) benches/thd.sp benches/thd_post.py \
+build/signoff/sampler.verdict: build/spice/sampler.spice $(BLOCK_GDS) $(BLOCK_SPICE) build/own/sampler.spice benches/thd.sp benches/thd_post.py \
     benches/settle.sp benches/settle_post.py benches/stress.py benches/mc.sp benches/mc_post.py \
     benches/ktc.sp benches/ktc_post.py \
     benches/dac.sp benches/dac_post.py \
