@@ -105,9 +105,19 @@ def test_unit_weight_against_the_kit_model(clean):
     assert values["mean_n_ff"] == pytest.approx(hand_ff, rel=0.02)
 
 
-def test_planted_coupling_into_b1p(tmp_path, clean):
-    netlist = sampler_netlist(tmp_path / "project", "dac_summing_coupling.patch")
-    assert re.search(r"^C\S* dacp0 b1p 50a\b", netlist.read_text(), re.M)
+def with_coupling(netlist: Path, capacitor: str) -> Path:
+    """A copy of the sampler netlist with one more element inside the sampler subcircuit."""
+    lines = netlist.read_text().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt sampler "))
+    end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
+    copy = netlist.with_name("sampler_coupled.spice")
+    copy.write_text("\n".join(lines[:end] + [capacitor] + lines[end:]) + "\n")
+    return copy
+
+
+def test_coupling_into_b1p(tmp_path, clean):
+    # 50 aF from dacp0 to b1p on the clean schematic
+    netlist = with_coupling(sampler_netlist(tmp_path / "project", None), "Cdacp0_b1p dacp0 b1p 50a")
     printed, values = run_bench(tmp_path, netlist)
 
     # unit 0 carries 50 aF more, against a mean raised by an eighth of it
