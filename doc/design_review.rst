@@ -57,10 +57,11 @@ taken off that list.
      - The thd and settling benches in part 5, with a planted case whose
        sum-side switch never closes, which must fail both rows.
      - Closed. Both benches read the voltage across each array. The planted
-       case ``tests/faults/sum_switch_open.patch`` is caught by the settling
-       row at every corner in CI (49.66 to 49.85 % of full scale, from
-       ``signoff run signoff/sampler.toml --only faults``), and its THD form is
-       a release-only fault.
+       case ``tests/faults/sum_switch_open.patch`` ties the switches off in
+       the schematic and the layout generator, and the settling row of the
+       extracted block misses at every corner with it (40.58 to 42.84 % of
+       full scale, the fault's runs in ``signoff run signoff/sampler.toml
+       --only faults -j 2``). Its THD form is a release-only fault.
    * - ``resin:review:ci_budget``
      - The CI budget rested on an untimed THD run.
      - At a 10 ps step a THD run on the extracted sampler would take over
@@ -163,13 +164,15 @@ taken off that list.
      - The dac bench in parts 5 and 6 and the loop in part 8, with a planted
        50 aF coupling from one drive into b1p that must fail dac_ratio.
      - Closed for the bench. ``benches/dac.sp`` counts each unit's charge
-       into sump, b1p and c1p less sumn, b1n and c1n. The planted fault
-       ``dac_summing_coupling`` (50 aF from dacp0 to b1p) reads 0.17501 % at
-       tt, 0.14886 % at the ss corners and 0.20764 % at the ff corners, where
-       sump alone reads 0.00000 %, and fails dac_ratio at every corner
-       (``signoff run signoff/sampler.toml --only faults``). The loop is not
-       built, and its row ``resin:loop`` carries the rule that it takes the
-       same weights.
+       into sump, b1p and c1p less sumn, b1n and c1n. With 50 aF from dacp0 to
+       b1p on the schematic it read 0.17501 % at tt, 0.14886 % at the ss
+       corners and 0.20764 % at the ff corners, where sump alone read
+       0.00000 %, and ``tests/test_dac_bench.py`` keeps that case against the
+       hand figure. The planted fault now draws a dacp0 piece beside b1p
+       (76.8 aF extracted), and the dac bench reads dacp0 67 aF heavier at tt
+       on the extracted block (``doc/sampler.rst``, Planted faults). The loop
+       is not built, and its row ``resin:loop`` carries the rule that it
+       takes the same weights.
    * - ``resin:review:input_vss_contact``
      - The end-of-track figure counts the bootstrap's normal gate charge.
      - In every track phase the input refills the bottom plate of Cboot by the
@@ -202,9 +205,13 @@ taken off that list.
        extracted coupling (0.175 %, against 29 aF at the 0.1 % limit).
      - The [[fault]] entry dac_summing_coupling on the extracted sampler, with
        the extracted coupling in the fault table.
-     - Open. The sampler has no layout yet, and the entry still plants the
-       schematic form, which is caught by dac_ratio on the schematic at every
-       corner.
+     - Closed. The patch changes only ``resin/blocks/sampler.py``: a dacp0
+       piece whose extracted coupling to b1p is 76.8 aF, and LVS of the
+       patched copy passes. Planted on the extracted block it reads dac_ratio
+       0.248 to 0.345 %, dacp0 the worst unit at every corner, but the clean
+       block already misses the row (0.207 to 0.287 %, dacn2 worst), so the
+       fault is no catch until dac_ratio is met (``doc/sampler.rst``, Planted
+       faults).
    * - ``resin:review:fault_views``
      - Spec faults rebuild only the schematic, so the patched layout is never
        extracted.
@@ -219,10 +226,14 @@ taken off that list.
        a quarter of whatever count the extracted alpha settles.
      - Every [[fault]] entry of ``signoff/sampler.toml`` after the sampler
        layout lands.
-     - Open. The bootstrap GDS rule depends on ``resin/blocks/``,
-       bulk_via_open remakes the bootstrap GDS and is caught by lvs, and
-       bootstrap_quarter keeps a quarter of the 15 units in the schematic and
-       the generator. The sampler's spec faults wait for its layout.
+     - Open for the two release-only THD forms, which have not run on the
+       extracted block. The block GDS rules depend on ``resin/blocks/``,
+       bulk_via_open remakes the bootstrap GDS and is caught by lvs, and every
+       spec fault now remakes the sampler GDS with ``make -B`` beside the
+       netlists its patch touches. bootstrap_quarter keeps 5 of the 21 units
+       in the schematic and the generator, and sum_switch_open and
+       dac_summing_coupling change the sampler generator
+       (``doc/sampler.rst``, Planted faults).
    * - ``resin:review:solver_judgement``
      - The solver change was judged below the simulator's resolution.
      - A 50 ps THD figure far from the limit moves by several dB with any

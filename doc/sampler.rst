@@ -2330,46 +2330,85 @@ the split on the patched generator.
 Planted faults
 --------------
 
-Three planted faults of ``signoff/sampler.toml`` change the schematic. Each is
-a patch in ``tests/faults/`` that signoff applies to a copy of the project
-before it rebuilds the netlist with ``make build/spice/sampler.spice``. Once the
-layout exists, signoff judges the rows on the extracted netlist alone, so these
-patches will then have to change the layout generator as well.
+Three planted faults of ``signoff/sampler.toml`` are judged by spec rows. Each
+is a patch in ``tests/faults/`` that signoff applies to a copy of the project.
+Since the sampler is laid out, signoff judges the rows on the extracted block
+alone, so every one of these patches changes the layout generator, and each
+fault's build remakes the sampler GDS with ``make -B`` together with the
+netlists that the patch touches. signoff then extracts the patched block and
+runs the fault's row on it. A patch that changed one view alone would fail the
+match instead of the row, so each patch keeps the schematic and the layout
+alike, and ``signoff run signoff/sampler.toml --only drc,lvs,pex`` passes on a
+copy with any one of the three patches applied. ``tests/test_sampler_faults.py`` checks that each patch
+applies to the present files and changes the views listed below, and reads the
+patched generator's switch gates, Cboot units and dacp0 metal from a drawn
+copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Files changed
+     - Row
+     - Patched block (extracted)
+   * - sum_switch_open
+     - xschem/sampler.sch, resin/blocks/sampler.py
+     - settling
+     - 40.58 % (ff_cold) to 42.84 % (ss_hot), every corner out
+   * - bootstrap_quarter
+     - xschem/bootstrap.sch, resin/blocks/bootstrap.py
+     - settling
+     - 4.81 % at ss_lv_cold and 0.085 % at fs_cold, the other eight corners
+       within 0.05 %
+   * - dac_summing_coupling
+     - resin/blocks/sampler.py
+     - dac_ratio
+     - 0.248 % (ss corners) to 0.345 % (ff corners), unit dacp0 worst at
+       every corner
+
+The figures of the first two rows are the settling runs of each fault inside
+``signoff run signoff/sampler.toml --only faults -j 2``. The dac_ratio figures
+come from the same fault planted alone, in a copy of the project whose
+configuration lists only that fault.
 
 ``sum_switch_open.patch`` ties the gates of the b1 and c1 sum-side switches to
-vss, so b1p, c1p, b1n and c1n are never reset and the arrays store almost
-nothing while xp and xn still track the input. The settling row catches it at
-every corner in CI, at 49.66 to 49.85 % of full scale
-(``signoff run signoff/sampler.toml --only faults``). Its THD form is planted
-only at a release. Run with ``signoff sim signoff/sampler.toml thd`` on a
-patched copy, it misses the thd row at every corner, from -53.1 dBc (ss_cold)
-to -41.0 dBc (fs_hot), with about 5 mV of held fundamental across b1 where the
-good schematic holds 0.5 V.
+vss in the schematic and in the generator. In the drawn b1/c1 bank the gate
+stubs land on the vss bus, the bank draws no sum_gate bus, and sum_gate is
+routed from the driver straight to the DAC bank. b1p, c1p, b1n and c1n are
+never reset to vcm and float on their parasitic capacitance, while xp and xn
+still track the input. Its THD form is planted only at a release. On the schematic, run with ``signoff
+sim signoff/sampler.toml thd`` on a patched copy, it missed the thd row at
+every corner, from -53.1 dBc (ss_cold) to -41.0 dBc (fs_hot).
 
 ``bootstrap_quarter.patch`` keeps 5 of the 21 units of each input bootstrap
 capacitor, a quarter rounded down, in xschem/bootstrap.sch and in the count of
-the bootstrap generator, and its build remakes the schematic netlists and the
-bootstrap GDS. On the extracted bootstrap alpha then falls to 0.75 to 0.83. The
-switched bulk keeps the input switch on with that weaker gate, so the schematic
-still settles within 0.00046 % of full scale at worst (fs_hot) and
-0.00000013 % at ss_lv_cold, against the 0.05 % limit, and the fault is not
-caught. Its THD form reads -77.32 dBc at worst (fs_hot) and -92.53 dBc at
-ss_lv_cold against -60 dBc, so it is not caught either. These figures come
-from ``signoff sim signoff/sampler.toml settle -j 2`` and ``thd -j 2`` at every
-corner on a copy of the project with the patch applied. With the earlier
-patch, 3 of the 15 units of the first bootstrap, ``signoff run
-signoff/sampler.toml --only faults`` read the same settling figures as
-``signoff sim`` on its patched copy. Both faults stay listed in
-``signoff/pending`` with these figures. The design is not weakened to catch
-them.
+the bootstrap generator. The sampler draws its bootstraps with that generator,
+so the rebuilt sampler GDS holds 5 units in each. On the extracted bootstrap
+alpha falls to 0.75 to 0.83. The schematic with the patch still settled within
+0.00046 % at worst (fs_hot), but the extracted block misses the row at
+ss_lv_cold and fs_cold, where the clean extracted block reads 0.0157 % and
+0.00066 % (``signoff sim signoff/sampler.toml settle --corner ss_lv_cold``, and
+the same at fs_cold). The settling row thus catches this fault once the block
+is extracted. Its THD form is
+planted only at a release, and on the schematic it read -77.32 dBc at worst
+(fs_hot) against -60 dBc.
 
-``dac_summing_coupling.patch`` adds a 50 aF capacitor from dacp0 to b1p, the
-coupling of a drive net that crosses a b1p strap. Unit 0 of the p side then
-weighs 50 aF more, and its side's mean rises by an eighth of that. The dac_ratio
-row catches it at every corner (``signoff run signoff/sampler.toml --only
-faults``), at 0.17501 % at tt, 0.14886 % at the ss corners and 0.20764 % at the
-ff corners, against the 0.1 % limit. The hand figure at tt is
-0.04375 fF / 24.9988 fF = 0.1750 %. Read from sump alone, the same unit is
-0.00000 % off its side's mean. ``tests/test_dac_bench.py`` applies the patch to
-a copy of the project and runs the deck on the rebuilt netlist at tt. CI
-plants it at every corner, which adds ten runs of the dac bench.
+``dac_summing_coupling.patch`` draws a stray piece of the dacp0 drive beside
+b1p's summing port line. LVS refuses an ideal capacitor in the schematic, so
+the patch changes the generator alone, and all the added metal is dacp0. A via4
+lifts dacp0 from its met4 line near the north edge to met5, which runs east,
+down inside the DAC array's east edge and east again under the switch banks.
+It drops through via4 and via3 to a met3 stub whose end runs 0.6 um along b1p's
+met3 port line, 0.3 um from it. In the extraction of the patched block (``signoff
+extract signoff/sampler.toml sampler`` on a patched copy) the coupling
+capacitors between the pieces of dacp0 and of b1p sum to 76.8 aF, against none
+in the clean block. dacp0 also gains 10.3 aF to sump and 20.3 aF to sumn. At
+tt the dac bench reads dacp0's weight as 25532.8 aF, 67 aF above the clean
+block's, which is the 76.8 aF to b1p plus 10.3 aF to sump less 20.3 aF to
+sumn. The clean extracted block already misses dac_ratio, at 0.207 % (ss
+corners) to 0.287 % (ff corners) with dacn2 the worst unit (``signoff sim
+signoff/sampler.toml dac -j 2``), so this fault cannot turn a passing row into
+a failing one until the row is met. ``tests/test_dac_bench.py`` keeps the
+schematic case as the bench's hand check. It adds 50 aF from dacp0 to b1p to
+the clean schematic netlist and compares the figure at tt with
+0.04375 fF / 24.9988 fF = 0.1750 %.
