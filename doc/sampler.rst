@@ -2369,7 +2369,13 @@ copy.
 The figures of the first two rows are the settling runs of each fault inside
 ``signoff run signoff/sampler.toml --only faults -j 2``. The dac_ratio figures
 come from the same fault planted alone, in a copy of the project whose
-configuration lists only that fault.
+configuration lists only that fault. Neither run reached a verdict. Beside the
+planted copies, the faults check runs the specification on a clean copy on one
+core with an empty row list, so it began with the thd row, which no fault
+planted without ``--release`` names. Each THD run of the extracted block took
+about 21 minutes there. The run was stopped after 64 minutes, with the planted
+runs finished and the clean copy in its fourth THD corner, so the table
+compares each row with the clean block's own runs.
 
 ``sum_switch_open.patch`` ties the gates of the b1 and c1 sum-side switches to
 vss in the schematic and in the generator. In the drawn b1/c1 bank the gate
