@@ -61,7 +61,9 @@ taken off that list.
        the schematic and the layout generator, and the settling row of the
        extracted block misses at every corner with it (40.58 to 42.84 % of
        full scale, the fault's runs in ``signoff run signoff/sampler.toml
-       --only faults -j 2``). Its THD form is a release-only fault.
+       --only faults -j 2``). Its THD form is a release-only fault, and at tt
+       on the extracted block it meets the thd row (-68.73 dBc), so it is not
+       caught there (``doc/sampler.rst``, Planted faults).
    * - ``resin:review:ci_budget``
      - The CI budget rested on an untimed THD run.
      - At a 10 ps step a THD run on the extracted sampler would take over

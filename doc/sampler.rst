@@ -2339,10 +2339,10 @@ netlists that the patch touches. signoff then extracts the patched block and
 runs the fault's row on it. A patch that changed one view alone would fail the
 match instead of the row, so each patch keeps the schematic and the layout
 alike, and ``signoff run signoff/sampler.toml --only drc,lvs,pex`` passes on a
-copy with any one of the three patches applied. ``tests/test_sampler_faults.py`` checks that each patch
-applies to the present files and changes the views listed below, and reads the
-patched generator's switch gates, Cboot units and dacp0 metal from a drawn
-copy.
+copy with any one of the three patches applied.
+``tests/test_sampler_faults.py`` checks that each patch applies to the present
+files and changes the views listed below, and reads the patched generator's
+switch gates, Cboot units and dacp0 metal from a drawn copy.
 
 .. list-table::
    :header-rows: 1
@@ -2382,9 +2382,16 @@ vss in the schematic and in the generator. In the drawn b1/c1 bank the gate
 stubs land on the vss bus, the bank draws no sum_gate bus, and sum_gate is
 routed from the driver straight to the DAC bank. b1p, c1p, b1n and c1n are
 never reset to vcm and float on their parasitic capacitance, while xp and xn
-still track the input. Its THD form is planted only at a release. On the schematic, run with ``signoff
-sim signoff/sampler.toml thd`` on a patched copy, it missed the thd row at
-every corner, from -53.1 dBc (ss_cold) to -41.0 dBc (fs_hot).
+still track the input. Its THD form is planted only at a release. On the
+schematic, run with ``signoff sim signoff/sampler.toml thd`` on a patched copy,
+it missed the thd row at every corner, from -53.1 dBc (ss_cold) to -41.0 dBc
+(fs_hot). On the extracted block the same run at tt meets the row at
+-68.73 dBc, against -78.79 dBc for the clean block (the clean copy inside the
+faults run). The held fundamental falls from 0.495 V to 0.133 V across b1 and
+from 0.497 V to 0.073 V across c1, because the plates' parasitic capacitance
+now holds part of the charge, and the thd row reads only the harmonics against
+that fundamental. The THD form is thus not caught at tt, and the other corners
+have not run on the extracted block.
 
 ``bootstrap_quarter.patch`` keeps 5 of the 21 units of each input bootstrap
 capacitor, a quarter rounded down, in xschem/bootstrap.sch and in the count of
@@ -2395,9 +2402,12 @@ alpha falls to 0.75 to 0.83. The schematic with the patch still settled within
 ss_lv_cold and fs_cold, where the clean extracted block reads 0.0157 % and
 0.00066 % (``signoff sim signoff/sampler.toml settle --corner ss_lv_cold``, and
 the same at fs_cold). The settling row thus catches this fault once the block
-is extracted. Its THD form is
-planted only at a release, and on the schematic it read -77.32 dBc at worst
-(fs_hot) against -60 dBc.
+is extracted. Its THD form is planted only at a release. On the schematic it
+read -77.32 dBc at worst (fs_hot) against -60 dBc, and on the extracted block
+it reads -29.93 dBc at ss_lv_cold, where the clean block reads -71.62 dBc
+(``signoff sim signoff/sampler.toml thd --corner ss_lv_cold`` on a patched copy
+and on the clean tree). The other corners of the THD form have not run on the
+extracted block.
 
 ``dac_summing_coupling.patch`` draws a stray piece of the dacp0 drive beside
 b1p's summing port line. LVS refuses an ideal capacitor in the schematic, so
