@@ -1240,13 +1240,228 @@ same benches as before, and it took 1105 s and 1239 s in the two earlier
 2-core runs, so part of the rise is the machine shared with the 6-core run and
 part the larger Cboot. We have not timed it alone.
 
-The total stands at about 38 of the 60 minutes. The sampler's spec check still
-runs on the schematic, and the extracted sampler will slow every run of it, so
-the budget is measured again on the first extracted netlist. If it then passes
-60 minutes, the remedies are those of the architecture's CI budget, in order:
-the KLU solver, then an extraction of our own with Magic's resistance
-thresholds, each judged at the corner with the least THD margin. No corner,
-sample, record length or row is dropped to fit.
+The total stood at about 38 of the 60 minutes while the spec check ran on the
+schematic.
+
+Since the block has a layout, every run of the spec check simulates a flat RC
+netlist of the whole sampler, so we timed each bench again on the extracted
+block. Each run was alone on one core of this machine (``taskset -c 7``),
+with ``signoff sim CONFIG BENCH --corner tt -j 1 --out DIR``, and for mc
+``signoff sim CONFIG mc --corner ss_lv_cold --samples 2 -j 1 --out DIR``.
+Three set-ups were timed. The first two simulate signoff's extraction of the
+block (``signoff extract signoff/sampler.toml sampler``, 7.1 s on one core),
+with ngspice's default solver (Sparse 1.3) and with KLU. CONFIG is then a
+scratch copy of ``signoff/sampler.toml`` under build/ without the
+``extracted`` line, and for the default solver without the ``[spice]`` table
+as well. The third is what ``signoff/sampler.toml`` runs now, the own
+extraction of Extraction (``make build/own/sampler.spice``, 1.5 to 2.1 s) with
+KLU. A time in the table is the span of the deck in its run folder, and for
+stress, a command bench, the time of the whole command. Where a bench was timed
+twice, the larger time is given (the two differ by up to 28 %, with other jobs
+on the machine's other cores). The default solver was timed on the block
+of commit c21fce9, with 37 Cboot units in the driver, apart from its thd runs
+at ss_cold and fs_hot. Every other time is on the 56-unit block of commit
+b8ae5db.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Default solver (s)
+     - KLU (s)
+     - Own extraction and KLU (s)
+   * - thd (50 ps)
+     - 10
+     - 1413.5 (tt), 1186.9 (ss_cold), 1205.6 (fs_hot)
+     - 240.3 to 287.2, 2683 for the ten corners
+     - 123.6
+   * - settle
+     - 10
+     - 139.6
+     - 25.4 to 32.1, 286 for the ten corners
+     - 14.1
+   * - hold
+     - 10
+     - 130.1
+     - 23.5 to 35.4, 285 for the ten corners
+     - 13.9
+   * - stress (25 ps)
+     - 10
+     - 253
+     - more than 930 at ss_cold (stopped)
+     - 33.4, or more than 20 minutes (see below)
+   * - dac
+     - 10
+     - 4.7
+     - 3.6 to 6.5, 50 for the ten corners
+     - 1.9
+   * - ktc
+     - 10
+     - 30.4
+     - 31.9 (ktc keeps the sparse solver)
+     - 6.3
+   * - mc (ss_lv_cold), one sample
+     - 40
+     - not run, about 1300
+     - 269 to 274
+     - 117.7 to 123.8
+   * - spec check, CPU time
+     -
+     - about 70,000
+     - more than 14,500, stress left out
+     - 6,884
+   * - spec check, wall time on 2 cores
+     -
+     - about 10 hours
+     - more than 2 hours
+     - 57.4 minutes
+
+The mc deck runs 3.35 us of transient at the 50 ps step, against 3.25 us for
+thd, and with the own extraction one mc sample takes as long as one thd run.
+The default solver's mc figure is therefore the thd time, not a run of its
+own. A run of the spec check is one simulation a core, so its wall time on 2
+cores is half its CPU time.
+
+The rest of CI runs after or beside the spec check and adds the following wall
+time on 2 cores with the own extraction and KLU. The unit tests, the overlap
+report and the alpha and node capacitance reports are the figures of the
+2-core ``.ci/run`` of commit 491450c above. The overlap report still runs on
+the schematic, and the alpha report on the extracted bootstrap and driver
+cells, so neither changes with the block. The sampler's faults are counted from
+the table. sum_switch_open and bootstrap_quarter each rebuild the GDS (about
+8 s) and the own extraction (2 s) and run the settling row at ten corners,
+dac_summing_coupling does the same with the dac_ratio row, and bulk_via_open
+rebuilds the bootstrap and runs LVS. Their THD forms run only at a release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall time on 2 cores (s)
+   * - unit tests
+     - 260
+   * - sampler faults (CPU time about 350 s)
+     - 175
+   * - DRC, LVS and extraction of the sampler, bootstrap and sum_driver
+     - 15
+   * - own extraction of the sampler
+     - 2
+   * - overlap report (schematic, ten corners)
+     - 181
+   * - alpha and node capacitance reports
+     - 46
+   * - installs, primitive cells, the primitives configuration and the other
+       reports
+     - 167
+   * - sum
+     - 846
+
+With the own extraction and KLU, CI therefore takes about 3,440 s for the spec
+check and 850 s for the rest, or 71 minutes on 2 cores. With KLU on signoff's
+extraction the spec check alone takes more than 2 hours, and with the default
+solver about 10 hours. Neither remedy brings CI within 60 minutes, and the two
+together do not either. The 40 mc samples are 41 of the 57 minutes of the spec
+check. The own extraction also fails its judgement below, so it can't be
+counted as a remedy at all.
+
+Each remedy is judged like the step. At the corner with the least THD margin
+it may read at most 1 dB better than what it replaces, and every row must pass
+or fail alike under both. The figures below are ``signoff sim CONFIG thd
+--corner C -j 1`` on the 56-unit block. The own extraction's figures are those
+of ``signoff run signoff/sampler.toml --only spec -j 3`` on the same block, and
+the KLU column on signoff's extraction is ``signoff sim CONFIG thd settle hold
+dac stress ktc -j 1`` over the ten corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Default solver (dBc)
+     - KLU (dBc)
+     - Own extraction and KLU (dBc)
+   * - ss_lv_cold
+     - -71.392
+     - -71.373
+     - -75.739
+   * - fs_hot
+     - -71.502
+     - -71.505
+     - -74.393
+   * - ss_cold
+     - -73.179
+     - -73.164
+     - -77.382
+   * - tt
+     - not run
+     - -78.386
+     - -85.700
+
+On signoff's extraction the least margin is at ss_lv_cold, with fs_hot
+0.13 dB behind it. KLU reads 0.019 dB worse than the default solver there, 0.003 dB worse at fs_hot and
+0.015 dB worse at ss_cold. On the block of commit c21fce9 the two solvers gave
+-78.800 dBc (default) and -78.730 dBc (KLU) at tt and the same settling error,
+0.0010119 % of full scale. KLU takes a fifth of the default solver's time for a
+THD run, and it is kept for every run (``[spice] options = "klu"`` in
+``signoff/sampler.toml``).
+
+The own extraction reads 4.4 dB better than signoff's at ss_lv_cold, 2.9 dB at
+fs_hot, 4.2 dB at ss_cold and 7.3 dB at tt, far past the 1 dB the judgement
+allows. It leaves vss, vdd and the wells of the two input switches (well_p,
+well_n) without resistance, and the THD of the extracted block depends on
+that resistance by several dB. signoff's pex check passes the own extraction,
+because it holds only the connectivity and the capacitance. By the
+architecture's rule the own extraction can't stand in for signoff's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - KLU, signoff's extraction
+     - Own extraction and KLU
+   * - thd
+     - met, -71.373 dBc (ss_lv_cold)
+     - met, -74.393 dBc (fs_hot)
+   * - settling
+     - met, 0.00783 % (fs_hot)
+     - met, 0.0193 % (ss_lv_cold)
+   * - stress
+     - not measured, the ss_cold run stopped after 15 minutes
+     - not measured, "Timestep too small" at tt
+   * - feedthrough
+     - met, -66.116 dB (ff_hot)
+     - met, -66.393 dB (ff_hot)
+   * - dac_ratio
+     - missed, 0.41668 % (ff_cold)
+     - missed, 0.41668 % (ff_cold)
+   * - mc_yield
+     - samples 1 to @NMC@ met, the rest not run
+     - met, 40 of 40
+   * - ktc_snr (stretch)
+     - not measured, the noise integral does not converge (tt)
+     - not measured, the same
+
+Every row that both set-ups measured passes or fails alike, but the figures
+move in both directions. The own extraction reads the settling error 4.1 times
+larger at ss_lv_cold (0.0193 % against 0.00469 %), and in the first @NMC@ mc
+samples it reads THD 3.4 to 4.8 dB better and the settling error 3.3 to 4.3
+times larger. The dac_ratio miss is the same on both, since that row reads only
+capacitance. With the default solver only thd (four corners) and settling (tt)
+were run, because one default run of the spec check would take about 10 hours
+of CPU time. On those, the two solvers agree within 0.07 dB on thd and to the
+last printed digit on settling.
+
+Two more effects limit what the 50 ps figures can tell. Magic writes the
+elements of the own extraction in a different order on each run, and three
+extractions of the same GDS, the same elements in three orders, gave -85.882,
+-85.700 and -85.795 dBc at tt, a spread of 0.18 dB. The order also decides
+whether the stress run at tt ends. With one order it took 33.4 s and read
+1.4117 V. With the order of the full spec run it stopped after about 21
+minutes with "Timestep too small" at 114 ns, and with a third order it was
+still running after 26 minutes and was stopped. A stress run that stalls costs
+more than the whole budget's margin, and a run that fails leaves the row
+unmeasured. The own extraction's thd at tt reads -85.594 dBc at the 10 ps
+step (436 s on one core) against -85.882 dBc at 50 ps on the same netlist.
 
 kT/C noise
 ~~~~~~~~~~
