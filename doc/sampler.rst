@@ -1254,13 +1254,13 @@ with ngspice's default solver (Sparse 1.3) and with KLU. CONFIG is then a
 scratch copy of ``signoff/sampler.toml`` under build/ without the
 ``extracted`` line, and for the default solver without the ``[spice]`` table
 as well. The third is what ``signoff/sampler.toml`` runs now, the own
-extraction of Extraction (``make build/own/sampler.spice``, 1.5 to 2.1 s) with
+extraction described under Extraction (``make build/own/sampler.spice``, 1.5 to 2.1 s) with
 KLU. A time in the table is the span of the deck in its run folder, and for
 stress, a command bench, the time of the whole command. Where a bench was timed
 twice, the larger time is given (the two differ by up to 28 %, with other jobs
 on the machine's other cores). The default solver was timed on the block
 of commit c21fce9, with 37 Cboot units in the driver, apart from its thd runs
-at ss_cold and fs_hot. Every other time is on the 56-unit block of commit
+at ss_cold, fs_hot and ss_lv_cold. Every other time is on the 56-unit block of commit
 b8ae5db.
 
 .. list-table::
@@ -1273,7 +1273,7 @@ b8ae5db.
      - Own extraction and KLU (s)
    * - thd (50 ps)
      - 10
-     - 1413.5 (tt), 1186.9 (ss_cold), 1205.6 (fs_hot)
+     - 1413.5 (tt), 1186.9 (ss_cold), 1205.6 (fs_hot), 1363.6 (ss_lv_cold)
      - 240.3 to 287.2, 2683 for the ten corners
      - 123.6
    * - settle
@@ -1304,12 +1304,12 @@ b8ae5db.
    * - mc (ss_lv_cold), one sample
      - 40
      - not run, about 1300
-     - 269 to 274
+     - 267 to 298
      - 117.7 to 123.8
    * - spec check, CPU time
      -
      - about 70,000
-     - more than 14,500, stress left out
+     - more than 14,700, stress left out
      - 6,884
    * - spec check, wall time on 2 cores
      -
@@ -1435,7 +1435,7 @@ architecture's rule the own extraction can't stand in for signoff's.
      - missed, 0.41668 % (ff_cold)
      - missed, 0.41668 % (ff_cold)
    * - mc_yield
-     - samples 1 to @NMC@ met, the rest not run
+     - samples 1 to 9 met, the rest not run
      - met, 40 of 40
    * - ktc_snr (stretch)
      - not measured, the noise integral does not converge (tt)
@@ -1443,8 +1443,8 @@ architecture's rule the own extraction can't stand in for signoff's.
 
 Every row that both set-ups measured passes or fails alike, but the figures
 move in both directions. The own extraction reads the settling error 4.1 times
-larger at ss_lv_cold (0.0193 % against 0.00469 %), and in the first @NMC@ mc
-samples it reads THD 3.4 to 4.8 dB better and the settling error 3.3 to 4.3
+larger at ss_lv_cold (0.0193 % against 0.00469 %), and in the first 9 mc
+samples it reads THD 3.2 to 4.9 dB better and the settling error 3.9 to 4.4
 times larger. The dac_ratio miss is the same on both, since that row reads only
 capacitance. With the default solver only thd (four corners) and settling (tt)
 were run, because one default run of the spec check would take about 10 hours
@@ -1452,16 +1452,19 @@ of CPU time. On those, the two solvers agree within 0.07 dB on thd and to the
 last printed digit on settling.
 
 Two more effects limit what the 50 ps figures can tell. Magic writes the
-elements of the own extraction in a different order on each run, and three
-extractions of the same GDS, the same elements in three orders, gave -85.882,
--85.700 and -85.795 dBc at tt, a spread of 0.18 dB. The order also decides
+elements of the own extraction in a different order on each run. Three
+extractions of the same GDS hold the same elements (one capacitance differs in
+its last digit) in three orders, and they gave -85.882, -85.700 and
+-85.795 dBc at tt, a spread of 0.18 dB. The order also decides
 whether the stress run at tt ends. With one order it took 33.4 s and read
 1.4117 V. With the order of the full spec run it stopped after about 21
 minutes with "Timestep too small" at 114 ns, and with a third order it was
 still running after 26 minutes and was stopped. A stress run that stalls costs
 more than the whole budget's margin, and a run that fails leaves the row
 unmeasured. The own extraction's thd at tt reads -85.594 dBc at the 10 ps
-step (436 s on one core) against -85.882 dBc at 50 ps on the same netlist.
+step (436 s on one core) against -85.882 dBc at 50 ps on the same netlist, and
+at fs_hot -74.314 dBc at 10 ps (463 s) against -74.393 dBc at 50 ps in the
+spec run, so there the 50 ps step reads 0.08 dB better than 10 ps.
 
 kT/C noise
 ~~~~~~~~~~
