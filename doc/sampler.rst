@@ -1326,7 +1326,9 @@ cores is half its CPU time.
 The rest of CI runs after or beside the spec check and adds the following wall
 time on 2 cores with the own extraction and KLU. The unit tests, the overlap
 report and the alpha and node capacitance reports are the figures of the
-2-core ``.ci/run`` of commit 491450c above. The overlap report still runs on
+2-core ``.ci/run`` of commit 491450c above, and the last part is that of the
+first ``.ci/run``. DRC, LVS and extraction took 14.1 s on one core (``signoff
+run signoff/sampler.toml --only drc,lvs,pex``). The overlap report still runs on
 the schematic, and the alpha report on the extracted bootstrap and driver
 cells, so neither changes with the block. The sampler's faults are counted from
 the table. sum_switch_open and bootstrap_quarter each rebuild the GDS (about
