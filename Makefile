@@ -39,7 +39,7 @@ build/gds/%.gds build/spice/%.spice &: $(SOURCES)
 $(BLOCK_GDS): build/gds/%.gds: $(SOURCES) $(wildcard resin/blocks/*.py)
 	$(PYTHON) -m resin build $*
 
-# our own flat RC extraction of the sampler, the netlist that signoff simulates
+# our own flat RC extraction of the sampler, a study that signoff does not simulate (doc/sampler.rst, CI budget)
 build/own/sampler.spice: build/gds/sampler.gds build/spice/sampler.spice resin/extract/__init__.py \
     resin/extract/__main__.py resin/extract/extract.tcl
 	$(PYTHON) -m resin.extract build/gds/sampler.gds build/spice/sampler.spice sampler $@ --work build/own/work
@@ -62,7 +62,7 @@ build/signoff/primitives.verdict: $(GDS) $(SPICE) benches/units.sp benches/units
     benches/mirror.sp benches/mirror_post.py benches/pair.sp \
     benches/arrays.sp benches/arrays_post.py
 
-build/signoff/sampler.verdict: build/spice/sampler.spice $(BLOCK_GDS) $(BLOCK_SPICE) build/own/sampler.spice benches/thd.sp benches/thd_post.py \
+build/signoff/sampler.verdict: build/spice/sampler.spice $(BLOCK_GDS) $(BLOCK_SPICE) benches/thd.sp benches/thd_post.py \
     benches/settle.sp benches/settle_post.py benches/stress.py benches/mc.sp benches/mc_post.py \
     benches/ktc.sp benches/ktc_post.py \
     benches/dac.sp benches/dac_post.py \

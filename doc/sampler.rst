@@ -2707,41 +2707,40 @@ schematic, so a whole THD run would take over 20 minutes. The same cut took
 24.6 s with the vss subnodes merged and 9.7 s with KLU as well (decks in
 /tmp/exp, kept out of the repository).
 
-The block is therefore simulated on an extraction of our own,
-``build/own/sampler.spice`` (``make build/own/sampler.spice``, ``python -m
-resin.extract``, Magic script ``resin/extract/extract.tcl``), which
-``signoff/sampler.toml`` names as the sampler's ``extracted`` netlist. The GDS
-is flattened with the labels of its subcells dropped, so that only the top
-cell's port and probe labels name nets, and Magic extracts it with the kit's
-rules and the same settings as signoff, except that vss, vdd, well_p and well_n
-are left out of the resistance extraction (``extresist ignore``). Those nets
-carry the supply and well meshes (the guard rings, rails and shields), whose
-resistance carries no signal. The subcircuit is written with the schematic's
-port order and with ``__`` between a net and its subnodes. It holds 2,462
-resistors, 2,134 capacitors and 341 devices with the 56-unit driver.
-signoff's pex check holds it to the schematic and to at least half of Magic's
-capacitance, and passes. Magic's ``extresist tolerance``, ``threshold`` and
-``simplify`` settings were tried first and left the resistor count unchanged
-(22,958 before any reduction in each case).
+We also built an extraction of our own, ``build/own/sampler.spice`` (``make
+build/own/sampler.spice``, ``python -m resin.extract``, Magic script
+``resin/extract/extract.tcl``). The GDS is flattened with the labels of its
+subcells dropped, so that only the top cell's port and probe labels name
+nets, and Magic extracts it with signoff's settings, except that vss, vdd,
+well_p and well_n are left out of the resistance extraction (``extresist
+ignore``). The subcircuit is written with the schematic's port order and with
+``__`` between a net and its subnodes. It holds 2,462 resistors, 2,134
+capacitors and 341 devices, and signoff's pex check passed it as the
+sampler's ``extracted`` netlist. Magic's ``extresist tolerance``,
+``threshold`` and ``simplify`` settings were tried first and left the resistor
+count unchanged. Judged like the step (CI budget), it reads THD 2.9 to 7.3 dB
+better than signoff's extraction at the corners compared, far past the 1 dB
+allowed, because the block's THD depends on the resistance of the supply and
+well meshes. ``signoff/sampler.toml`` therefore simulates signoff's own
+extraction, and the own extraction is kept as a study target only.
 
 Every run uses ngspice's KLU solver (``[spice] options = "klu"``), apart from
-the ktc deck, whose noise analysis KLU does not support; that deck sets
-``option sparse`` before its first analysis. The judgement of both remedies and
-the run times are in CI budget.
+the ktc and stress decks, which set ``option sparse``: KLU has no noise
+analysis, and the stress deck, which starts every node at 0 V, stalled or
+failed with a timestep too small under KLU. The judgement of KLU and the run
+times are in CI budget.
 
 Rows on the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/sampler.toml --only spec -j 3 --out build/signoff/spec_own1``
-ran every row on the own extraction with KLU at all ten corners (main at
-0525d0d with the later met3 summing routes and the 56-unit driver, 3,618 s on
-three cores). The DAC drives then sat over strips and the stress deck still
-used KLU; the dac and stress figures below are the reruns after both were
-changed (``signoff sim signoff/sampler.toml dac -j 2`` and ``stress -j 4``).
-With KLU the stress deck, which starts every node at 0 V, ran 1.5 to 13
-minutes a corner and failed at tt with a timestep too small at 114 ns after 20
-minutes; with the sparse solver the same tt deck takes 37 s, so the stress deck
-sets ``option sparse`` as the ktc deck does.
+The table gives each row's worst figure on signoff's extraction with KLU,
+from the runs of CI budget (thd, settling, feedthrough and nine mc samples on
+commit b8ae5db, ``signoff sim`` with a scratch copy of ``signoff/sampler.toml``
+without the ``extracted`` line) and from ``signoff sim signoff/sampler.toml
+dac --corner ff_cold`` and ``stress -j 6`` on the final block (one vss plate
+under the lower DAC drives, stress on the sparse solver). The own extraction's
+figures from ``signoff run signoff/sampler.toml --only spec -j 3 --out
+build/signoff/spec_own1`` (3,618 s on three cores) are given beside them.
 
 .. list-table::
    :header-rows: 1
@@ -2749,44 +2748,54 @@ sets ``option sparse`` as the ktc deck does.
    * - Row
      - Limit
      - Schematic, worst (corner)
-     - Extracted block, worst (corner)
+     - signoff's extraction, worst (corner)
+     - Own extraction, worst (corner)
    * - thd (50 ps)
      - <= -60 dBc
      - -77.630 dBc (fs_hot)
-     - -74.393 dBc (fs_hot); -75.739 dBc at ss_lv_cold
+     - -71.373 dBc (ss_lv_cold)
+     - -74.393 dBc (fs_hot)
    * - settling
      - <= 0.05 %
      - 6.5e-05 % (fs_hot)
+     - 0.00783 % (fs_hot)
      - 0.0193 % (ss_lv_cold)
    * - stress
      - <= 1.98 V
      - 1.7085 V (fs_cold)
-     - 1.4493 V (fs_cold); 1.4489 V with KLU at nine corners, tt failed
+     - STRESS_SIG
+     - 1.4493 V (fs_cold)
    * - feedthrough
      - <= -60 dB
      - -109.786 dB (fs_hot)
+     - -66.116 dB (ff_hot)
      - -66.393 dB (ff_hot)
    * - dac_ratio
      - <= 0.1 %
      - 0.00000 %
+     - 0.0868 % (ff_cold)
      - 0.0868 % (ff_cold and ff_hot); 0.417 % with the strips
    * - mc_yield
      - >= 0.95 of 40
      - 40 of 40
+     - samples 1 to 9 met, the rest run in CI
      - 40 of 40 (worst -74.415 dBc in sample 25, 0.0319 % in sample 39)
    * - ktc_snr (stretch)
      - >= 76 dB
      - 71.92 dB (ff_hot)
      - not measured, see below
+     - not measured
    * - area (stretch)
      - <= 5,000 um2
      - none
      - 47,006 um2
+     - 47,006 um2
 
-Every binding row is met after extraction, with less margin than on the
-schematic. Settling grows by about 300 times at ss_lv_cold and the time
-constant read by the bench is 0.478 ns at tt, because the routes and the
-arrays' lines add resistance in series with the switches. The feedthrough
+Every binding row measured is met after extraction, with less margin than on
+the schematic. THD loses 6 dB, and settling grows by about 100 times, because
+the routes, the arrays' lines and the supply meshes add resistance in series
+with the switches (the settle bench reads a time constant of 0.478 ns at tt on
+the own extraction). The feedthrough
 loses 43 dB, because the layout's in-to-out couplings no longer cancel: on the
 extracted block xp couples 3.71 fF to inp and 4.26 fF to inn, and xn 4.02 fF
 to inn and 4.26 fF to inp, so the dummies over-cancel by about 0.3 fF. That is
