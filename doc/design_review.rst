@@ -75,13 +75,13 @@ taken off that list.
        only time bound (finding 16 replaced the 45 s bound on one run).
      - The timed THD run and the 10 ps comparison on the first extracted
        sampler in part 6, and the CI wall time in every closing note after it.
-     - Open. On the schematic one THD run at 50 ps takes 39 to 43 s on one
-       core and 154 to 170 s at 10 ps, at tt and ss_lv_cold
-       (``doc/sampler.rst``). With every row's bench on the schematic,
-       ``.ci/run`` took 1436 s pinned to 2 cores, and 2260 s with the
-       bootstrap and sum_driver cells, the 21-unit schematic and the overlap
-       and alpha reports (CI budget in ``doc/sampler.rst``). The extracted
-       sampler is not built yet.
+     - Open. With the sampler laid out, every bench simulates signoff's RC
+       extraction of the whole block. With KLU a THD run takes 240 to 287 s
+       and an mc sample 267 to 298 s on one core, so the spec check alone
+       takes over 2 hours on 2 cores. The own extraction with KLU would take
+       57.4 minutes for the spec check and about 71 minutes in all, but it
+       fails the judgement (``resin:review:solver_judgement``). Neither
+       remedy fits (CI budget in ``doc/sampler.rst``).
    * - ``resin:review:loop_coefficients``
      - The block's arrays do not realise the loop of Table III.
      - Sampling the input on both arrays gives an input coefficient of 28/22
@@ -251,7 +251,11 @@ taken off that list.
        THD run is replaced by the 60-minute CI total.
      - The budget table of ``doc/sampler.rst`` with the times of the extracted
        block.
-     - Open. No remedy is in use, and the extracted sampler is not built yet.
+     - Open. KLU reads 0.003 to 0.019 dB worse than the default solver at
+       ss_lv_cold, fs_hot and ss_cold on signoff's extraction and is kept.
+       The own extraction reads THD 2.9 to 7.3 dB better than signoff's and is
+       not used. The other rows were not compared under the default solver
+       (CI budget in ``doc/sampler.rst``).
    * - ``resin:review:summing_parasitic``
      - The summing-node parasitic is about ten times the architecture's estimate.
      - On the extracted mim_b1c1_routed, b1p has 77.5 fF to everything but xp

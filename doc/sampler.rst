@@ -2763,7 +2763,7 @@ build/signoff/spec_own1`` (3,618 s on three cores) are given beside them.
    * - stress
      - <= 1.98 V
      - 1.7085 V (fs_cold)
-     - STRESS_SIG
+     - 1.5229 V (fs_cold), sparse solver
      - 1.4493 V (fs_cold)
    * - feedthrough
      - <= -60 dB
