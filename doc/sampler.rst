@@ -2661,10 +2661,11 @@ straight up on met4 to the north edge. The lower row (dacn0, dacp1 and so on to
 dacp7) ends on the side of the pin bars, and on met4 its lines would pass over
 the sump and sumn bars, the DAC bank and the summing ports on met3. Each lower
 line therefore rises through a via4 at its end, and met5 (1.6 um wide) carries
-it down to the south edge over a met4 strip on vss 2.6 um wide, which runs from
-just below the line's end to the south edge. The strips are joined along the
-south edge and tied to vss there, so the summing metal under a drive line faces
-vss.
+it down to the south edge over one met4 plate on vss, which runs from 0.43 um
+below the lines' ends to the south edge and 3.3 um past the outer lines, and is
+tied to vss at the south edge, so the summing metal under the drive lines faces
+vss (Rows on the extracted block gives what separate strips under each line
+left).
 
 The other nets (sum_gate, vcm, phi1, phi1e, the four inner clocks, inp, inn,
 vdd and vss) are drawn by ``resin/route`` on met1 to met3 once the summing nets

@@ -63,7 +63,7 @@ class Block:
     outline: Box
     ports: dict = field(default_factory=dict)   # block port: labelled box
     routes: dict = field(default_factory=dict)  # net: um of routed wire
-    strip_tie: Pin = None                       # where the DAC's met4 vss strips come down
+    strip_tie: Pin = None                       # where the DAC's met4 vss plate comes down
     origin: tuple = (0.0, 0.0)                  # a node of the block's router grid
 
 
@@ -384,16 +384,16 @@ def _feeds(top: Canvas, block: Block, P: Placed, N: Placed, dums: dict, y_xn: fl
     block.ports["xn"] = ("met5", Box(xs - t.m5_width / 2, north - 1.6, xs + t.m5_width / 2, north))
 
 
-# DAC drives of the lower row leave on met5, over met4 strips on vss
+# DAC drives of the lower row leave on met5, over a met4 plate on vss
 VIA_Y = -9.6            # via4 on each lower drive line, in the array's own coordinates
-STRIP = 1.3             # half width of the met4 vss strip under each met5 drive
+STRIP = 1.3             # reach of the met4 vss plate past the centre of an outer drive line
 STRIP_TOP = -11.45      # top of the vss plate, 0.43 um under the drive lines' ends
 
 
 def _dac_drives(top: Canvas, block: Block, D: Placed) -> list:
     t = top.tech
     north, south = block.outline.y2, block.outline.y1
-    strips = []
+    lines = []
     for pin in D.drawn.canvas.pins:
         if pin.layer != "met4" or pin.net == "vss":
             continue
@@ -410,19 +410,19 @@ def _dac_drives(top: Canvas, block: Block, D: Placed) -> list:
         half = t.m5_width / 2
         top.box("met5", Box(x - half, south, x + half, y + t.via4 / 2 + t.m5_via4))
         block.ports[pin.net] = ("met5", Box(x - half, south, x + half, south + 1.6))
-        strips.append(x)
-    if not strips:
+        lines.append(x)
+    if not lines:
         raise ParameterError("sampler: the DAC array offers no lower drive lines")
     # One met4 plate on vss under all of them, tied down to vss at the south edge. Strips under
     # each line alone left the summing metal between them to the lines' fringe, 20 to 85 aF a unit.
     # The plate reaches the south edge, because the summing ports run on under the drive lines
     # to their labels there, and stands 2 um past the outer lines.
     bar_y = south + 2 * TRACK_PITCH
-    top.box("met4", Box(min(strips) - STRIP - 2.0, south, max(strips) + STRIP + 2.0, D.dy + STRIP_TOP))
-    gx = _on_grid(min(strips) - STRIP + 0.6, block.origin[0])
+    top.box("met4", Box(min(lines) - STRIP - 2.0, south, max(lines) + STRIP + 2.0, D.dy + STRIP_TOP))
+    gx = _on_grid(min(lines) - STRIP + 0.6, block.origin[0])
     _stack(top, gx, bar_y, "met4")
     block.strip_tie = Pin("vss", "met2", Box(gx - 0.2, bar_y - 0.2, gx + 0.2, bar_y + 0.2))
-    return strips
+    return lines
 
 
 def _summing_ports(top: Canvas, block: Block, *banks: Placed) -> None:
@@ -444,7 +444,6 @@ def _edge_pin(top: Canvas, block: Block, net: str, side: str, at: float, ox: flo
     if side in ("south", "north"):
         x = _on_grid(at, ox)
         y = o.y1 if side == "south" else o.y2
-        box = Box(x - 0.2, y - 0.2 if side == "north" else y, x + 0.2, y + 0.2 if side == "south" else y)
         box = Box(x - 0.2, o.y1, x + 0.2, o.y1 + 0.4) if side == "south" else Box(x - 0.2, o.y2 - 0.4, x + 0.2, o.y2)
         pin = Pin(net, "met2", Box(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
     else:
