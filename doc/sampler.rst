@@ -627,8 +627,11 @@ Benches
 The thd, settling, stress, feedthrough, dac_ratio and mc_yield rows of
 ``signoff/sampler.limits.toml`` are measured by the benches in ``benches/``,
 which ``signoff run signoff/sampler.toml`` runs at every corner of the limits
-file (mc_yield at ss_lv_cold alone, as its row says). Until the layout exists
-they run on the schematic's netlist. The ktc bench measures the stretch row
+file (mc_yield at ss_lv_cold alone, as its row says). They ran on the
+schematic's netlist until the layout existed, and now run on signoff's RC
+extraction of the drawn block with ngspice's KLU solver (Block layout,
+Extraction). The figures of the sections below are the schematic's unless
+they say otherwise. The ktc bench measures the stretch row
 ktc_snr, which is printed and gates nothing. The overlap bench measures a
 figure of our own that no row of the specification holds, and
 ``make build/reports/overlap.txt`` holds it instead (see End-of-track
