@@ -28,7 +28,8 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
      build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/dac_coupling.txt \
      build/reports/interconnect_corners.txt build/reports/dac_coupling_routed.txt build/reports/routes.txt \
-     build/reports/ktc_channel.txt build/reports/overlap.txt build/reports/alpha.txt build/reports/node_cap.txt
+     build/reports/ktc_channel.txt build/reports/overlap.txt build/reports/alpha.txt build/reports/node_cap.txt \
+     build/reports/cds_eff.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -161,6 +162,15 @@ build/reports/alpha.txt: $(BLOCK_GDS) $(BLOCK_SPICE) benches/alpha.sp benches/al
 	@mkdir -p $(@D) build/signoff
 	$(SIGNOFF) sim signoff/sampler.toml alpha -j $(ALPHA_JOBS) --out build/signoff/alpha > build/signoff/alpha.txt
 	$(PYTHON) benches/alpha_report.py build/signoff/alpha > $@ || { cat $@; exit 1; }
+	cat $@
+
+# Cds,eff of the extracted input switch in hold at every corner, held to the architecture's 0.3 fF
+HOLD_JOBS ?= 2
+build/reports/cds_eff.txt: build/spice/sampler.spice $(BLOCK_GDS) $(BLOCK_SPICE) benches/hold.sp benches/hold_post.py \
+    benches/cds_eff.py benches/hold_check.py benches/runlog.py signoff/sampler.toml signoff/sampler.limits.toml
+	@mkdir -p $(@D) build/signoff
+	$(SIGNOFF) sim signoff/sampler.toml hold -j $(HOLD_JOBS) --out build/signoff/hold > build/signoff/hold.txt
+	$(PYTHON) benches/cds_eff.py build/signoff/hold --runs build/cds_eff > $@ || { cat $@; exit 1; }
 	cat $@
 
 # extracted wiring of each boosted node, and its whole Cp against the alpha run at ff_hot
