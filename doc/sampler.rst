@@ -1066,6 +1066,146 @@ the check at tt in about 20 s and requires the 3 dB match, the matching sign
 and the in-phase part within 0.5 dB. The dummies gain only 3.6 dB at tt,
 where the gate path dominates, and 20.5 dB at ff_hot.
 
+Cds,eff on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The architecture bounds Cds,eff, the net coupling of the inputs into a held
+plate, at 0.3 fF on the extracted block. ``benches/cds_eff.py`` reads it from
+a run of the hold bench on the extracted block as the feedthrough times
+C_total, where C_total is the sum of the MIM units on xp at the corner, found
+as in the hand check above (712.1 fF at ff_hot, 984.1 fF at the ss corners).
+``make build/reports/cds_eff.txt`` runs the bench at every corner (``signoff
+sim signoff/sampler.toml hold -j 2 --out build/signoff/hold``) and then the
+script, which prints each corner and the greatest figure. It fails above
+0.3 fF and on a missing corner or an unreadable figure. A phase near 0 degrees
+means that the switches couple more than the dummies, and a phase near 180
+degrees the reverse.
+
+The devices themselves add almost nothing. Each dummy is the same six 2 um
+fingers as its switch, so their model Cds cancels to about 2 aF, as the
+schematic with the dummies reads above. What is left is the wiring, which
+Magic extracts as C elements between the nets. On each plate the coupling to
+its own input is that of the switch and the coupling to the other input is
+that of the dummy, and Cds,eff is the mean of the two plates' differences.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted coupling (fF)
+     - Dummy buses on adjacent tracks
+     - Dummy buses one track apart
+   * - xp to inp (switch)
+     - 3.712
+     - 3.718
+   * - xp to inn (dummy)
+     - 4.256
+     - 3.807
+   * - xn to inn (switch)
+     - 4.025
+     - 4.028
+   * - xn to inp (dummy)
+     - 4.264
+     - 3.876
+   * - mean difference
+     - -0.391
+     - +0.031
+
+The dummy cell first had its source bus on the track next to its drain bus,
+with the drain port on the west side. The two buses then ran side by side
+over the whole finger row, and Magic gave the dummy cell alone 4.00 fF from
+source to drain against 3.63 fF for the input switch inside the bootstrap
+cell. Each dummy now has a free track between the buses and both ports on the
+east side, and the cell alone reads 3.61 fF. The ports, the nets and the
+routes of the block are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C_total (fF)
+     - Before, hold.feedthrough_db (dB)
+     - Before, Cds,eff (fF)
+     - Now, hold.feedthrough_db (dB)
+     - Now, Cds,eff (fF)
+   * - tt
+     - 840.9
+     - -67.437
+     - 0.3572
+     - -88.601
+     - 0.0312
+   * - ss_cold
+     - 984.1
+     - -68.697
+     - 0.3616
+     - -89.952
+     - 0.0313
+   * - ss_hot
+     - 984.1
+     - -68.700
+     - 0.3614
+     - -89.821
+     - 0.0318
+   * - ff_cold
+     - 712.1
+     - -66.120
+     - 0.3520
+     - -87.217
+     - 0.0310
+   * - ff_hot
+     - 712.1
+     - -66.116
+     - 0.3522
+     - -87.246
+     - 0.0309
+   * - sf_cold
+     - 840.9
+     - -67.424
+     - 0.3577
+     - -88.638
+     - 0.0311
+   * - sf_hot
+     - 840.9
+     - -67.426
+     - 0.3576
+     - -88.589
+     - 0.0313
+   * - fs_cold
+     - 840.9
+     - -67.448
+     - 0.3567
+     - -88.602
+     - 0.0312
+   * - fs_hot
+     - 840.9
+     - -67.444
+     - 0.3569
+     - -88.552
+     - 0.0314
+   * - ss_lv_cold
+     - 984.1
+     - -68.699
+     - 0.3615
+     - -89.895
+     - 0.0315
+
+The figures come from ``signoff sim signoff/sampler.toml hold -j 2`` at every
+corner on the block before and after the change of the dummy cell, read by
+``python3 benches/cds_eff.py RUN``. Cds,eff was over the bound at every corner
+before (0.352 to 0.362 fF) and is now 0.031 to 0.032 fF, greatest at ss_hot.
+The phase moved from 179 degrees to between 5 and 13 degrees, so the switches
+now couple a little more than the dummies.
+
+Note that the plate carries 79 fF of wiring beside its MIM units, which also
+divides the coupled charge. The figure over C_total alone is therefore about
+10 % below the coupling itself at ff_hot and 7 % below it at the ss corners.
+As a second method, the summed couplings over C_total plus that wiring
+(``--extracted`` prints both sums) give -66.12 dB at ff_hot and -68.69 dB at
+ss_cold for the old dummies, against -66.116 dB and -68.697 dB from the
+bench. For the present block they give -88.10 dB at ff_hot against
+-87.25 dB. The bench reads 10 % more there, because the 2 aF of the devices
+and the gate path at right angles to the input (phase 8 degrees) now count
+against a coupling of only 31 aF.
+
 Monte Carlo
 ~~~~~~~~~~~
 

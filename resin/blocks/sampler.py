@@ -86,9 +86,13 @@ def dummy_plan(name: str, device: str, drain: str, source: str, fingers: int) ->
     """A cross-coupled dummy switch, always off, drawn as the main switch's finger row."""
     row = [Part(device, "n", 2.0, 0.15, fingers, d=drain, g="vss", s=source, body="vss"),
            Slot((("ring_low", "vss"),))]
-    upper = [(drain,), (source,)]
+    # The source bus stands a free track above the drain bus, and both buses end on the east
+    # side, so that the dummy's own wiring couples its source into the plate about as much as
+    # the input switch's wiring does. On adjacent tracks the two buses ran side by side across
+    # the fingers and the dummies outweighed the switches by 0.39 fF on the extracted block.
+    upper = [(drain,), (), (source,)]
     lower = [("vss",)]
-    ports = {drain: ("west", "upper"), source: ("east", "upper"), "vss": ("east", "lower")}
+    ports = {drain: ("east", "upper"), source: ("east", "upper"), "vss": ("east", "lower")}
     return Plan(name, row, upper, lower, ports, (), 0)
 
 
