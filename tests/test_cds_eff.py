@@ -10,6 +10,7 @@ sys.path.insert(0, str(BENCHES))
 import cds_eff  # noqa: E402
 from runlog import BenchError  # noqa: E402
 
+from resin.schematic import NetlistError  # noqa: E402
 from resin.sizing import spice  # noqa: E402
 
 CORNERS = [corner.name for corner in spice.corners()]
@@ -91,12 +92,20 @@ def test_script_fails_without_a_run(tmp_path):
 
 
 def test_total_at_tt_matches_the_hand_check(tmp_path):
-    netlist = Path(__file__).parents[1] / "build" / "spice" / "sampler.spice"
-    if not netlist.is_file():
-        pytest.fail(f"{netlist} is missing; make build/spice/sampler.spice first")
-    total = cds_eff.c_total("tt", netlist, tmp_path)
-    assert total == pytest.approx(840.9e-15, abs=0.1e-15)
+    mim = "sky130_fd_pr__cap_mim_m3_1"
+    units = [f"XC{name}[{k}] xp {name} {mim} W=3.725 L=3.725 m=1" for name, count in (("b1p", 8), ("c1p", 20))
+             for k in range(count)]
+    netlist = tmp_path / "sampler.spice"
+    netlist.write_text("** 28 units on xp, as in the sampler\n.subckt sampler xp xn b1p c1p vss\n"
+                       + "\n".join(units) + f"\nXCb1n[0] xn vss {mim} W=3.725 L=3.725 m=1\n.ends\n")
+    assert cds_eff.c_total("tt", netlist, tmp_path) == pytest.approx(840.9e-15, abs=0.1e-15)
 
+
+def test_total_without_units_on_xp_fails(tmp_path):
+    netlist = tmp_path / "sampler.spice"
+    netlist.write_text(".subckt sampler xp xn vss\nR1 xp vss 1k\n.ends\n")
+    with pytest.raises(NetlistError, match="no sky130_fd_pr__cap_mim_m3_1 unit"):
+        cds_eff.c_total("tt", netlist, tmp_path)
 
 EXTRACTED = """* sampler, extracted by Magic
 .subckt sampler inp inn xp xn vss
