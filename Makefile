@@ -28,7 +28,8 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
      build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/dac_coupling.txt \
      build/reports/interconnect_corners.txt build/reports/dac_coupling_routed.txt build/reports/routes.txt \
-     build/reports/ktc_channel.txt build/reports/overlap.txt build/reports/alpha.txt build/reports/node_cap.txt
+     build/reports/ktc_channel.txt build/reports/overlap.txt build/reports/alpha.txt build/reports/node_cap.txt \
+     build/reports/alpha_block.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -161,6 +162,17 @@ build/reports/alpha.txt: $(BLOCK_GDS) $(BLOCK_SPICE) benches/alpha.sp benches/al
 	@mkdir -p $(@D) build/signoff
 	$(SIGNOFF) sim signoff/sampler.toml alpha -j $(ALPHA_JOBS) --out build/signoff/alpha > build/signoff/alpha.txt
 	$(PYTHON) benches/alpha_report.py build/signoff/alpha > $@ || { cat $@; exit 1; }
+	cat $@
+
+# alpha of both input bootstraps and of sum_gate in the extracted sampler at ff_hot, the corner with
+# the least alpha on the cells, held to 0.9
+build/reports/alpha_block.txt: $(BLOCK_GDS) $(BLOCK_SPICE) benches/alpha_block.sp benches/alpha_report.py \
+    benches/runlog.py signoff/sampler.toml signoff/sampler.limits.toml
+	@mkdir -p $(@D) build/signoff
+	$(SIGNOFF) sim signoff/sampler.toml alpha_block --corner ff_hot -j 1 --out build/signoff/alpha_block \
+	  > build/signoff/alpha_block.txt
+	$(PYTHON) benches/alpha_report.py build/signoff/alpha_block --bench alpha_block --corner ff_hot > $@ \
+	  || { cat $@; exit 1; }
 	cat $@
 
 # extracted wiring of each boosted node, and its whole Cp against the alpha run at ff_hot

@@ -1,4 +1,5 @@
-"""alpha of both input levels and of the sum-side driver at every corner, from a run of the alpha bench."""
+"""alpha of both input levels and of the sum-side driver, from a run of the alpha bench on the cells or of
+alpha_block on the whole sampler, at every corner or at the corners named."""
 
 import argparse
 import re
@@ -20,12 +21,12 @@ def read_corner(text: str, corner: str) -> dict:
                        accept=lambda value: 0 < value < 1, prefix=f"{corner} ")
 
 
-def read_run(folder: Path, corners: list) -> dict:
+def read_run(folder: Path, corners: list, bench: str = "alpha") -> dict:
     if not corners:
         raise BenchError("no corners to read")
     found = {}
     for corner in corners:
-        log = folder / "spec" / "alpha" / corner / "run.log"
+        log = folder / "spec" / bench / corner / "run.log"
         try:
             text = log.read_text()
         except OSError:
@@ -40,6 +41,7 @@ def least(found: dict, figure: str) -> tuple:
 
 
 def report(found: dict, limit: float = ALPHA_MIN) -> tuple:
+    every = "at every corner" if len(found) > 1 else f"at {next(iter(found))}"
     lines = []
     for corner, values in found.items():
         lines.append(f"{corner} " + " ".join(f"{name} = {values[name]:.5f}" for name in FIGURES))
@@ -49,17 +51,24 @@ def report(found: dict, limit: float = ALPHA_MIN) -> tuple:
         lines.append(f"least {figure} = {value:.5f} at {corner}")
         holds = holds and value >= limit
     lines.append(f"alpha {'holds' if holds else 'falls below'} {limit:g} "
-                 f"{'at every corner' if holds else 'at some corner'}")
+                 f"{every if holds or len(found) == 1 else 'at some corner'}")
     return lines, holds
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="the --out folder of signoff sim ... alpha")
+    parser.add_argument("run", help="the --out folder of signoff sim ... alpha (or alpha_block)")
+    parser.add_argument("--bench", default="alpha", choices=("alpha", "alpha_block"))
+    parser.add_argument("--corner", action="append", default=[], metavar="CORNER",
+                        help="read only this corner (repeatable); every corner by default")
     args = parser.parse_args(argv)
     try:
-        corners = [corner.name for corner in spice.corners()]
-        found = read_run(Path(args.run), corners)
+        known = [corner.name for corner in spice.corners()]
+        unknown = [name for name in args.corner if name not in known]
+        if unknown:
+            raise BenchError(f"no corner {', '.join(unknown)} in the specification")
+        corners = list(dict.fromkeys(args.corner)) or known
+        found = read_run(Path(args.run), corners, args.bench)
     except (BenchError, spice.SpiceError, OSError, ValueError) as error:
         print(f"alpha_report: {error}", file=sys.stderr)
         return 1

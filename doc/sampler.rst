@@ -474,6 +474,36 @@ reads 102.7 fF, so only about 1.9 fF is left. 10 fF more would take about
 on the extracted sampler. The input switch's boosted node lies wholly inside
 the bootstrap cell with its Mswitch, so the sampler should add little to it.
 
+In the sampler the sum_gate wiring reaches 38.0 fF, and the driver now draws
+56 units. ``make build/reports/alpha_block.txt`` holds the three boosted gates
+of the extracted block to 0.9 at ff_hot, the corner with the least alpha on
+the cells. It runs ``benches/alpha_block.sp`` (``signoff sim
+signoff/sampler.toml alpha_block --corner ff_hot``), which reads the gates of
+both input bootstraps and sum_gate in the whole block, with inp at the top and
+inn at the bottom of the input range, and ``benches/alpha_report.py --bench
+alpha_block --corner ff_hot`` prints the figures and fails the target below
+0.9. The run takes about 40 s on one core, extraction included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Boosted gate at ff_hot
+     - Extracted cells (``alpha.txt``)
+     - Extracted sampler (``alpha_block.txt``)
+   * - input switch, bottom of the range (alpha_lo)
+     - 0.90158
+     - 0.90054
+   * - input switch, top of the range (alpha_hi)
+     - 0.90970
+     - 0.90795
+   * - sum_gate (alpha_driver)
+     - 0.90161 (37 units, no sum_gate wiring)
+     - 0.90599 (56 units)
+
+The sampler takes about 0.001 off alpha_lo and 0.002 off alpha_hi, so the
+block's wiring to the bootstraps' out buses adds little to the boosted node, as
+expected. alpha_lo keeps only 0.0005 of margin at ff_hot.
+
 Clock timing
 ------------
 

@@ -75,3 +75,41 @@ def test_garbled_log_fails(tmp_path, text, words):
 def test_no_corners_fails(tmp_path):
     with pytest.raises(BenchError):
         alpha_report.read_run(tmp_path, [])
+
+
+def write_block_run(folder, corner, values):
+    log = folder / "spec" / "alpha_block" / corner / "run.log"
+    log.parent.mkdir(parents=True)
+    lo, hi, driver = values
+    log.write_text(f"alpha_lo = {lo}\nalpha_hi = {hi}\nalpha_min = {min(lo, hi)}\nalpha_driver = {driver}\n")
+    return folder
+
+
+def run_block(folder, *corners):
+    options = [word for corner in corners for word in ("--corner", corner)]
+    return subprocess.run([sys.executable, str(BENCHES / "alpha_report.py"), str(folder), "--bench", "alpha_block",
+                           *options], capture_output=True, text=True, cwd=Path(__file__).parents[1])
+
+
+@pytest.mark.parametrize("value,status,words", [
+    (0.9, 0, "alpha holds 0.9 at ff_hot"),
+    (0.89999, 1, "alpha falls below 0.9 at ff_hot"),
+])
+def test_block_run_at_one_corner(tmp_path, value, status, words):
+    result = run_block(write_block_run(tmp_path, "ff_hot", (0.93, value, 0.95)), "ff_hot")
+    assert result.returncode == status
+    assert words in result.stdout
+    assert f"least alpha_hi = {value:.5f} at ff_hot" in result.stdout
+
+
+def test_block_run_reads_only_its_own_folder(tmp_path):
+    write_run(tmp_path, {})
+    result = run_block(tmp_path, "ff_hot")
+    assert result.returncode == 1
+    assert "no run log for ff_hot" in result.stderr
+
+
+def test_unknown_corner_fails(tmp_path):
+    result = run_block(write_block_run(tmp_path, "ff_hot", (0.93, 0.94, 0.95)), "nocorner")
+    assert result.returncode == 1
+    assert "no corner nocorner" in result.stderr
