@@ -5,11 +5,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from resin import schematic
+from resin import tech as kit
 
 ROOT = Path(__file__).resolve().parents[1]
+TECH = kit.load()
 FAULTS = ROOT / "tests" / "faults"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 SUMMING = ("b1p", "c1p", "sump", "b1n", "c1n", "sumn")
@@ -19,6 +22,8 @@ VIEWS = {
     "sum_switch_open.patch": {"xschem/sampler.sch", "resin/blocks/sampler.py"},
     "bootstrap_quarter.patch": {"xschem/bootstrap.sch", "resin/blocks/bootstrap.py"},
     "dac_summing_coupling.patch": {"resin/blocks/sampler.py"},
+    "dac_plate_short.patch": {"resin/blocks/sampler.py"},
+    "met2_spacing.patch": {"resin/blocks/sampler.py"},
 }
 
 # Draws the sampler in a copy and prints what the fault tests read from the generator: the
@@ -102,6 +107,46 @@ def drawing(folder: Path) -> dict:
     return json.loads(result.stdout.splitlines()[-1])
 
 
+def block_gds(folder: Path) -> db.Layout:
+    result = subprocess.run(["make", "-s", "build/gds/sampler.gds"], cwd=folder, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    layout = db.Layout()
+    layout.read(str(folder / "build" / "gds" / "sampler.gds"))
+    return layout
+
+
+def flat(layout: db.Layout, name: str, purpose: str = "drawing") -> db.Region:
+    index = layout.find_layer(*TECH.layer(name, purpose))
+    assert index is not None, f"the sampler GDS has no {name}.{purpose}"
+    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+def changed_layers(clean: db.Layout, faulty: db.Layout) -> set:
+    changed = set()
+    for (name, purpose), number in TECH.layers.items():
+        held = [layout.find_layer(*number) is not None for layout in (clean, faulty)]
+        if purpose != "drawing" or not any(held):
+            continue
+        if not all(held) or not (flat(clean, name) ^ flat(faulty, name)).is_empty():
+            changed.add(name)
+    return changed
+
+
+def at(x: float, y: float) -> db.Region:
+    return db.Region(db.Box(round(x * 1000) - 1, round(y * 1000) - 1, round(x * 1000) + 1, round(y * 1000) + 1))
+
+
+def drive_met4(layout: db.Layout, net: str) -> db.Region:
+    """The met4 joined through via4 to the met5 that carries net's port label."""
+    label = next(shape.text for shape in layout.top_cell().shapes(layout.find_layer(*TECH.layer("met5", "label"))).each()
+                 if shape.is_text() and shape.text.string == net)
+    met4, met5, via4 = flat(layout, "met4"), flat(layout, "met5"), flat(layout, "via4")
+    line = met5.interacting(at(label.x / 1000, label.y / 1000))
+    assert line.count() == 1, f"no single met5 line under the {net} label"
+    return met4.interacting(via4.interacting(line))
+
+
 def sum_gates(subckts: dict) -> dict:
     gates = {}
     for instance in subckts["sampler"].instances:
@@ -138,6 +183,11 @@ def clean(clean_folder):
 @pytest.fixture(scope="module")
 def clean_drawn(clean_folder):
     return drawing(clean_folder)
+
+
+@pytest.fixture(scope="module")
+def clean_gds(clean_folder):
+    return block_gds(clean_folder)
 
 
 @pytest.mark.parametrize("patch", sorted(VIEWS))
@@ -191,3 +241,53 @@ def test_dac_summing_coupling_draws_dacp0_beside_b1p(tmp_path, clean, clean_draw
     assert drawn["dacp0_on_b1p"] == 0
     assert drawn["gates"] == clean_drawn["gates"]
     assert drawn["cboot"] == clean_drawn["cboot"]
+
+
+def test_dac_plate_short_lands_dacp3_top_plate_on_its_met3(tmp_path, clean_gds):
+    faulty = block_gds(clone(tmp_path, "dac_plate_short.patch"))
+    assert changed_layers(clean_gds, faulty) == {"met4", "via3"}
+
+    # the dacp3 unit, found from its drive line, is the one at (-73.055, -0.63)
+    capm, met3 = flat(clean_gds, "capm"), flat(clean_gds, "met3")
+    contacts = flat(clean_gds, "via3") & capm
+    unit = capm.interacting(contacts.interacting(drive_met4(clean_gds, "dacp3")))
+    assert unit.count() == 1
+    centre = unit.bbox().center()
+    assert abs(centre.x / 1000 + 73.055) < 0.01 and abs(centre.y / 1000 + 0.63) < 0.01
+    assert drive_met4(clean_gds, "dacp3").interacting(flat(clean_gds, "via3") - capm).is_empty()
+
+    # two new via3 cuts off the capm, on that unit's met3 plate, under the dacp3 met4
+    landed = (flat(faulty, "via3") - capm) - (flat(clean_gds, "via3") - capm)
+    assert landed.count() == 2
+    plate = met3.interacting(landed)
+    assert plate.count() == 1
+    assert (capm.interacting(plate) ^ unit).is_empty()
+    assert (landed - plate).is_empty()
+    strap = drive_met4(faulty, "dacp3")
+    assert (landed - strap).is_empty()
+    assert not strap.interacting(contacts & unit).is_empty()
+
+
+def test_met2_spacing_cuts_the_vdd_landing_beside_vss(tmp_path, clean_gds):
+    faulty = block_gds(clone(tmp_path, "met2_spacing.patch"))
+    assert changed_layers(clean_gds, faulty) == {"met2"}
+    rule = round(TECH.m2_space * 1000)
+    added = flat(faulty, "met2") - flat(clean_gds, "met2")
+    assert added.count() == 1
+    assert added.bbox() == db.Box(194205, -8125, 194500, -7755)
+
+    # the vdd landing and the vss landing beside it stay apart, 0.43 um clean and 0.135 um here
+    gaps = []
+    for layout in (clean_gds, faulty):
+        met2 = flat(layout, "met2")
+        vdd, vss = met2.interacting(at(194.02, -7.94)), met2.interacting(at(194.82, -7.94))
+        assert vdd.count() == 1 and vss.count() == 1
+        assert (vdd & vss).is_empty()
+        gaps.append(min(pair.distance() for pair in vdd.separation_check(vss, 1000).each()))
+    assert gaps == [430, 135]
+
+    # the clean block keeps m2.2 everywhere, and the fault breaks it at that spot alone
+    assert flat(clean_gds, "met2").space_check(rule).is_empty()
+    pairs = list(flat(faulty, "met2").space_check(rule).each())
+    assert pairs and all(pair.distance() == 135 for pair in pairs)
+    assert all(pair.bbox().inside(db.Box(194490, -8130, 194640, -7750)) for pair in pairs)
