@@ -9,6 +9,10 @@ CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nfet_u4_n
 RING_CELLS := nfet_u4=1 nfet_u8=1 pfet_u4=1 nfet_min=1 nfet_odd=1 pfet_long=1 pfet_wide=1 \
               nfet_u4_nring=2 nfet_dnw=3 nmirror_1to4=1 pmirror_1to4=1 npair_abba=1 shield_demo=2
 MIM_CELLS := mim_b1c1 mim_dac mim_b1c1_routed mim_dac_routed
+# the sampler, checked alone: a vss ring round each of its eight driver-drawn cells and the
+# p-well and n-well rings of each bootstrap, and the DAC, the b1/c1 array and three Cboot banks
+BLOCK_RING_CELLS := sampler=12
+BLOCK_MIM_CELLS := sampler=5
 BENCH_CELLS := nfet_u4 nfet_u8 pfet_u4 nmirror_1to4 pmirror_1to4 npair_abba mim_b1c1_routed mim_dac_routed
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
@@ -26,7 +30,8 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 .DELETE_ON_ERROR:
 
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
-     build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/dac_coupling.txt \
+     build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/checks_sampler.txt \
+     build/reports/dac_coupling.txt \
      build/reports/interconnect_corners.txt build/reports/dac_coupling_routed.txt build/reports/routes.txt \
      build/reports/ktc_channel.txt build/reports/overlap.txt build/reports/alpha.txt build/reports/node_cap.txt
 
@@ -118,6 +123,13 @@ build/reports/dac_summing_coupling.txt: benches/dac_summing_coupling.sp
 build/reports/checks.txt: $(GDS) $(wildcard resin/checks/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) -m resin.checks $(RING_CELLS:%=--expect-ring %) $(MIM_CELLS:%=--expect-mim %) $(GDS) > $@ \
+	  || { cat $@; exit 1; }
+	cat $@
+
+# the same checks on the sampler alone, so that a fault in the block is judged apart from the cells
+build/reports/checks_sampler.txt: build/gds/sampler.gds $(wildcard resin/checks/*.py)
+	@mkdir -p $(@D)
+	$(PYTHON) -m resin.checks $(BLOCK_RING_CELLS:%=--expect-ring %) $(BLOCK_MIM_CELLS:%=--expect-mim %) $< > $@ \
 	  || { cat $@; exit 1; }
 	cat $@
 

@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from resin import tech as kit
-from resin.checks.centroid import LIMIT, find_array
+from resin.checks.centroid import GAP, LIMIT, find_arrays
 from resin.checks.gds import ReadError, read_top
 from resin.checks.rings import find_rings
 
@@ -11,18 +11,41 @@ def verdict(passed: bool) -> str:
     return "PASS" if passed else "FAIL"
 
 
-def ring_counts(entries: list) -> dict:
-    """CELL or CELL=N from the command line: the cell's ring count, None where any count of one or more will do."""
-    counts = {}
+def counts(entries: list, option: str) -> dict:
+    """CELL or CELL=N from the command line: the cell's count, None where any count of one or more will do."""
+    found = {}
     for entry in entries:
         name, _, count = entry.partition("=")
-        if not name or (count and not count.isdigit()) or count == "0":
-            raise ValueError(f"--expect-ring takes CELL or CELL=N with N a whole number of at least 1, got {entry!r}")
-        counts[name] = int(count) if count else None
-    return counts
+        if not name or (count and (not count.isdigit() or int(count) == 0)):
+            raise ValueError(f"{option} takes CELL or CELL=N with N a whole number of at least 1, got {entry!r}")
+        found[name] = int(count) if count else None
+    return found
 
 
-def check_file(path: str, tech, expect_ring: dict, expect_mim: set) -> tuple[str, bool]:
+def print_array(array) -> None:
+    box = array.box
+    print(f"  MIM array of {array.units} units, centre {array.centre.x:.3f} {array.centre.y:.3f} um, "
+          f"box {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} um")
+    for problem in array.problems:
+        print(f"    {problem}")
+    for group in array.groups:
+        if group.judged:
+            print(f"  group {group.name}, {group.units} units, centroid error {group.error:.4f} um "
+                  f"against {LIMIT} um, {verdict(group.passed)}")
+        else:
+            print(f"  group {group.name}, {group.units} units, centroid error {group.error:.4f} um, not judged, "
+                  f"since one plate net holds the whole array and there is no ratio to keep"
+                  f"{'' if group.passed else ', FAIL'}")
+        for problem in group.problems:
+            print(f"    {problem}")
+        if group.off_centre:
+            print("    off the array centre")
+    worst = array.worst
+    if worst is not None:
+        print(f"  worst centroid error {worst.error:.4f} um ({worst.name})")
+
+
+def check_file(path: str, tech, expect_ring: dict, expect_mim: dict) -> tuple[str, bool]:
     """Print the rings and groups of one GDS file; return its top cell name and whether it passed."""
     layout, top = read_top(path)
     print(f"{top.name} ({path})")
@@ -46,26 +69,26 @@ def check_file(path: str, tech, expect_ring: dict, expect_mim: set) -> tuple[str
         print(f"  {len(rings)} guard rings found where {wanted} were expected, FAIL")
         passed = False
 
-    array = find_array(layout, top, tech)
-    if array is None:
+    found = find_arrays(layout, top, tech)
+    if found is None:
         missing = top.name in expect_mim
         print(f"  no MIM capacitor{', one was expected, FAIL' if missing else ''}")
         passed &= not missing
     else:
-        print(f"  MIM array of {array.units} units, centre {array.centre.x:.3f} {array.centre.y:.3f} um")
-        for problem in array.problems:
+        count = len(found.arrays)
+        closest = "" if found.closest is None else f", the closest two {found.closest:.3f} um apart"
+        print(f"  {count} MIM array{'' if count == 1 else 's'} of {found.units} units, "
+              f"units up to {GAP:g} um apart counted as one array")
+        print(f"  widest step inside an array {found.widest_step:.3f} um{closest}")
+        for problem in found.problems:
             print(f"    {problem}")
-        for group in array.groups:
-            print(f"  group {group.name}, {group.units} units, centroid error {group.error:.4f} um "
-                  f"against {LIMIT} um, {verdict(group.passed)}")
-            for problem in group.problems:
-                print(f"    {problem}")
-            if group.off_centre:
-                print("    off the array centre")
-        worst = array.worst
-        if worst is not None:
-            print(f"  worst centroid error {worst.error:.4f} um ({worst.name})")
-        passed &= array.passed
+        for array in found.arrays:
+            print_array(array)
+        passed &= found.passed
+        wanted = expect_mim.get(top.name)
+        if wanted is not None and count != wanted:
+            print(f"  {count} MIM arrays found where {wanted} were expected, FAIL")
+            passed = False
     print(f"{top.name} {verdict(passed)}")
     return top.name, passed
 
@@ -79,13 +102,14 @@ def main(argv=None) -> int:
     parser.add_argument("gds", nargs="+", help="GDS files, each with one top cell")
     parser.add_argument("--expect-ring", action="append", default=[], metavar="CELL[=N]",
                         help="fail if this top cell holds no guard ring, or not exactly N (repeatable)")
-    parser.add_argument("--expect-mim", action="append", default=[], metavar="CELL",
-                        help="fail if this top cell holds no MIM capacitor (repeatable)")
+    parser.add_argument("--expect-mim", action="append", default=[], metavar="CELL[=N]",
+                        help="fail if this top cell holds no MIM capacitor, or not exactly N arrays (repeatable)")
     parser.add_argument("--kit", default="sky130A")
     args = parser.parse_args(argv)
 
     try:
-        expect_ring = ring_counts(args.expect_ring)
+        expect_ring = counts(args.expect_ring, "--expect-ring")
+        expect_mim = counts(args.expect_mim, "--expect-mim")
         tech = kit.load(args.kit)
     except (ValueError, kit.KitError) as error:
         print(f"checks: {error}", file=sys.stderr)
@@ -94,7 +118,7 @@ def main(argv=None) -> int:
     seen, failed, unreadable = set(), [], []
     for path in args.gds:
         try:
-            name, passed = check_file(path, tech, expect_ring, set(args.expect_mim))
+            name, passed = check_file(path, tech, expect_ring, expect_mim)
         except ReadError as error:
             print(f"{error}, FAIL")
             unreadable.append(path)
@@ -103,7 +127,7 @@ def main(argv=None) -> int:
         if not passed:
             failed.append(name)
 
-    absent = sorted((set(expect_ring) | set(args.expect_mim)) - seen)
+    absent = sorted((set(expect_ring) | set(expect_mim)) - seen)
     for name in absent:
         print(f"checks: expected cell {name} is in none of the files", file=sys.stderr)
 

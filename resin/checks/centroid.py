@@ -1,10 +1,13 @@
 """Capacitor group centroid check.
 
-Nets are extracted over the sky130 stack from met1 to met4, where via3 joins met3
-to met4 away from capm and joins capm to met4 over it. Each capm polygon is one
-unit, and its group is the net of the met3 plate under it, named by the labels
-on that net. A group passes when the mean of its unit centres lies within
-0.01 um of the centre of the bounding box of every capm polygon in the cell.
+Each capm polygon is one unit. Units lie in one array when a chain of units joins them
+with no step wider than GAP from one unit's edge to the next, so a block with several
+arrays and Cboot banks falls apart into those arrays. Nets are extracted over the sky130
+stack from met1 to met4, where via3 joins met3 to met4 away from capm and joins capm to
+met4 over it, and a unit's group is the net of the met3 plate under it within its own
+array, named by the labels on that net. A group passes when the mean of its unit centres
+lies within 0.01 um of the centre of its array's bounding box. An array whose units all
+sit on one plate net holds no ratio, so its centroid is reported and not judged.
 """
 
 from __future__ import annotations
@@ -19,6 +22,15 @@ from resin.checks.gds import layer_index, region
 
 LIMIT = 0.01
 
+# Edge-to-edge spacing, in um, up to which two units belong to one array. Inside the
+# sampler's arrays units stand at most 9.2 um apart (a routed array's gapped column), while
+# the closest two separate arrays (the Cboot banks of the two bootstraps) stand 31.05 um
+# apart, so 20 um sits well clear of both.
+GAP = 20.0
+
+METALS = ("met1", "met2", "met3", "met4")
+LABEL_PURPOSES = ("label", "pin", "drawing")
+
 
 @dataclass
 class Group:
@@ -26,10 +38,11 @@ class Group:
     units: int
     error: float
     problems: list = field(default_factory=list)
+    judged: bool = True
 
     @property
     def off_centre(self) -> bool:
-        return self.error > LIMIT + 1e-9
+        return self.judged and self.error > LIMIT + 1e-9
 
     @property
     def passed(self) -> bool:
@@ -42,25 +55,112 @@ class Array:
     units: int
     groups: list
     problems: list = field(default_factory=list)
+    box: db.DBox | None = None
+
+    @property
+    def bank(self) -> bool:
+        """Every unit on one plate net, as in a Cboot, so there is no ratio to hold."""
+        return len(self.groups) == 1
 
     @property
     def worst(self) -> Group | None:
-        return max(self.groups, key=lambda g: g.error, default=None)
+        return max((g for g in self.groups if g.judged), key=lambda g: g.error, default=None)
 
     @property
     def passed(self) -> bool:
         return not self.problems and all(g.passed for g in self.groups)
 
 
-def _texts(top: db.Cell, index: int):
-    for shape in top.shapes(index).each():
-        if shape.is_text():
-            text = shape.dtext
-            yield text.string, db.DPoint(text.x, text.y)
+@dataclass
+class Capacitors:
+    """Every MIM array of one cell, and the label problems that belong to no single array."""
+
+    arrays: list
+    problems: list = field(default_factory=list)
+    widest_step: float | None = None    # um, the widest step that holds one array together
+    closest: float | None = None        # um, the least spacing of two arrays
+
+    @property
+    def units(self) -> int:
+        return sum(a.units for a in self.arrays)
+
+    @property
+    def passed(self) -> bool:
+        return not self.problems and all(a.passed for a in self.arrays)
 
 
-def find_array(layout: db.Layout, top: db.Cell, tech) -> Array | None:
-    """Groups of the capm units in top, or None when the cell holds no capm."""
+def _texts(layout: db.Layout, top: db.Cell, index: int):
+    """Every text on one layer through the hierarchy, with its place in top and the depth of
+    the cell that holds it (0 for top itself)."""
+    found = top.begin_shapes_rec(index)
+    found.shape_flags = db.Shapes.STexts
+    while not found.at_end():
+        text = found.shape().dtext.transformed(found.dtrans())
+        yield text.string, db.DPoint(text.x, text.y), len(found.path())
+        found.next()
+
+
+def spacing(a: db.Box, b: db.Box) -> float:
+    """Edge-to-edge distance of two boxes in database units, 0 where they touch or overlap."""
+    dx = max(0, max(a.left, b.left) - min(a.right, b.right))
+    dy = max(0, max(a.bottom, b.bottom) - min(a.top, b.top))
+    return math.hypot(dx, dy)
+
+
+def cluster(boxes: list, gap: int) -> list[list[int]]:
+    """Indices of boxes in chains with no step wider than gap, each chain in drawing order,
+    the chains ordered west to east and then south to north."""
+    parent = list(range(len(boxes)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    order = sorted(range(len(boxes)), key=lambda i: boxes[i].left)
+    for k, i in enumerate(order):
+        for j in order[k + 1:]:
+            if boxes[j].left - boxes[i].right > gap:
+                break
+            if spacing(boxes[i], boxes[j]) <= gap:
+                parent[root(j)] = root(i)
+
+    chains = defaultdict(list)
+    for i in range(len(boxes)):
+        chains[root(i)].append(i)
+
+    def corner(chain):
+        return (min(boxes[i].left for i in chain), min(boxes[i].bottom for i in chain))
+    return sorted(chains.values(), key=corner)
+
+
+def widest_step(boxes: list, chain: list) -> float:
+    """The widest step on the shortest chain through all of a cluster's boxes, in database units."""
+    best = {i: spacing(boxes[chain[0]], boxes[i]) for i in chain[1:]}
+    widest = 0.0
+    while best:
+        nearest = min(best, key=best.get)
+        widest = max(widest, best.pop(nearest))
+        for i in best:
+            best[i] = min(best[i], spacing(boxes[nearest], boxes[i]))
+    return widest
+
+
+def least_spacing(boxes: list, chains: list) -> float | None:
+    """The least spacing of two boxes in different clusters, in database units."""
+    found = None
+    for k, chain in enumerate(chains):
+        for other in chains[k + 1:]:
+            for i in chain:
+                for j in other:
+                    d = spacing(boxes[i], boxes[j])
+                    found = d if found is None else min(found, d)
+    return found
+
+
+def find_arrays(layout: db.Layout, top: db.Cell, tech, gap: float = GAP) -> Capacitors | None:
+    """The capm arrays of top with their groups, or None when the cell holds no capm."""
     if region(layout, top, tech, "capm").is_empty():
         return None
 
@@ -95,55 +195,76 @@ def find_array(layout: db.Layout, top: db.Cell, tech) -> Array | None:
     problems = []
     dbu = flat.dbu
 
-    # labels on met3 and met4, on their label or drawing layer
-    names = defaultdict(set)
-    for metal, layer in (("met3", met3), ("met4", met4)):
-        for purpose in ("label", "drawing"):
-            for text, at in _texts(cell, layer_index(flat, tech, metal, purpose)):
+    # Labels on met1 to met4. A net takes the names of its labels in the shallowest cell that
+    # labels it, as a netlister does, so the block's xboot_p_bottom names the Cboot plates
+    # and the bootstrap cell's own bottom label does not.
+    labels = defaultdict(lambda: defaultdict(set))
+    metals = dict(zip(METALS, (met1, met2, met3, met4)))
+    for metal, layer in metals.items():
+        for purpose in LABEL_PURPOSES:
+            for text, at, depth in _texts(layout, top, layer_index(layout, tech, metal, purpose)):
                 net = l2n.probe_net(layer, at)
                 if net is None:
                     problems.append(f"label {text} at {at.x:.3f} {at.y:.3f} um lies on no {metal}")
                 else:
-                    names[net.cluster_id].add(text)
+                    labels[net.cluster_id][depth].add(text)
+    names = {net_id: found[min(found)] for net_id, found in labels.items()}
 
-    # units and their bottom plates
+    # units, split into arrays
     units = list(region(flat, cell, tech, "capm").each_merged())
-    area = units[0].bbox()
-    for unit in units[1:]:
-        area += unit.bbox()
-    centre = area.center().to_dtype(dbu)
+    boxes = [unit.bbox() for unit in units]
+    chains = cluster(boxes, round(gap / dbu))
 
-    members = defaultdict(list)
     plates = {}
-    for unit in units:
-        middle = unit.bbox().center().to_dtype(dbu)
-        net = l2n.probe_net(met3, middle)
-        if net is None:
-            problems.append(f"capm unit at {middle.x:.3f} {middle.y:.3f} um has no met3 plate under its centre")
-            continue
-        if net.cluster_id not in plates:
-            plates[net.cluster_id] = l2n.shapes_of_net(net, met3, True)
-        if not (db.Region(unit) - plates[net.cluster_id]).is_empty():
-            problems.append(f"capm unit at {middle.x:.3f} {middle.y:.3f} um reaches past its met3 plate")
-        members[net.cluster_id].append(middle)
+    arrays, members = [], []
+    for chain in chains:
+        area = boxes[chain[0]]
+        for i in chain[1:]:
+            area = area + boxes[i]
+        centre = area.center().to_dtype(dbu)
+        array_problems = []
+        groups = defaultdict(list)
+        for i in chain:
+            middle = boxes[i].center().to_dtype(dbu)
+            net = l2n.probe_net(met3, middle)
+            if net is None:
+                array_problems.append(f"capm unit at {middle.x:.3f} {middle.y:.3f} um has no met3 plate under its centre")
+                continue
+            if net.cluster_id not in plates:
+                plates[net.cluster_id] = l2n.shapes_of_net(net, met3, True)
+            if not (db.Region(units[i]) - plates[net.cluster_id]).is_empty():
+                array_problems.append(f"capm unit at {middle.x:.3f} {middle.y:.3f} um reaches past its met3 plate")
+            groups[net.cluster_id].append(middle)
+        arrays.append(Array(centre, len(chain), [], array_problems, area.to_dtype(dbu)))
+        members.append(groups)
 
-    # one group per plate net
-    groups = []
-    named = defaultdict(int)
-    for net_id, centres in members.items():
-        labels = sorted(names.get(net_id, ()))
-        named[",".join(labels)] += 1
-        mean_x = sum(p.x for p in centres) / len(centres)
-        mean_y = sum(p.y for p in centres) / len(centres)
-        error = math.hypot(mean_x - centre.x, mean_y - centre.y)
-        group_problems = []
-        if not labels:
-            group_problems.append("unnamed group, no label on its met3 plate net")
-        elif len(labels) > 1:
-            group_problems.append(f"one plate net carries {len(labels)} names")
-        groups.append(Group(",".join(labels) or "?", len(centres), error, group_problems))
-    for group in groups:
-        if group.name != "?" and named[group.name] > 1:
-            group.problems.append(f"name {group.name} labels {named[group.name]} separate plate nets")
-    groups.sort(key=lambda g: g.name)
-    return Array(centre, len(units), groups, problems)
+    # A name is judged against plate nets, not groups, because one net such as the
+    # dummies' vss may hold a group in each of several arrays.
+    nets_named = defaultdict(set)
+    for groups in members:
+        for net_id in groups:
+            labels = sorted(names.get(net_id, ()))
+            nets_named[",".join(labels)].add(net_id)
+
+    # one group per plate net in each array
+    for array, groups in zip(arrays, members):
+        judged = len(groups) > 1
+        centre = array.centre
+        for net_id, centres in groups.items():
+            labels = sorted(names.get(net_id, ()))
+            name = ",".join(labels) or "?"
+            mean_x = sum(p.x for p in centres) / len(centres)
+            mean_y = sum(p.y for p in centres) / len(centres)
+            error = math.hypot(mean_x - centre.x, mean_y - centre.y)
+            group_problems = []
+            if not labels:
+                group_problems.append("unnamed group, no label on its met3 plate net")
+            elif len(labels) > 1:
+                group_problems.append(f"one plate net carries {len(labels)} names")
+            if labels and len(nets_named[name]) > 1:
+                group_problems.append(f"name {name} labels {len(nets_named[name])} separate plate nets")
+            array.groups.append(Group(name, len(centres), error, group_problems, judged))
+        array.groups.sort(key=lambda g: g.name)
+    closest = least_spacing(boxes, chains)
+    return Capacitors(arrays, problems, max(widest_step(boxes, chain) for chain in chains) * dbu,
+                      None if closest is None else closest * dbu)
