@@ -165,3 +165,36 @@ def capacitor_array(tech, rows: list[list[str]], moves: dict | None = None,
 def write(layout: db.Layout, path) -> str:
     layout.write(str(path))
     return str(path)
+
+
+ROW = "ababa"
+
+
+def row_array(layout: db.Layout, cell: db.Cell, tech, x: float, y: float, names=("a", "b"),
+              moves: dict | None = None, label: str | None = "met3", pattern: str = ROW) -> None:
+    """A row of capm units at x, y, common-centroid as drawn: the a units on plates joined by a
+    met3 strip below the row, the b units by one above. moves shifts unit k by dx in um,
+    and label puts each group's name on its strip (met3) or on a met2 pad tied to it (met2)."""
+    moves = moves or {}
+    columns = {"a": [], "b": []}
+    for k, kind in enumerate(pattern):
+        unit_x = x + k * PITCH + moves.get(k, 0.0)
+        draw(layout, cell, tech, "capm", (unit_x, y, unit_x + UNIT, y + UNIT))
+        plate_x = x + k * PITCH
+        draw(layout, cell, tech, "met3", (plate_x - PLATE, y - PLATE, plate_x + UNIT + PLATE, y + UNIT + PLATE))
+        columns[kind].append(plate_x)
+
+    # strips joining each group's plates
+    right = x + (len(pattern) - 1) * PITCH + UNIT
+    for kind, name, low, high in (("a", names[0], y - 1.2, y - 0.7), ("b", names[1], y + UNIT + 0.7, y + UNIT + 1.2)):
+        draw(layout, cell, tech, "met3", (x - PLATE, low, right + PLATE, high))
+        for plate_x in columns[kind]:
+            reach = (plate_x + 0.5, low, plate_x + 1.5, y) if kind == "a" else (plate_x + 0.5, y + UNIT, plate_x + 1.5, high)
+            draw(layout, cell, tech, "met3", reach)
+        middle = (low + high) / 2
+        if label == "met3":
+            text(layout, cell, tech, "met3", name, x, middle)
+        elif label == "met2":
+            draw(layout, cell, tech, "via2", (x - 0.1, middle - 0.1, x + 0.1, middle + 0.1))
+            draw(layout, cell, tech, "met2", (x - 0.5, middle - 0.2, x + 0.2, middle + 0.2))
+            text(layout, cell, tech, "met2", name, x - 0.3, middle)

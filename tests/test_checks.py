@@ -11,10 +11,10 @@ import klayout.db as db
 import pytest
 
 from resin.checks.__main__ import main
-from resin.checks.centroid import LIMIT, find_array
+from resin.checks.centroid import GAP, LIMIT, find_arrays
 from resin.checks.rings import find_rings
 from resin.library import build
-from synthetic_layouts import (CORE, capacitor_array, draw, new_cell, ring_cell, ringed_map,
+from synthetic_layouts import (CORE, capacitor_array, draw, new_cell, ring_cell, ringed_map, row_array,
                                tap_strip_cell, text, write)
 
 ROOT = Path(__file__).parents[1]
@@ -175,6 +175,14 @@ def test_fault_patches_say_they_are_deliberate():
 
 # MIM groups
 
+def find_array(layout, cell, tech):
+    """The only array of a cell."""
+    found = find_arrays(layout, cell, tech)
+    assert len(found.arrays) == 1, [a.units for a in found.arrays]
+    assert not found.problems, found.problems
+    return found.arrays[0]
+
+
 def array_case(sky130, **options):
     return find_array(*capacitor_array(sky130, ringed_map(CORE), **options), sky130)
 
@@ -253,9 +261,10 @@ def test_unlabelled_group_fails(sky130):
 def test_label_off_metal_fails(sky130):
     layout, cell = capacitor_array(sky130, ringed_map(CORE))
     text(layout, cell, sky130, "met3", "c1n", -30.0, -30.0)
-    array = find_array(layout, cell, sky130)
-    assert not array.passed
-    assert any("label c1n" in p and "lies on no met3" in p for p in array.problems)
+    found = find_arrays(layout, cell, sky130)
+    assert found.arrays[0].passed
+    assert not found.passed
+    assert any("label c1n" in p and "lies on no met3" in p for p in found.problems)
 
 
 def test_two_names_on_one_plate_net_fail(sky130):
@@ -345,13 +354,15 @@ def test_one_name_on_two_nets_fails(sky130):
 def test_capm_without_plate_fails(sky130):
     layout, cell = capacitor_array(sky130, ringed_map(CORE))
     draw(layout, cell, sky130, "capm", (100.0, 100.0, 102.0, 102.0))
-    array = find_array(layout, cell, sky130)
-    assert not array.passed
-    assert any("has no met3 plate" in p for p in array.problems)
+    found = find_arrays(layout, cell, sky130)
+    assert not found.passed
+    stray = found.arrays[-1]
+    assert stray.units == 1 and stray.groups == []
+    assert any("has no met3 plate" in p for p in stray.problems)
 
 
 def test_cell_without_capm_has_no_array(sky130):
-    assert find_array(*ring_cell(sky130), sky130) is None
+    assert find_arrays(*ring_cell(sky130), sky130) is None
 
 
 # command line
@@ -462,3 +473,184 @@ def test_cli_refuses_a_missing_kit(sky130, tmp_path):
     gds = write(ring_cell(sky130)[0], tmp_path / "ring.gds")
     status, out = run_check("--kit", "nokit", gds)
     assert status == 2
+
+
+# arrays of a whole block
+
+def two_rows(sky130, spacing: float, first=None, second=None, label="met3"):
+    """Two rows of five 2 um units, the second spacing um east of the first, edge to edge."""
+    layout, cell = new_cell("block_case")
+    row_array(layout, cell, sky130, 0.0, 0.0, ("a1", "b1"), moves=first, label=label)
+    row_array(layout, cell, sky130, 18.0 + spacing, 0.0, ("a2", "b2"), moves=second, label=label)
+    return layout, cell
+
+
+def test_rows_apart_are_two_arrays_each_on_its_own_centre(sky130):
+    found = find_arrays(*two_rows(sky130, 30.0), sky130)
+    assert found.passed
+    assert [a.units for a in found.arrays] == [5, 5]
+    assert [c for a in found.arrays for c in (a.centre.x, a.centre.y)] == pytest.approx([9.0, 1.0, 57.0, 1.0])
+    assert [[g.name for g in a.groups] for a in found.arrays] == [["a1", "b1"], ["a2", "b2"]]
+    assert all(g.judged and g.error == pytest.approx(0.0, abs=1e-9) for a in found.arrays for g in a.groups)
+    assert found.widest_step == pytest.approx(2.0)
+    assert found.closest == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("spacing, arrays", [(GAP - 0.005, 1), (GAP + 0.005, 2)])
+def test_rows_just_inside_and_past_the_gap(sky130, spacing, arrays):
+    found = find_arrays(*two_rows(sky130, spacing), sky130)
+    assert len(found.arrays) == arrays
+    # as one array, each row's groups stand half the array away from its centre
+    assert found.passed is (arrays == 2)
+
+
+def test_diagonal_spacing_is_a_distance(sky130):
+    layout, cell = new_cell("diagonal")
+    row_array(layout, cell, sky130, 0.0, 0.0, ("a1", "b1"))
+    # 12 um east and 16 um north of the first row's corner unit: 20 um apart
+    row_array(layout, cell, sky130, 18.0 + 12.0, 2.0 + 16.0, ("a2", "b2"))
+    assert len(find_arrays(layout, cell, sky130).arrays) == 1
+    layout, cell = new_cell("diagonal")
+    row_array(layout, cell, sky130, 0.0, 0.0, ("a1", "b1"))
+    row_array(layout, cell, sky130, 18.0 + 12.0, 2.0 + 16.01, ("a2", "b2"))
+    assert len(find_arrays(layout, cell, sky130).arrays) == 2
+
+
+# moving the middle a unit by d moves a's centroid by d / 3, moving a b unit moves b's by d / 2
+@pytest.mark.parametrize("first, second, worsts", [
+    ({2: 0.06, 1: 0.02}, {2: 0.03, 1: 0.06}, [("a1", 0.02), ("b2", 0.03)]),
+    ({2: 0.03, 1: 0.06}, {2: 0.06, 1: 0.02}, [("b1", 0.03), ("a2", 0.02)]),
+])
+def test_worst_group_of_each_array_in_both_orders(sky130, first, second, worsts):
+    found = find_arrays(*two_rows(sky130, 30.0, first, second), sky130)
+    assert [(a.worst.name, round(a.worst.error, 6)) for a in found.arrays] == worsts
+    assert all(not a.passed for a in found.arrays)
+
+
+def test_group_just_inside_the_limit_in_a_block(sky130):
+    found = find_arrays(*two_rows(sky130, 30.0, {1: 2 * (LIMIT - 0.00025)}, {1: 2 * (LIMIT + 0.00025)}), sky130)
+    assert [a.passed for a in found.arrays] == [True, False]
+
+
+def test_label_on_met2_names_a_group(sky130):
+    found = find_arrays(*two_rows(sky130, 30.0, label="met2"), sky130)
+    assert found.passed
+    assert [[g.name for g in a.groups] for a in found.arrays] == [["a1", "b1"], ["a2", "b2"]]
+
+
+@pytest.mark.parametrize("metal, purpose", [("met1", "label"), ("met2", "pin"), ("met4", "drawing")])
+def test_labels_on_every_metal_and_purpose(sky130, metal, purpose):
+    layout, cell = new_cell("labels")
+    row_array(layout, cell, sky130, 0.0, 0.0, ("a", "b"), label=None)
+    text(layout, cell, sky130, "met3", "b", 0.0, 2.95)
+    # a stack from the a strip up to met4 and down to met1
+    for layer, box in (("met4", (-0.5, -1.2, 0.5, -0.7)), ("via3", (-0.1, -1.05, 0.1, -0.85)),
+                       ("via2", (0.2, -1.05, 0.4, -0.85)), ("met2", (0.1, -1.15, 1.5, -0.75)),
+                       ("via", (1.2, -1.025, 1.35, -0.875)), ("met1", (1.1, -1.15, 2.0, -0.75))):
+        draw(layout, cell, sky130, layer, box)
+    at = {"met1": (1.8, -0.95), "met2": (1.0, -0.95), "met4": (-0.3, -0.95)}[metal]
+    text(layout, cell, sky130, metal, "a", *at, purpose=purpose)
+    found = find_arrays(layout, cell, sky130)
+    assert found.passed, (found.problems, [(g.name, g.problems) for g in found.arrays[0].groups])
+    assert [g.name for g in found.arrays[0].groups] == ["a", "b"]
+
+
+def test_one_net_in_two_arrays_is_one_name(sky130):
+    layout, cell = two_rows(sky130, 30.0)
+    # the a strips joined by one met3 line, named a1 on both ends
+    draw(layout, cell, sky130, "met3", (-0.14, -2.5, 48.0 + 16.14, -2.0))
+    for x in (-0.14, 48.0 - 0.14):
+        draw(layout, cell, sky130, "met3", (x, -2.5, x + 0.5, -0.7))
+    found = find_arrays(layout, cell, sky130)
+    assert [[g.name for g in a.groups] for a in found.arrays] == [["a1,a2", "b1"], ["a1,a2", "b2"]]
+    assert not found.passed
+    layout, cell = new_cell("shared")
+    row_array(layout, cell, sky130, 0.0, 0.0, ("vss", "b1"))
+    row_array(layout, cell, sky130, 48.0, 0.0, ("vss", "b2"), label=None)
+    text(layout, cell, sky130, "met3", "b2", 48.0, 2.95)
+    draw(layout, cell, sky130, "met3", (-0.14, -2.5, 48.0 + 16.14, -2.0))
+    for x in (-0.14, 48.0 - 0.14):
+        draw(layout, cell, sky130, "met3", (x, -2.5, x + 0.5, -0.7))
+    found = find_arrays(layout, cell, sky130)
+    assert found.passed, [(g.name, g.problems) for a in found.arrays for g in a.groups]
+    assert [[(g.name, g.units) for g in a.groups] for a in found.arrays] == [[("b1", 2), ("vss", 3)], [("b2", 2), ("vss", 3)]]
+
+
+def labelled_subcells(sky130, top_label: bool):
+    """Two placed copies of a row whose a strip is labelled bottom inside the copy."""
+    layout, cell = new_cell("placed")
+    row = layout.create_cell("row")
+    row_array(layout, row, sky130, 0.0, 0.0, ("bottom", "b"), label=None)
+    text(layout, row, sky130, "met3", "bottom", 0.0, -0.95)
+    for k, x in enumerate((0.0, 50.0)):
+        cell.insert(db.DCellInstArray(row.cell_index(), db.DTrans(db.DVector(x, 0.0))))
+        text(layout, cell, sky130, "met3", f"b{k}", x, 2.95)
+        if top_label:
+            text(layout, cell, sky130, "met2" if k else "met3", f"boot{k}_bottom", x + 16.0, -0.95)
+    if top_label:
+        draw(layout, cell, sky130, "via2", (66.0 - 0.1, -1.05, 66.0 + 0.1, -0.85))
+        draw(layout, cell, sky130, "met2", (65.5, -1.15, 66.5, -0.75))
+    return layout, cell
+
+
+def test_label_of_the_top_cell_outranks_a_placed_cells_own(sky130):
+    found = find_arrays(*labelled_subcells(sky130, top_label=True), sky130)
+    assert found.passed, [(g.name, g.problems) for a in found.arrays for g in a.groups]
+    assert [[g.name for g in a.groups] for a in found.arrays] == [["b0", "boot0_bottom"], ["b1", "boot1_bottom"]]
+
+
+def test_one_name_from_placed_cells_on_two_nets_fails(sky130):
+    found = find_arrays(*labelled_subcells(sky130, top_label=False), sky130)
+    assert not found.passed
+    bottoms = [g for a in found.arrays for g in a.groups if g.name == "bottom"]
+    assert len(bottoms) == 2
+    assert all("name bottom labels 2 separate plate nets" in g.problems for g in bottoms)
+
+
+def bank(sky130, name: str | None = "boot"):
+    """Three units on one met3 plate, unevenly spaced, so its centroid is 0.1667 um off the centre."""
+    layout, cell = new_cell("bank_case")
+    for x in (0.0, 4.0, 9.0):
+        draw(layout, cell, sky130, "capm", (x, 0.0, x + 2.0, 2.0))
+    draw(layout, cell, sky130, "met3", (-0.14, -0.14, 11.14, 2.14))
+    if name:
+        text(layout, cell, sky130, "met3", name, 0.5, -0.05)
+    return layout, cell
+
+
+def test_one_group_bank_is_shown_and_not_judged(sky130, tmp_path):
+    found = find_arrays(*bank(sky130), sky130)
+    array, = found.arrays
+    group, = array.groups
+    assert array.bank and not group.judged
+    assert group.error == pytest.approx(5.5 - 16.0 / 3)
+    assert not group.off_centre and array.passed
+    assert array.worst is None
+    status, out = run_check("--expect-mim", "bank_case=1", write(bank(sky130)[0], tmp_path / "bank.gds"))
+    assert status == 0, out
+    assert ("  group boot, 3 units, centroid error 0.1667 um, not judged, since one plate net holds "
+            "the whole array and there is no ratio to keep\n") in out
+
+
+def test_unnamed_bank_fails(sky130, tmp_path):
+    status, out = run_check(write(bank(sky130, None)[0], tmp_path / "bank.gds"))
+    assert status == 1
+    assert "not judged" in out and "unnamed group" in out and "FAIL" in out
+
+
+@pytest.mark.parametrize("entry, status", [("block_case", 0), ("block_case=2", 0),
+                                           ("block_case=1", 1), ("block_case=3", 1)])
+def test_expected_array_count(sky130, tmp_path, entry, status):
+    gds = write(two_rows(sky130, 30.0)[0], tmp_path / "block.gds")
+    found, out = run_check("--expect-mim", entry, gds)
+    assert found == status, out
+    if status:
+        assert f"2 MIM arrays found where {entry[-1]} were expected, FAIL" in out
+
+
+@pytest.mark.parametrize("entry", ["block_case=0", "block_case=two", "block_case=-1", "=2", "block_case=2.0"])
+def test_garbled_array_count_is_refused(sky130, tmp_path, entry):
+    gds = write(two_rows(sky130, 30.0)[0], tmp_path / "block.gds")
+    status, out = run_check("--expect-mim", entry, gds)
+    assert status == 2
+    assert out == ""

@@ -6,7 +6,7 @@ from resin.cells import mim_array as mim
 from resin.cells import routed_array as routed
 from resin.cells.common import ParameterError
 from resin.cells.shield_demo import shield_demo
-from resin.checks.centroid import find_array
+from resin.checks.centroid import find_arrays
 from resin.route import GroupReport, Path, RouteError
 from resin.route.router import TIE_INTERVAL
 
@@ -47,7 +47,9 @@ def test_centroids_stay_on_the_centre(cell, sky130):
     generated, _ = cell
     from resin.library import label_ports
     label_ports(generated.canvas)
-    array = find_array(generated.canvas.layout, generated.canvas.cell, sky130)
+    found = find_arrays(generated.canvas.layout, generated.canvas.cell, sky130)
+    assert len(found.arrays) == 1 and not found.problems
+    array = found.arrays[0]
     assert not array.problems
     assert all(group.passed for group in array.groups), [(g.name, g.error, g.problems) for g in array.groups]
 
