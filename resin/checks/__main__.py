@@ -97,8 +97,8 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m resin.checks",
         description="Check that every guard ring is one closed loop of tap and that every MIM "
-                    "group's centroid lies on the array centre. A file with neither passes "
-                    "unless its top cell is named by --expect-ring or --expect-mim.")
+                    "group's centroid lies on the centre of its own array. A file with neither "
+                    "passes unless its top cell is named by --expect-ring or --expect-mim.")
     parser.add_argument("gds", nargs="+", help="GDS files, each with one top cell")
     parser.add_argument("--expect-ring", action="append", default=[], metavar="CELL[=N]",
                         help="fail if this top cell holds no guard ring, or not exactly N (repeatable)")

@@ -108,8 +108,8 @@ def spacing(a: db.Box, b: db.Box) -> float:
 
 
 def cluster(boxes: list, gap: int) -> list[list[int]]:
-    """Indices of boxes in chains with no step wider than gap, each chain in drawing order,
-    the chains ordered west to east and then south to north."""
+    """Indices of boxes in chains with no step wider than gap, the chains ordered by their
+    west edge and then by their south edge."""
     parent = list(range(len(boxes)))
 
     def root(i):
@@ -136,7 +136,8 @@ def cluster(boxes: list, gap: int) -> list[list[int]]:
 
 
 def widest_step(boxes: list, chain: list) -> float:
-    """The widest step on the shortest chain through all of a cluster's boxes, in database units."""
+    """The widest step a cluster needs to hold together (the longest edge of its minimum
+    spanning tree), in database units."""
     best = {i: spacing(boxes[chain[0]], boxes[i]) for i in chain[1:]}
     widest = 0.0
     while best:
