@@ -39,7 +39,7 @@ The first three cells are the ones the unit_current row measures, and all three 
 
 Each generator is one file in `resin/cells/`: `nfet_unit.py`, `pfet_unit.py`, `mirror.py`, `abba_pair.py` (the last two on the finger row of `fingers.py`), `mim_array.py`, `ptap_ring.py`, `nwell_ring.py` and `deep_nwell.py`, with layers, rules and routing tracks of the kit in `resin/tech.py`. The routed arrays and shield_demo are drawn by `routed_array.py` and `shield_demo.py` with the router of `resin/route` (met1 to met3 on one 0.8 um grid, vss shields, matched-length groups), which `doc/router.rst` describes. Shields are tied to vss at least every 20 um along their length. `make` writes each routed group's path lengths and spread, and the length from the group pin to each unit, to `build/reports/routes.txt`. `python -m resin build [CELL ...]` writes the layouts and netlists. A bad parameter, such as a pfet shorter than 0.35 um or a capacitor group that cannot be common-centroid, stops the build with a message that names the parameter and the rule. Whoever places nfet_dnw must keep other deep n-wells 6.3 um away (dnwell.2) and any other n-well 4.5 um from its deep n-well (Magic's nwell.7).
 
-`python -m resin.checks GDS ...` checks that every guard ring is one closed loop of tap around its content, and that every capacitor group, found through the layout's connectivity from its met3 label, has its centroid within 0.01 um of the array centre. `make` runs it on every cell (`build/reports/checks.txt`), and the primitives configuration lists two planted faults that it must catch (a ring side removed, a b1 unit swapped with a c1 unit).
+`python -m resin.checks GDS ...` checks that every guard ring is one closed loop of tap around its content, and that every capacitor group, found through the layout's connectivity and named by its labels on met1 to met4, has its centroid within 0.01 um of the centre of its own array. `make` runs it on every primitive cell (`build/reports/checks.txt`) and on the sampler alone (`build/reports/checks_sampler.txt`). The primitives configuration and the sampler's each list two planted faults that it must catch (a ring side cut, a b1 unit swapped with a c1 unit).
 
 ## The sampler
 
