@@ -474,6 +474,36 @@ reads 102.7 fF, so only about 1.9 fF is left. 10 fF more would take about
 on the extracted sampler. The input switch's boosted node lies wholly inside
 the bootstrap cell with its Mswitch, so the sampler should add little to it.
 
+In the sampler the sum_gate wiring reaches 38.0 fF, and the driver now draws
+56 units. ``make build/reports/alpha_block.txt`` holds the three boosted gates
+of the extracted block to 0.9 at ff_hot, the corner with the least alpha on
+the cells. It runs ``benches/alpha_block.sp`` (``signoff sim
+signoff/sampler.toml alpha_block --corner ff_hot``), which reads the gates of
+both input bootstraps and sum_gate in the whole block, with inp at the top and
+inn at the bottom of the input range, and ``benches/alpha_report.py --bench
+alpha_block --corner ff_hot`` prints the figures and fails the target below
+0.9. The run takes about 40 s on one core, extraction included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Boosted gate at ff_hot
+     - Extracted cells (``alpha.txt``)
+     - Extracted sampler (``alpha_block.txt``)
+   * - input switch, bottom of the range (alpha_lo)
+     - 0.90158
+     - 0.90054
+   * - input switch, top of the range (alpha_hi)
+     - 0.90970
+     - 0.90795
+   * - sum_gate (alpha_driver)
+     - 0.90161 (37 units, no sum_gate wiring)
+     - 0.90599 (56 units)
+
+The sampler takes about 0.001 off alpha_lo and 0.002 off alpha_hi, so the
+block's wiring to the bootstraps' out buses adds little to the boosted node, as
+expected. alpha_lo keeps only 0.0005 of margin at ff_hot.
+
 Clock timing
 ------------
 
@@ -2961,6 +2991,40 @@ so the bench's check that a decade more band moves the integral by less than
 0.1 % fails at every corner. Folding the ports' dead-end lines into their
 nets was tried and did not help (the shares moved to the next resistors). The
 row stays a listed stretch miss with the schematic's figure.
+
+The step test of the THD row was repeated on the extracted block, with KLU as
+in CI. At the corner with the least THD margin, ss_lv_cold, the 50 ps figure
+may read at most 1 dB better than a 10 ps run. Each figure below is one
+``signoff sim signoff/sampler.toml thd --corner CORNER --at tmax=STEP`` alone
+on one core, on the 56-unit block that CI builds today.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 50 ps (dBc)
+     - 10 ps (dBc)
+     - 50 ps minus 10 ps (dB)
+     - Wall time, 50 ps and 10 ps (s)
+   * - ss_lv_cold
+     - -71.373
+     - -71.358
+     - -0.015
+     - 240 to 287 (CI budget), 1068
+   * - tt
+     - -78.365
+     - -78.268
+     - -0.097
+     - 295, 1189
+
+The 50 ps step reads 0.015 dB better than the 10 ps step at ss_lv_cold and
+0.097 dB better at tt, far inside the 1 dB allowed, so the step test passes on
+the extracted block and CI keeps 50 ps. The 10 ps figures are the ones to quote
+on a datasheet. A 10 ps run costs four times a 50 ps run, about 20 minutes of
+one core, so THD at 10 ps over the ten corners would by itself take about
+100 minutes on 2 cores. The architecture's 45 s bound on one run no
+longer applies, since finding 16 replaced it by the 60-minute CI total, which
+is still not met (CI budget).
 
 ``tests/test_sampler_block.py`` builds the block once and checks it. Every port
 must be labelled on metal with its pin shape on the block's bounding box, every
