@@ -1236,6 +1236,13 @@ bench. For the present block they give -88.10 dB at ff_hot against
 and the gate path at right angles to the input (phase 8 degrees) now count
 against a coupling of only 31 aF.
 
+On the extracted block the common-mode run of the hold deck no longer reads a
+floor. Its floor_db is -67 dB with the old dummies and -68.5 to -70 dB with
+the present ones, because the laid-out plates take a common tone unequally
+(7.53 fF of coupling on xp against 7.90 fF on xn). That figure is a real
+common-mode to differential conversion of the block, not an error of the deck,
+so the schematic's argument above for floor_db holds only for the schematic.
+
 Monte Carlo
 ~~~~~~~~~~~
 
@@ -2969,11 +2976,12 @@ Every binding row measured is met after extraction, with less margin than on
 the schematic. THD loses 6 dB, and settling grows by about 100 times, because
 the routes, the arrays' lines and the supply meshes add resistance in series
 with the switches (the settle bench reads a time constant of 0.478 ns at tt on
-the own extraction). The feedthrough
-loses 43 dB, because the layout's in-to-out couplings no longer cancel: on the
-extracted block xp couples 3.71 fF to inp and 4.26 fF to inn, and xn 4.02 fF
-to inn and 4.26 fF to inp, so the dummies over-cancel by about 0.3 fF. That is
-also over the 0.3 fF bound on Cds,eff, which the next issue reads. The dac
+the own extraction). With the first dummy cells the feedthrough lost 43 dB,
+because the dummies' own wiring coupled more than the switches' (xp 3.71 fF to
+inp and 4.26 fF to inn, xn 4.02 fF to inn and 4.26 fF to inp), which was also
+over the 0.3 fF bound on Cds,eff. With a free track between each dummy's buses
+the couplings cancel to 0.031 fF, and the feedthrough reads -87.2 dB at worst
+(Cds,eff on the extracted block). The dac
 ratio is set by the lower row of drive lines. With a met4 vss strip under each
 met5 line alone, the fringe of the lines reached the summing metal between the
 strips and 20 to 85 aF more went into some units' own plates (dacn0, dacp3,
