@@ -1239,7 +1239,8 @@ against a coupling of only 31 aF.
 On the extracted block the common-mode run of the hold deck no longer reads a
 floor. Its floor_db is -67 dB with the old dummies and -68.5 to -70 dB with
 the present ones, because the laid-out plates take a common tone unequally
-(7.53 fF of coupling on xp against 7.90 fF on xn). That figure is a real
+(in the table above xp takes 3.718 + 3.807 = 7.53 fF from the two inputs and
+xn 4.028 + 3.876 = 7.90 fF). That figure is a real
 common-mode to differential conversion of the block, not an error of the deck,
 so the schematic's argument above for floor_db holds only for the schematic.
 
