@@ -3005,7 +3005,8 @@ The step test of the THD row was repeated on the extracted block, with KLU as
 in CI. At the corner with the least THD margin, ss_lv_cold, the 50 ps figure
 may read at most 1 dB better than a 10 ps run. Each figure below is one
 ``signoff sim signoff/sampler.toml thd --corner CORNER --at tmax=STEP`` alone
-on one core, on the 56-unit block that CI builds today.
+on one core, on the present block (dummy buses one track apart), with four
+such runs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -3016,22 +3017,24 @@ on one core, on the 56-unit block that CI builds today.
      - 50 ps minus 10 ps (dB)
      - Wall time, 50 ps and 10 ps (s)
    * - ss_lv_cold
-     - -71.373
-     - -71.358
-     - -0.015
-     - 240 to 287 (CI budget), 1068
+     - -71.379
+     - -71.335
+     - -0.044
+     - 345, 1108
    * - tt
-     - -78.365
-     - -78.268
-     - -0.097
-     - 295, 1189
+     - -78.380
+     - -78.260
+     - -0.120
+     - 305, 1055
 
-The 50 ps step reads 0.015 dB better than the 10 ps step at ss_lv_cold and
-0.097 dB better at tt, far inside the 1 dB allowed, so the step test passes on
-the extracted block and CI keeps 50 ps. The 10 ps figures are the ones to quote
-on a datasheet. A 10 ps run costs four times a 50 ps run, about 20 minutes of
-one core, so THD at 10 ps over the ten corners would by itself take about
-100 minutes on 2 cores. The architecture's 45 s bound on one run no
+The 50 ps step reads 0.044 dB better than the 10 ps step at ss_lv_cold and
+0.120 dB better at tt, far inside the 1 dB allowed, so the step test passes on
+the extracted block and CI keeps 50 ps. On the block with the first dummy
+cells the same runs gave -71.373 against -71.358 dBc at ss_lv_cold and
+-78.365 against -78.268 dBc at tt. The 10 ps figures are the ones to quote on
+a datasheet. A 10 ps run costs three to four times a 50 ps run, about
+18 minutes of one core, so THD at 10 ps over the ten corners would by itself
+take about 90 minutes on 2 cores. The architecture's 45 s bound on one run no
 longer applies, since finding 16 replaced it by the 60-minute CI total, which
 is still not met (CI budget).
 
