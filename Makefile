@@ -28,7 +28,8 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
      build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/dac_coupling.txt \
      build/reports/interconnect_corners.txt build/reports/dac_coupling_routed.txt build/reports/routes.txt \
-     build/reports/ktc_channel.txt build/reports/overlap.txt build/reports/alpha.txt build/reports/node_cap.txt
+     build/reports/ktc_channel.txt build/reports/overlap.txt build/reports/alpha.txt build/reports/node_cap.txt \
+     build/reports/summing_node.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -43,6 +44,11 @@ $(BLOCK_GDS): build/gds/%.gds: $(SOURCES) $(wildcard resin/blocks/*.py)
 build/own/sampler.spice: build/gds/sampler.gds build/spice/sampler.spice resin/extract/__init__.py \
     resin/extract/__main__.py resin/extract/extract.tcl
 	$(PYTHON) -m resin.extract build/gds/sampler.gds build/spice/sampler.spice sampler $@ --work build/own/work
+
+# the block's capacitance with its substrate kept apart from vss, for the summing-node table
+build/untied/sampler.spice: build/gds/sampler.gds build/spice/sampler.spice resin/extract/__init__.py \
+    resin/extract/untied.py resin/extract/untied.tcl
+	$(PYTHON) -m resin.extract.untied build/gds/sampler.gds build/spice/sampler.spice sampler $@ --work build/untied/work
 
 # pictures of the blocks for doc/sampler.rst, committed
 doc/cells/bootstrap.png doc/cells/sum_driver.png doc/cells/sampler.png: doc/cells/%.png: build/gds/%.gds resin/blocks/picture.py
@@ -148,6 +154,18 @@ build/reports/interconnect_corners.txt: $(BENCH_CELLS:%=build/extracted/%.spice)
     benches/mirror.sp benches/mirror_post.py benches/pair.sp benches/arrays.sp benches/arrays_post.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/interconnect_corners.py report > $@ || { cat $@; exit 1; }
+	cat $@
+
+# Magic's extraction of the whole block, as signoff simulates it
+build/extracted/sampler.spice: build/gds/sampler.gds build/spice/sampler.spice signoff/sampler.toml
+	$(SIGNOFF) extract signoff/sampler.toml sampler
+
+# each summing net's capacitance to vss, the substrate and the other summing nets, with the substrate
+# share of b1p against 0.9 fF a unit and against the drawn met3
+build/reports/summing_node.txt: build/untied/sampler.spice build/extracted/sampler.spice build/gds/sampler.gds \
+    benches/summing_node.py signoff/pending
+	@mkdir -p $(@D)
+	$(PYTHON) benches/summing_node.py report > $@ || { cat $@; exit 1; }
 	cat $@
 
 # Magic's extraction of the two blocks, as signoff makes it
