@@ -40,11 +40,16 @@ def untie(gds: Path, cell: str, out: Path, tech=None) -> float:
     substrate_taps = (tap & region("psdm")) - region("nwell") - region("dnwell")
     if substrate_taps.is_empty():
         raise ExtractError(f"{cell} has no p-tap on the substrate, so there is nothing to untie")
+    removed = substrate_taps.area() * layout.dbu ** 2
+
+    # The regions read the layout lazily, so the kept taps are copied out before the layer is cleared.
+    kept = [polygon.dup() for polygon in (tap - substrate_taps).each()]
     shapes = top.shapes(layout.layer(*tech.layer("tap")))
     shapes.clear()
-    shapes.insert(tap - substrate_taps)
+    for polygon in kept:
+        shapes.insert(polygon)
     layout.write(str(out))
-    return substrate_taps.area() * layout.dbu ** 2
+    return removed
 
 
 def extract(gds: Path, schematic: Path, cell: str, out: Path, work: Path) -> Path:
