@@ -38,6 +38,12 @@ MET3_HEIGHT = 2.786
 SHIELD_SPACE = 0.4
 PLATE_SPACE = 1.2
 
+# met3 to met3 sidewall in the same file, C = length 74.0 aF/um / (spacing + 0.40 um)
+MET3_SIDEWALL = 74.0e-18
+MET3_SIDEWALL_OFFSET = 0.40
+WIRE_SPACES = (0.3, 0.4)
+TRACK = 0.8
+
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 
 
@@ -160,76 +166,120 @@ def hand_substrate(area: float, shield_edge: float, plate_edge: float, open_edge
                                              + plate_edge * fringe_reach(PLATE_SPACE) + open_edge)
 
 
+class Traced:
+    """A block flattened with only its top cell's labels, its nets traced from li1 to met5."""
+
+    def __init__(self, gds: Path, cell: str):
+        import tempfile
+
+        import klayout.db as db
+
+        sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+        from resin import tech as kit
+        from resin.extract import ExtractError, flatten
+
+        self.db = db
+        self.tech = kit.load()
+        self.layout = db.Layout()
+        with tempfile.TemporaryDirectory() as folder:
+            flat = Path(folder) / "flat.gds"
+            try:
+                flatten(gds, cell, flat)
+            except ExtractError as error:
+                raise NetlistError(str(error)) from None
+            self.layout.read(str(flat))
+        self.gds, self.cell = gds, cell
+        self.top = self.layout.cell(cell)
+        self.um = self.layout.dbu
+
+        # connectivity from li1 to met5, the MIM top plate on met4
+        extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+        layers = {name: extractor.make_layer(self.index(name), name)
+                  for name in ("li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5",
+                               "capm")}
+        via3_plate = layers["via3"] & layers["capm"]
+        via3_metal = layers["via3"] - layers["capm"]
+        extractor.register(via3_plate, "via3_plate")
+        extractor.register(via3_metal, "via3_metal")
+        chain = [layers[name] for name in ("li1", "mcon", "met1", "via", "met2", "via2", "met3")]
+        chain += [via3_metal, layers["met4"], layers["via4"], layers["met5"]]
+        for region in chain + [layers["capm"], via3_plate]:
+            extractor.connect(region)
+        for lower, upper in zip(chain, chain[1:]):
+            extractor.connect(lower, upper)
+        extractor.connect(layers["capm"], via3_plate)
+        extractor.connect(via3_plate, layers["met4"])
+        for name in ("li1", "met1", "met2", "met3", "met4", "met5"):
+            for purpose in [p for n, p in self.tech.layers if n == name and p in ("label", "pin")]:
+                extractor.connect(layers[name], extractor.make_text_layer(self.index(name, purpose),
+                                                                          f"{name}_{purpose}"))
+        extractor.extract_netlist()
+        self.extractor, self.layers = extractor, layers
+        self.circuit = extractor.netlist().circuit_by_name(cell)
+
+    def index(self, name: str, purpose: str = "drawing") -> int:
+        return self.layout.layer(*self.tech.layer(name, purpose))
+
+    def drawn(self, name: str):
+        return self.db.Region(self.top.begin_shapes_rec(self.index(name)))
+
+    def met3_of(self, name: str):
+        matches = [net for net in self.circuit.each_net() if net.name == name]
+        if len(matches) != 1:
+            raise NetlistError(f"{self.gds}: {len(matches)} nets named {name!r} in {self.cell}, not one")
+        own = self.extractor.shapes_of_net(matches[0], self.layers["met3"], True)
+        own.merge()
+        return own
+
+    def grown(self, region, space: float):
+        return region.sized(round((space + 0.05) / self.um))
+
+
 def drawn_met3(gds: Path, cell: str, nets) -> dict:
     """Each net's met3 over the open substrate: area and edge lengths by what lies beside them."""
-    import tempfile
-
-    import klayout.db as db
-
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from resin import tech as kit
-    from resin.extract import ExtractError, flatten
-
-    # Only the top cell's labels name nets, as in the extractions.
-    tech = kit.load()
-    layout = db.Layout()
-    with tempfile.TemporaryDirectory() as folder:
-        flat = Path(folder) / "flat.gds"
-        try:
-            flatten(gds, cell, flat)
-        except ExtractError as error:
-            raise NetlistError(str(error)) from None
-        layout.read(str(flat))
-    top = layout.cell(cell)
-
-    def index(name, purpose="drawing"):
-        return layout.layer(*tech.layer(name, purpose))
-
-    # connectivity from li1 to met5, the MIM top plate on met4
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: extractor.make_layer(index(name), name)
-              for name in ("li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5",
-                           "capm")}
-    via3_plate = layers["via3"] & layers["capm"]
-    via3_metal = layers["via3"] - layers["capm"]
-    extractor.register(via3_plate, "via3_plate")
-    extractor.register(via3_metal, "via3_metal")
-    chain = [layers[name] for name in ("li1", "mcon", "met1", "via", "met2", "via2", "met3")]
-    chain += [via3_metal, layers["met4"], layers["via4"], layers["met5"]]
-    for region in chain + [layers["capm"], via3_plate]:
-        extractor.connect(region)
-    for lower, upper in zip(chain, chain[1:]):
-        extractor.connect(lower, upper)
-    extractor.connect(layers["capm"], via3_plate)
-    extractor.connect(via3_plate, layers["met4"])
-    for name in ("li1", "met1", "met2", "met3", "met4", "met5"):
-        for purpose in [p for n, p in tech.layers if n == name and p in ("label", "pin")]:
-            extractor.connect(layers[name], extractor.make_text_layer(index(name, purpose), f"{name}_{purpose}"))
-    extractor.extract_netlist()
-    circuit = extractor.netlist().circuit_by_name(cell)
+    traced = Traced(gds, cell)
 
     # anything under met3 takes its field away from the substrate
-    below = db.Region()
+    below = traced.db.Region()
     for name in ("li1", "met1", "met2", "poly", "diff", "tap", "nwell"):
-        below += db.Region(top.begin_shapes_rec(index(name)))
+        below += traced.drawn(name)
     below.merge()
-    met3 = db.Region(top.begin_shapes_rec(index("met3")))
+    met3 = traced.drawn("met3")
     met3.merge()
-    um = layout.dbu
+    um = traced.um
     found = {}
     for name in nets:
-        matches = [net for net in circuit.each_net() if net.name == name]
-        if len(matches) != 1:
-            raise NetlistError(f"{gds}: {len(matches)} nets named {name!r} in {cell}, not one")
-        own = extractor.shapes_of_net(matches[0], layers["met3"], True)
-        own.merge()
+        own = traced.met3_of(name)
         others = met3 - own
         edges = own.edges() - own.edges().inside_part(below)
-        shield = edges.inside_part(others.sized(round((SHIELD_SPACE + 0.05) / um)))
-        plate = edges.inside_part(others.sized(round((PLATE_SPACE + 0.05) / um))) - shield
+        shield = edges.inside_part(traced.grown(others, SHIELD_SPACE))
+        plate = edges.inside_part(traced.grown(others, PLATE_SPACE)) - shield
         found[name] = {"area": (own - below).area() * um * um, "shield_edge": shield.length() * um,
                        "plate_edge": plate.length() * um, "open_edge": (edges - shield - plate).length() * um}
     return found
+
+
+def beside_vss(gds: Path, cell: str, nets) -> dict:
+    """Each net's met3 edge length that faces vss wires, by spacing class in um (0.3 in the
+    arrays' channels, 0.4 beside a routed shield). The dummy plates count as no wire."""
+    traced = Traced(gds, cell)
+    wires = traced.met3_of(SHIELD) - traced.grown(traced.drawn("capm"), 0.15)
+    found = {}
+    for name in nets:
+        edges = traced.met3_of(name).edges()
+        classes = {}
+        taken = traced.db.Edges()
+        for space in WIRE_SPACES:
+            band = edges.inside_part(wires.sized(round((space + 0.02) / traced.um))) - taken
+            classes[space] = band.length() * traced.um
+            taken += band
+        found[name] = classes
+    return found
+
+
+def sidewall(lengths: dict, shift: float = 0.0) -> float:
+    """Met3 sidewall coupling in F of the given edge lengths, every wire moved shift um further out."""
+    return sum(length * MET3_SIDEWALL / (space + shift + MET3_SIDEWALL_OFFSET) for space, length in lengths.items())
 
 
 def table_lines(rows: dict, units: dict, source: str) -> list[str]:
@@ -244,6 +294,21 @@ def table_lines(rows: dict, units: dict, source: str) -> list[str]:
     for net, row in rows.items():
         parts = ", ".join(f"{other} {value * 1e15:.2f}" for other, value in row["summing"].items())
         lines.append(f"{net} to the summing nets: {parts or 'none'}")
+    return lines
+
+
+def spacing_lines(rows: dict, lengths: dict) -> list[str]:
+    lines = []
+    for net, row in rows.items():
+        now = sidewall(lengths[net])
+        parts = [f"{net}: vss {row['vss'] * 1e15:.2f} fF extracted, met3 beside vss wires "
+                 + ", ".join(f"{length:.1f} um at {space:g} um" for space, length in lengths[net].items())
+                 + f", sidewall {now * 1e15:.2f} fF by hand"]
+        for tracks in (1, 2):
+            moved = sidewall(lengths[net], tracks * TRACK)
+            parts.append(f"{tracks} track{'s' if tracks > 1 else ''} out {moved * 1e15:.2f} fF "
+                         f"(vss {(row['vss'] - now + moved) * 1e15:.2f} fF)")
+        lines.append(", ".join(parts))
     return lines
 
 
@@ -305,9 +370,24 @@ def main(argv=None) -> int:
     whole.add_argument("--pending", type=Path, default=PENDING,
                        help="the pending list whose row may list a miss of the substrate share")
     whole.add_argument("--row", default=ROW, help=f"the row that lists that miss (default: {ROW})")
+    wider = commands.add_parser("spacing", help="the vss coupling with the wires beside the summing lines one "
+                                                "and two tracks further out, by hand from the drawn lengths")
+    wider.add_argument("netlist", type=Path, help="an extraction of the cell with the substrate apart")
+    wider.add_argument("--gds", type=Path, required=True)
+    wider.add_argument("--cell", required=True)
+    wider.add_argument("--nets", default="b1p,c1p")
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "spacing":
+            caps = capacitors(read(args.netlist))
+            nets = [net for net in args.nets.split(",") if net]
+            rows = {net: split(caps, net) for net in nets}
+            if not args.gds.is_file():
+                raise NetlistError(f"{args.gds} is missing")
+            print("\n".join(spacing_lines(rows, beside_vss(args.gds, args.cell, nets))))
+            return 0
+
         if args.command == "table":
             text = read(args.netlist)
             caps = capacitors(text)
