@@ -168,6 +168,13 @@ build/reports/summing_node.txt: build/untied/sampler.spice build/extracted/sampl
 	$(PYTHON) benches/summing_node.py report > $@ || { cat $@; exit 1; }
 	cat $@
 
+# the routed array's vss coupling with the wires beside its summing lines one and two tracks further out, by hand
+build/reports/summing_spacing.txt: build/extracted/mim_b1c1_routed.spice build/gds/mim_b1c1_routed.gds benches/summing_node.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/summing_node.py spacing $< --gds build/gds/mim_b1c1_routed.gds --cell mim_b1c1_routed \
+	  --nets b1p,c1p,b1n,c1n > $@ || { cat $@; exit 1; }
+	cat $@
+
 # Magic's extraction of the two blocks, as signoff makes it
 build/extracted/bootstrap.spice build/extracted/sum_driver.spice &: $(BLOCK_GDS) $(BLOCK_SPICE) signoff/sampler.toml
 	$(SIGNOFF) extract signoff/sampler.toml bootstrap sum_driver

@@ -266,11 +266,16 @@ def beside_vss(gds: Path, cell: str, nets) -> dict:
     wires = traced.met3_of(SHIELD) - traced.grown(traced.drawn("capm"), 0.15)
     found = {}
     for name in nets:
-        edges = traced.met3_of(name).edges()
+        own = traced.met3_of(name)
         classes = {}
         taken = traced.db.Edges()
         for space in WIRE_SPACES:
-            band = edges.inside_part(wires.sized(round((space + 0.02) / traced.um))) - taken
+            # only the parts of an edge that face a wire square on
+            pairs = own.separation_check(wires, round((space + 0.02) / traced.um), False,
+                                         traced.db.Metrics.Projection)
+            band = pairs.first_edges()
+            band.merge()
+            band -= taken
             classes[space] = band.length() * traced.um
             taken += band
         found[name] = classes

@@ -187,3 +187,61 @@ def test_bad_input_fails(args, message):
     assert result.returncode == 1
     assert message in result.stderr
     assert result.stdout == ""
+
+
+@pytest.fixture
+def line_gds(tmp_path):
+    """A 10 um met3 line labelled b1p between two vss wires, 0.3 um above and 0.4 um below,
+    joined 2 um past the line's end."""
+    tech = kit.load()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("blk")
+    met3 = top.shapes(layout.layer(*tech.layer("met3")))
+    met3.insert(db.Box(0, 0, 10000, 500))
+    met3.insert(db.Box(-3000, 800, 12500, 1300))
+    met3.insert(db.Box(-3000, -900, 12500, -400))
+    met3.insert(db.Box(12000, -900, 12500, 1300))
+    labels = top.shapes(layout.layer(*tech.layer("met3", "label")))
+    labels.insert(db.Text("b1p", db.Trans(5000, 250)))
+    labels.insert(db.Text("vss", db.Trans(12250, 0)))
+    path = tmp_path / "line.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_sidewall_by_hand():
+    # 100 um at 0.3 um: 7.4 fF / 0.7; one track out 7.4 fF / 1.5
+    assert summing_node.sidewall({0.3: 100.0}) == pytest.approx(7.4e-15 / 0.7)
+    assert summing_node.sidewall({0.3: 100.0}, 0.8) == pytest.approx(7.4e-15 / 1.5)
+    assert summing_node.sidewall({0.3: 100.0, 0.4: 50.0}, 1.6) == pytest.approx(7.4e-15 / 2.3 + 3.7e-15 / 2.4)
+
+
+def test_lengths_beside_vss_by_spacing(line_gds):
+    lengths = summing_node.beside_vss(line_gds, "blk", ["b1p"])["b1p"]
+    assert lengths[0.3] == pytest.approx(10.0, abs=0.1)
+    assert lengths[0.4] == pytest.approx(10.0, abs=0.1)
+
+
+def test_spacing_prints_both_moves(line_gds):
+    result = run("spacing", CASES / "summing_untied.spice", "--gds", line_gds, "--cell", "blk", "--nets", "b1p")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("b1p: vss 20.00 fF extracted, met3 beside vss wires 10.0 um at 0.3 um, "
+                                    "10.0 um at 0.4 um")
+    assert "1 track out" in result.stdout and "2 tracks out" in result.stdout
+
+
+@pytest.mark.parametrize("args, message", [
+    (["spacing", CASES / "summing_untied.spice", "--gds", CASES / "no_such.gds", "--cell", "blk"], "no_such.gds"),
+    (["spacing", CASES / "summing_tied.spice", "--gds", CASES / "no_such.gds", "--cell", "blk"], "substrate nodes"),
+])
+def test_spacing_on_bad_input_fails(args, message):
+    result = run(*args)
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
+def test_spacing_on_a_missing_net_fails(line_gds):
+    result = run("spacing", CASES / "summing_untied.spice", "--gds", line_gds, "--cell", "blk", "--nets", "c1p")
+    assert result.returncode == 1
+    assert "nets named 'c1p'" in result.stderr
