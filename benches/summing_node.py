@@ -38,10 +38,10 @@ MET3_HEIGHT = 2.786
 SHIELD_SPACE = 0.4
 PLATE_SPACE = 1.2
 
-# met3 to met3 sidewall in the same file, C = length 74.0 aF/um / (spacing + 0.40 um)
-MET3_SIDEWALL = 74.0e-18
-MET3_SIDEWALL_OFFSET = 0.40
-WIRE_SPACES = (0.3, 0.4)
+# sidewall coupling in the same file, C = length cap / (spacing + offset), in F/um and um
+SIDEWALL = {"met1": (44e-18, 0.25), "met2": (50e-18, 0.30), "met3": (74.0e-18, 0.40)}
+# spacings in um that an edge facing a vss wire is counted at, each the upper end of its band
+WIRE_SPACES = (0.3, 0.4, 0.5, 0.6)
 TRACK = 0.8
 
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
@@ -223,13 +223,16 @@ class Traced:
     def drawn(self, name: str):
         return self.db.Region(self.top.begin_shapes_rec(self.index(name)))
 
-    def met3_of(self, name: str):
+    def net_shapes(self, name: str, layer: str):
         matches = [net for net in self.circuit.each_net() if net.name == name]
         if len(matches) != 1:
             raise NetlistError(f"{self.gds}: {len(matches)} nets named {name!r} in {self.cell}, not one")
-        own = self.extractor.shapes_of_net(matches[0], self.layers["met3"], True)
+        own = self.extractor.shapes_of_net(matches[0], self.layers[layer], True)
         own.merge()
         return own
+
+    def met3_of(self, name: str):
+        return self.net_shapes(name, "met3")
 
     def grown(self, region, space: float):
         return region.sized(round((space + 0.05) / self.um))
@@ -260,31 +263,37 @@ def drawn_met3(gds: Path, cell: str, nets) -> dict:
 
 
 def beside_vss(gds: Path, cell: str, nets) -> dict:
-    """Each net's met3 edge length that faces vss wires, by spacing class in um (0.3 in the
-    arrays' channels, 0.4 beside a routed shield). The dummy plates count as no wire."""
+    """Each net's edge length on met1 to met3 that faces a vss wire of the same layer, as
+    {(layer, spacing): um}. The dummy plates under capm count as no wire."""
     traced = Traced(gds, cell)
-    wires = traced.met3_of(SHIELD) - traced.grown(traced.drawn("capm"), 0.15)
+    plates = traced.grown(traced.drawn("capm"), 0.15)
     found = {}
     for name in nets:
-        own = traced.met3_of(name)
         classes = {}
-        taken = traced.db.Edges()
-        for space in WIRE_SPACES:
-            # only the parts of an edge that face a wire square on
-            pairs = own.separation_check(wires, round((space + 0.02) / traced.um), False,
-                                         traced.db.Metrics.Projection)
-            band = pairs.first_edges()
-            band.merge()
-            band -= taken
-            classes[space] = band.length() * traced.um
-            taken += band
+        for layer in SIDEWALL:
+            own = traced.net_shapes(name, layer)
+            wires = traced.net_shapes(SHIELD, layer) - plates
+            taken = traced.db.Edges()
+            for space in WIRE_SPACES:
+                # only the parts of an edge that face a wire square on
+                pairs = own.separation_check(wires, round((space + 0.02) / traced.um), False,
+                                             traced.db.Metrics.Projection)
+                band = pairs.first_edges()
+                band.merge()
+                band -= taken
+                classes[(layer, space)] = band.length() * traced.um
+                taken += band
         found[name] = classes
     return found
 
 
 def sidewall(lengths: dict, shift: float = 0.0) -> float:
-    """Met3 sidewall coupling in F of the given edge lengths, every wire moved shift um further out."""
-    return sum(length * MET3_SIDEWALL / (space + shift + MET3_SIDEWALL_OFFSET) for space, length in lengths.items())
+    """Sidewall coupling in F of the given edge lengths, every wire moved shift um further out."""
+    total = 0.0
+    for (layer, space), length in lengths.items():
+        cap, offset = SIDEWALL[layer]
+        total += length * cap / (space + shift + offset)
+    return total
 
 
 def table_lines(rows: dict, units: dict, source: str) -> list[str]:
@@ -306,14 +315,18 @@ def spacing_lines(rows: dict, lengths: dict) -> list[str]:
     lines = []
     for net, row in rows.items():
         now = sidewall(lengths[net])
-        parts = [f"{net}: vss {row['vss'] * 1e15:.2f} fF extracted, met3 beside vss wires "
-                 + ", ".join(f"{length:.1f} um at {space:g} um" for space, length in lengths[net].items())
-                 + f", sidewall {now * 1e15:.2f} fF by hand"]
+        facing = []
+        for layer in SIDEWALL:
+            parts = [f"{length:.1f} um at {space:g}" for (on, space), length in lengths[net].items()
+                     if on == layer and length > 0]
+            facing.append(f"{layer} {', '.join(parts) if parts else 'none'}")
+        line = (f"{net}: vss {row['vss'] * 1e15:.2f} fF extracted; beside vss wires {'; '.join(facing)}; "
+                f"sidewall {now * 1e15:.2f} fF by hand")
         for tracks in (1, 2):
             moved = sidewall(lengths[net], tracks * TRACK)
-            parts.append(f"{tracks} track{'s' if tracks > 1 else ''} out {moved * 1e15:.2f} fF "
-                         f"(vss {(row['vss'] - now + moved) * 1e15:.2f} fF)")
-        lines.append(", ".join(parts))
+            line += (f"; {tracks} track{'s' if tracks > 1 else ''} out {moved * 1e15:.2f} fF "
+                     f"(vss {(row['vss'] - now + moved) * 1e15:.2f} fF)")
+        lines.append(line)
     return lines
 
 

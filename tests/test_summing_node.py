@@ -211,23 +211,26 @@ def line_gds(tmp_path):
 
 
 def test_sidewall_by_hand():
-    # 100 um at 0.3 um: 7.4 fF / 0.7; one track out 7.4 fF / 1.5
-    assert summing_node.sidewall({0.3: 100.0}) == pytest.approx(7.4e-15 / 0.7)
-    assert summing_node.sidewall({0.3: 100.0}, 0.8) == pytest.approx(7.4e-15 / 1.5)
-    assert summing_node.sidewall({0.3: 100.0, 0.4: 50.0}, 1.6) == pytest.approx(7.4e-15 / 2.3 + 3.7e-15 / 2.4)
+    # met3, 100 um at 0.3 um: 7.4 fF / 0.7; one track out 7.4 fF / 1.5
+    assert summing_node.sidewall({("met3", 0.3): 100.0}) == pytest.approx(7.4e-15 / 0.7)
+    assert summing_node.sidewall({("met3", 0.3): 100.0}, 0.8) == pytest.approx(7.4e-15 / 1.5)
+    # met2, 50 um at 0.6 um: 2.5 fF / 0.9; two tracks out 2.5 fF / 2.5
+    lengths = {("met3", 0.3): 100.0, ("met2", 0.6): 50.0}
+    assert summing_node.sidewall(lengths, 1.6) == pytest.approx(7.4e-15 / 2.3 + 2.5e-15 / 2.5)
 
 
 def test_lengths_beside_vss_by_spacing(line_gds):
     lengths = summing_node.beside_vss(line_gds, "blk", ["b1p"])["b1p"]
-    assert lengths[0.3] == pytest.approx(10.0, abs=0.1)
-    assert lengths[0.4] == pytest.approx(10.0, abs=0.1)
+    assert lengths[("met3", 0.3)] == pytest.approx(10.0)
+    assert lengths[("met3", 0.4)] == pytest.approx(10.0)
+    assert sum(lengths.values()) == pytest.approx(20.0)
 
 
 def test_spacing_prints_both_moves(line_gds):
     result = run("spacing", CASES / "summing_untied.spice", "--gds", line_gds, "--cell", "blk", "--nets", "b1p")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.startswith("b1p: vss 20.00 fF extracted, met3 beside vss wires 10.0 um at 0.3 um, "
-                                    "10.0 um at 0.4 um")
+    assert result.stdout.startswith("b1p: vss 20.00 fF extracted; beside vss wires met1 none; met2 none; "
+                                    "met3 10.0 um at 0.3, 10.0 um at 0.4; sidewall 1.98 fF by hand")
     assert "1 track out" in result.stdout and "2 tracks out" in result.stdout
 
 
