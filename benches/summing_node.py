@@ -42,6 +42,8 @@ PLATE_SPACE = 1.2
 SIDEWALL = {"met1": (44e-18, 0.25), "met2": (50e-18, 0.30), "met3": (74.0e-18, 0.40)}
 # spacings in um that an edge facing a vss wire is counted at, each the upper end of its band
 WIRE_SPACES = (0.3, 0.4, 0.5, 0.6)
+# a drawn study with the wires moved out is read on wider bands as well
+STUDY_SPACES = WIRE_SPACES + (1.1, 1.9)
 TRACK = 0.8
 
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
@@ -262,7 +264,7 @@ def drawn_met3(gds: Path, cell: str, nets) -> dict:
     return found
 
 
-def beside_vss(gds: Path, cell: str, nets) -> dict:
+def beside_vss(gds: Path, cell: str, nets, spaces=WIRE_SPACES) -> dict:
     """Each net's edge length on met1 to met3 that faces a vss wire of the same layer, as
     {(layer, spacing): um}. The dummy plates under capm count as no wire."""
     traced = Traced(gds, cell)
@@ -274,7 +276,7 @@ def beside_vss(gds: Path, cell: str, nets) -> dict:
             own = traced.net_shapes(name, layer)
             wires = traced.net_shapes(SHIELD, layer) - plates
             taken = traced.db.Edges()
-            for space in WIRE_SPACES:
+            for space in spaces:
                 # only the parts of an edge that face a wire square on
                 pairs = own.separation_check(wires, round((space + 0.02) / traced.um), False,
                                              traced.db.Metrics.Projection)
@@ -328,6 +330,22 @@ def spacing_lines(rows: dict, lengths: dict) -> list[str]:
                      f"(vss {(row['vss'] - now + moved) * 1e15:.2f} fF)")
         lines.append(line)
     return lines
+
+
+def study_lines(rows: dict, lengths: dict, study_rows: dict, study_lengths: dict) -> tuple[list[str], bool]:
+    """The drop of each net's vss coupling from the drawn cell to the study, by hand and extracted."""
+    lines = []
+    good = True
+    for net, row in rows.items():
+        hand = sidewall(lengths[net]) - sidewall(study_lengths[net])
+        extracted = row["vss"] - study_rows[net]["vss"]
+        ok = within(hand, extracted)
+        good = good and ok
+        ratio = f"{hand / extracted:.2f}" if extracted > 0 else "none"
+        lines.append(f"{net} study: vss {study_rows[net]['vss'] * 1e15:.2f} fF extracted, drop {extracted * 1e15:.2f} fF "
+                     f"extracted, {hand * 1e15:.2f} fF by hand, ratio {ratio}: "
+                     f"{'within' if ok else 'outside'} a factor of {FACTOR:g}")
+    return lines, good
 
 
 def report(rows: dict, units: dict, totals: dict, drawn: dict, source) -> tuple[list[str], bool, bool]:
@@ -394,6 +412,8 @@ def main(argv=None) -> int:
     wider.add_argument("--gds", type=Path, required=True)
     wider.add_argument("--cell", required=True)
     wider.add_argument("--nets", default="b1p,c1p")
+    wider.add_argument("--study", type=Path, nargs=2, metavar=("NETLIST", "GDS"),
+                       help="the same cell drawn with its vss wires moved out, extracted, to hold the hand drop to")
     args = parser.parse_args(argv)
 
     try:
@@ -403,8 +423,18 @@ def main(argv=None) -> int:
             rows = {net: split(caps, net) for net in nets}
             if not args.gds.is_file():
                 raise NetlistError(f"{args.gds} is missing")
-            print("\n".join(spacing_lines(rows, beside_vss(args.gds, args.cell, nets))))
-            return 0
+            lines = spacing_lines(rows, beside_vss(args.gds, args.cell, nets))
+            good = True
+            if args.study:
+                study_caps = capacitors(read(args.study[0]))
+                study_rows = {net: split(study_caps, net) for net in nets}
+                if not args.study[1].is_file():
+                    raise NetlistError(f"{args.study[1]} is missing")
+                more, good = study_lines(rows, beside_vss(args.gds, args.cell, nets, STUDY_SPACES), study_rows,
+                                         beside_vss(args.study[1], args.cell, nets, STUDY_SPACES))
+                lines += more
+            print("\n".join(lines))
+            return 0 if good else 1
 
         if args.command == "table":
             text = read(args.netlist)

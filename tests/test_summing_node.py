@@ -248,3 +248,25 @@ def test_spacing_on_a_missing_net_fails(line_gds):
     result = run("spacing", CASES / "summing_untied.spice", "--gds", line_gds, "--cell", "blk", "--nets", "c1p")
     assert result.returncode == 1
     assert "nets named 'c1p'" in result.stderr
+
+
+@pytest.mark.parametrize("study_vss, agrees", [
+    # hand drop 100 um at 0.3 um to 1.1 um: 7.4 fF (1 / 0.7 - 1 / 1.5) = 5.638 fF
+    (20e-15 - 2.80e-15, False),
+    (20e-15 - 2.83e-15, True),
+    (20e-15 - 11.2e-15, True),
+    (20e-15 - 11.3e-15, False),
+])
+def test_study_drop_held_within_a_factor_of_two(study_vss, agrees):
+    rows = {"b1p": {"vss": 20e-15}}
+    lines, good = summing_node.study_lines(rows, {"b1p": {("met3", 0.3): 100.0}}, {"b1p": {"vss": study_vss}},
+                                           {"b1p": {("met3", 1.1): 100.0}})
+    assert good is agrees
+    assert lines[0].startswith("b1p study: ")
+
+
+def test_study_without_its_gds_fails(line_gds):
+    result = run("spacing", CASES / "summing_untied.spice", "--gds", line_gds, "--cell", "blk", "--nets", "b1p",
+                 "--study", CASES / "summing_untied.spice", CASES / "no_such.gds")
+    assert result.returncode == 1
+    assert "no_such.gds is missing" in result.stderr
