@@ -2832,6 +2832,190 @@ parameter must stop the build. ``tests/test_extract.py`` checks the header
 rewrite, the subnode names, the flattening and the failures of a missing port,
 a netlist cut short and a missing kit.
 
+Summing-node parasitics
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every summing net is loaded by more than its own units. The table splits the
+extracted capacitance of b1p, c1p and sump on the drawn block into the vss
+wires (the shields, the arrays' dummy lines and dummy plates, the rails), the
+substrate, the other summing nets and everything else. The units' own top
+plates (xp for b1p and c1p, dacp0 to dacp7 for sump) are given apart, because
+their coupling adds to the unit and is not a parasitic. The n-side twins are
+in the report file. The routed array's shield coupling from the hand budget
+(architecture, Hand budget) stands beside them.
+
+.. list-table:: Extracted capacitance of the summing nets in fF
+   :header-rows: 1
+
+   * - Net
+     - Units
+     - vss
+     - Substrate
+     - Other summing nets
+     - Everything else
+     - Total parasitic
+     - Own plates
+     - vss in the routed array alone
+   * - b1p
+     - 8
+     - 54.83
+     - 16.65
+     - 13.41 (c1p 12.32)
+     - 4.32 (vcm 3.88)
+     - 89.22
+     - 4.37
+     - 52.82, budget 52.8
+   * - c1p
+     - 20
+     - 76.62
+     - 22.64
+     - 15.75 (b1p 12.32)
+     - 4.32 (vcm 3.88)
+     - 119.32
+     - 10.79
+     - 74.62, budget 74.6
+   * - sump
+     - 8
+     - 46.14
+     - 12.37
+     - 6.75 (sumn)
+     - 4.46 (vcm 3.88)
+     - 69.72
+     - 3.88
+     - no budget
+
+The block figures come from ``make build/reports/summing_node.txt``, which
+runs ``benches/summing_node.py report``. The routed array's column comes from
+``python benches/summing_node.py table build/extracted/mim_b1c1_routed.spice
+--nets b1p,c1p,b1n,c1n`` on ``make build/extracted/mim_b1c1_routed.spice``,
+where b1p reads 77.53 fF in all (52.82 to vss, 12.01 to the substrate, 11.61
+to c1p) and c1p 107.87 fF, as the design review found. On the block b1p gains
+11.7 fF and c1p 11.5 fF over the array alone, from the met3 routes to the
+sum-side switches and their shields. The drains of the five sum-side switch
+fingers on each net add their junction capacitance on top of this, which the
+device models carry and the table leaves out.
+
+In signoff's extraction the p-taps tie the substrate to vss, so Magic folds
+both into one vss figure. The split therefore comes from a second extraction,
+``build/untied/sampler.spice`` (``python -m resin.extract.untied``, Magic
+script ``resin/extract/untied.tcl``). It flattens the block as our own
+extraction does, takes out every p-tap on the substrate (taps in an n-well and
+over deep n-well stay), and has Magic extract capacitance only, so the
+substrate comes out as its own node VSUBS. The report holds each summing net's
+total in it to the total in signoff's netlist (``build/extracted/sampler.spice``)
+within 3 %. They agree to 0.01 fF (b1p 93.58 fF against 93.59 fF, c1p 130.11
+fF in both), since Magic sees the same metal and only the node that the
+substrate capacitance lands on changes.
+
+The hand budget allows about 0.9 fF of substrate capacitance for each 30 fF
+unit, the met3 plate's own area and fringe, and the report holds b1p to it
+within a factor of 2 (0.45 to 1.8 fF a unit). On the block b1p reads 16.65 fF
+over its 8 units, 2.08 fF a unit, 2.31 times the budget, so the check fails
+and the miss stands as the open row ``resin:review:summing_parasitic``. The
+array alone reads 12.01 fF (1.50 fF a unit, within the factor), so the routes
+from the pin bars to the switches add 4.64 fF and push the share over.
+
+The hand check takes b1p's met3 from the drawn block (``drawn_met3`` in
+``benches/summing_node.py``, nets traced by KLayout from li1 to met5 with the
+MIM top plate on met4). Of its 284.3 um2 of met3, 258.8 um2 lies over no other
+conductor or well, and its edges over the substrate are 315.2 um beside a
+shield (other met3 within 0.45 um), 251.4 um beside a plate or line (0.45 to
+1.25 um) and 153.5 um open. Magic's sky130A.tech (extract style
+ngspice) gives met3 to substrate 12.37 aF/um2 of area and 40.99 aF/um of
+fringe. A neighbour at spacing s beside an edge takes most of its fringe, and
+we let the share (2/pi) atan(s/h) reach the substrate, with h = 2.786 um the
+height of met3 above the substrate. That is 0.091 beside a shield and 0.259
+beside a plate. The hand figure is 3.20 fF of area and 10.13 fF of fringe,
+13.33 fF in all, against 16.65 fF extracted (ratio 1.25). The extraction also
+counts b1p's met1 and met2 at the via stacks and the switch drains, which the
+hand figure leaves out. With the full fringe on every edge the hand figure
+would be 32.72 fF, twice the extraction, so the shields' share of the fringe
+is what a hand check must not leave out.
+
+These loads sit on the next release's integrator input, so we looked at what
+wider shield spacing would save. Most of b1p's and c1p's coupling to vss is
+sidewall coupling to the vss wires beside them on the same layer, which are
+the dummy lines between the group lines in the array's channels (met3, 0.3 um
+away) and the router's shields along the routes (met3 at 0.4 um, met1 and met2
+at 0.5 to 0.6 um). In the routed array b1p has 183.4 um of met3 edge beside a
+channel dummy, 117.5 um beside a met3 shield and 244 um beside met1 and met2
+shields, and c1p has 362.9 um, 16.0 um and 390 um. Magic's sidewall law in the
+same file (met3 74.0 aF/um divided by the spacing plus 0.40 um, met2 50 aF/um
+and 0.30 um, met1 44 aF/um and 0.25 um) puts 44.13 fF of b1p's 52.82 fF and
+61.31 fF of c1p's 74.62 fF on these edges. ``make
+build/reports/summing_spacing.txt`` (``benches/summing_node.py spacing``)
+moves every such wire one and two tracks (0.8 um each) further out by the
+same law.
+
+.. list-table:: vss coupling in the routed array with the vss wires further out, in fF
+   :header-rows: 1
+
+   * - Net
+     - As drawn (extracted)
+     - All wires one track out (hand)
+     - All wires two tracks out (hand)
+     - Channel dummies one track out (extracted)
+     - Channel dummies two tracks out (extracted)
+   * - b1p
+     - 52.82
+     - 30.31
+     - 23.02
+     - 46.38
+     - 46.87
+   * - c1p
+     - 74.62
+     - 43.00
+     - 32.92
+     - 57.62
+     - 53.85
+
+The two extracted columns come from a study on scratch copies of the
+worktree, in which ``channel_height`` and ``line_bottom`` of
+``resin/cells/mim_array.py`` space the channel lines 1.1 um and 1.9 um apart
+instead of 0.3 um, and nothing else changes. On each copy we ran ``python -m
+resin build mim_b1c1_routed`` and ``signoff extract signoff/primitives.toml
+mim_b1c1_routed``, and then ``benches/summing_node.py spacing`` in this
+worktree with ``--study`` pointing at the copy's netlist and GDS. The router's
+shields stay at 0.4 um in that study, and b1p's routes grow because the array
+is taller (its met3 edge beside shields goes from 117.5 um to 135.2 um and
+154.5 um), which is why b1p gains little. The same law predicts drops of 7.51
+and 7.90 fF for b1p and 18.76 and 23.62 fF for c1p on these copies, against
+6.44, 5.95, 17.00 and 20.77 fF extracted. It overstates the saving by 1.10 to
+1.33 times, and the hand columns above should be read the same way.
+
+We also tried the router's shields one track further out on the copy with
+the wider channel. A scratch copy of ``resin/route/router.py`` kept the first
+ring of grid nodes around a shielded route free of other routes and shields
+(the array's own vss metal may stay there) and laid the shield on the second
+ring. Near the array's line ends, which sit 3.2 um apart in that copy, the
+shields stay at 0.4 um for three grid nodes, so that the routes can leave
+the channel. With rooms of 14 to 28 um beside the array, 16 to 34 um below it
+and pin bars 5 to 7 tracks apart, the router laid b1p, c1p and b1n but never
+brought the last net's two branches within 1 % of one length (best spread
+36.6 to 44.6 um), so that case has no extracted figure.
+
+Moving the wires out lowers the vss figure far more than the whole load.
+The field that left the dummies ends on the substrate and the neighbouring
+summing nets instead. With the channel dummies one and two tracks out, b1p's
+total parasitic in the array goes from 77.53 fF to 73.55 and 76.42 fF
+(substrate 12.01 to 13.40 and 14.73 fF), and c1p's from 107.87 fF to 96.64 and
+98.42 fF (substrate 18.92 to 23.57 and 28.10 fF). Both vss and the substrate
+are ground to the integrator, so it would see at most 4 fF less on b1p and
+11 fF less on c1p from the wider channels.
+
+The cost is area. Each channel holds seven lines (four group lines and three
+dummies) and so six spaces, and every track of extra spacing adds 4.8 um to a
+channel. The array's two channels make the routed array 80.98 um and 90.58 um
+tall instead of 71.38 um, at an unchanged 120.37 um width, which is 13 % and
+27 % more area (1,156 and 2,311 um2). The router's shields cost width by track
+count. A bundle of k shielded routes side by side takes 2k + 1 tracks now,
+4k + 1 with the shields one track out and 6k + 1 with two. Eight branches
+(two for each of b1p, c1p, b1n and c1n) run down the array's left side on
+met2 in 17 tracks (13.6 um of the 14 um room). They would need 33 and 49
+tracks, so the room grows by about 12.8 um and 25.6 um, and the array gets
+11 % and 21 % wider on top of the taller channels. The block's floorplan was
+not redrawn for any of these cases.
+
 Planted faults
 --------------
 
