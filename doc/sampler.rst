@@ -3016,6 +3016,15 @@ tracks, so the room grows by about 12.8 um and 25.6 um, and the array gets
 11 % and 21 % wider on top of the taller channels. The block's floorplan was
 not redrawn for any of these cases.
 
+``tests/test_summing_node.py`` checks the split on small hand netlists
+(pieces of a net joined, a capacitor inside a net left out, the largest other
+net picked in both orders), the substrate share just inside and just past
+both ends of its band, the 3 % agreement and the factor of 2 of the hand and
+study checks at both ends, the drawn lengths on small GDS files, and the
+failures of a missing file, a missing net, a garbled value and a netlist whose
+substrate is tied. ``tests/test_untied.py`` checks that only the p-taps on
+the substrate are taken out.
+
 Planted faults
 --------------
 
