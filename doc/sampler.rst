@@ -2988,11 +2988,13 @@ the wider channel. A scratch copy of ``resin/route/router.py`` kept the first
 ring of grid nodes around a shielded route free of other routes and shields
 (the array's own vss metal may stay there) and laid the shield on the second
 ring. Near the array's line ends, which sit 3.2 um apart in that copy, the
-shields stay at 0.4 um for three grid nodes, so that the routes can leave
-the channel. With rooms of 14 to 28 um beside the array, 16 to 34 um below it
-and pin bars 5 to 7 tracks apart, the router laid b1p, c1p and b1n but never
-brought the last net's two branches within 1 % of one length (best spread
-36.6 to 44.6 um), so that case has no extracted figure.
+shields stay at 0.4 um for up to five grid nodes, so that the routes can leave
+the channel. We tried routing rooms of 14 to 34 um beside the array and 16 to
+40 um below it, with the pin bars 5 to 9 tracks apart. Every try stopped on
+c1p, b1n or c1n, which either found no path or could not bring its two
+branches within 1 % of one length (best spreads 17.9 to 44.6 um), so this
+case has no extracted figure. The spreads shrink as the rooms grow, so the
+router's shields alone would likely need rooms two to three times today's.
 
 Moving the wires out lowers the vss figure far more than the whole load.
 The field that left the dummies ends on the substrate and the neighbouring
