@@ -9,6 +9,10 @@ CELLS := nfet_u4 nfet_u8 pfet_u4 nfet_min nfet_odd pfet_long pfet_wide nfet_u4_n
 RING_CELLS := nfet_u4=1 nfet_u8=1 pfet_u4=1 nfet_min=1 nfet_odd=1 pfet_long=1 pfet_wide=1 \
               nfet_u4_nring=2 nfet_dnw=3 nmirror_1to4=1 pmirror_1to4=1 npair_abba=1 shield_demo=2
 MIM_CELLS := mim_b1c1 mim_dac mim_b1c1_routed mim_dac_routed
+# the sampler, checked alone: a vss ring round each of its eight driver-drawn cells and the
+# p-well and n-well rings of each bootstrap, and the DAC, the b1/c1 array and three Cboot banks
+BLOCK_RING_CELLS := sampler=12
+BLOCK_MIM_CELLS := sampler=5
 BENCH_CELLS := nfet_u4 nfet_u8 pfet_u4 nmirror_1to4 pmirror_1to4 npair_abba mim_b1c1_routed mim_dac_routed
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
@@ -26,10 +30,11 @@ SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 .DELETE_ON_ERROR:
 
 all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/reports/licon_floor.txt \
-     build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/dac_coupling.txt \
+     build/reports/dac_summing_coupling.txt build/reports/checks.txt build/reports/checks_sampler.txt \
+     build/reports/dac_coupling.txt \
      build/reports/interconnect_corners.txt build/reports/dac_coupling_routed.txt build/reports/routes.txt \
      build/reports/ktc_channel.txt build/reports/overlap.txt build/reports/alpha.txt build/reports/node_cap.txt \
-     build/reports/summing_node.txt
+     build/reports/alpha_block.txt build/reports/cds_eff.txt build/reports/summing_node.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -127,6 +132,13 @@ build/reports/checks.txt: $(GDS) $(wildcard resin/checks/*.py)
 	  || { cat $@; exit 1; }
 	cat $@
 
+# the same checks on the sampler alone, so that a fault in the block is judged apart from the cells
+build/reports/checks_sampler.txt: build/gds/sampler.gds $(wildcard resin/checks/*.py)
+	@mkdir -p $(@D)
+	$(PYTHON) -m resin.checks $(BLOCK_RING_CELLS:%=--expect-ring %) $(BLOCK_MIM_CELLS:%=--expect-mim %) $< > $@ \
+	  || { cat $@; exit 1; }
+	cat $@
+
 # Magic's extraction of one cell, as signoff makes it
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/primitives.toml
 	$(SIGNOFF) extract signoff/primitives.toml $*
@@ -186,6 +198,26 @@ build/reports/alpha.txt: $(BLOCK_GDS) $(BLOCK_SPICE) benches/alpha.sp benches/al
 	@mkdir -p $(@D) build/signoff
 	$(SIGNOFF) sim signoff/sampler.toml alpha -j $(ALPHA_JOBS) --out build/signoff/alpha > build/signoff/alpha.txt
 	$(PYTHON) benches/alpha_report.py build/signoff/alpha > $@ || { cat $@; exit 1; }
+	cat $@
+
+# alpha of both input bootstraps and of sum_gate in the extracted sampler at ff_hot, the corner with
+# the least alpha on the cells, held to 0.9
+build/reports/alpha_block.txt: $(BLOCK_GDS) $(BLOCK_SPICE) benches/alpha_block.sp benches/alpha_report.py \
+    benches/runlog.py signoff/sampler.toml signoff/sampler.limits.toml
+	@mkdir -p $(@D) build/signoff
+	$(SIGNOFF) sim signoff/sampler.toml alpha_block --corner ff_hot -j 1 --out build/signoff/alpha_block \
+	  > build/signoff/alpha_block.txt
+	$(PYTHON) benches/alpha_report.py build/signoff/alpha_block --bench alpha_block --corner ff_hot > $@ \
+	  || { cat $@; exit 1; }
+	cat $@
+
+# Cds,eff of the extracted input switch in hold at every corner, held to the architecture's 0.3 fF
+HOLD_JOBS ?= 2
+build/reports/cds_eff.txt: build/spice/sampler.spice $(BLOCK_GDS) $(BLOCK_SPICE) benches/hold.sp benches/hold_post.py \
+    benches/cds_eff.py benches/hold_check.py benches/runlog.py signoff/sampler.toml signoff/sampler.limits.toml
+	@mkdir -p $(@D) build/signoff
+	$(SIGNOFF) sim signoff/sampler.toml hold -j $(HOLD_JOBS) --out build/signoff/hold > build/signoff/hold.txt
+	$(PYTHON) benches/cds_eff.py build/signoff/hold --runs build/cds_eff > $@ || { cat $@; exit 1; }
 	cat $@
 
 # extracted wiring of each boosted node, and its whole Cp against the alpha run at ff_hot

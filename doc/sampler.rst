@@ -474,6 +474,36 @@ reads 102.7 fF, so only about 1.9 fF is left. 10 fF more would take about
 on the extracted sampler. The input switch's boosted node lies wholly inside
 the bootstrap cell with its Mswitch, so the sampler should add little to it.
 
+In the sampler the sum_gate wiring reaches 38.0 fF, and the driver now draws
+56 units. ``make build/reports/alpha_block.txt`` holds the three boosted gates
+of the extracted block to 0.9 at ff_hot, the corner with the least alpha on
+the cells. It runs ``benches/alpha_block.sp`` (``signoff sim
+signoff/sampler.toml alpha_block --corner ff_hot``), which reads the gates of
+both input bootstraps and sum_gate in the whole block, with inp at the top and
+inn at the bottom of the input range, and ``benches/alpha_report.py --bench
+alpha_block --corner ff_hot`` prints the figures and fails the target below
+0.9. The run takes about 40 s on one core, extraction included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Boosted gate at ff_hot
+     - Extracted cells (``alpha.txt``)
+     - Extracted sampler (``alpha_block.txt``)
+   * - input switch, bottom of the range (alpha_lo)
+     - 0.90158
+     - 0.90054
+   * - input switch, top of the range (alpha_hi)
+     - 0.90970
+     - 0.90795
+   * - sum_gate (alpha_driver)
+     - 0.90161 (37 units, no sum_gate wiring)
+     - 0.90599 (56 units)
+
+The sampler takes about 0.001 off alpha_lo and 0.002 off alpha_hi, so the
+block's wiring to the bootstraps' out buses adds little to the boosted node, as
+expected. alpha_lo keeps only 0.0005 of margin at ff_hot.
+
 Clock timing
 ------------
 
@@ -1065,6 +1095,154 @@ input matches Cds / C_total within 0.11 dB. ``tests/test_hold_check.py`` runs
 the check at tt in about 20 s and requires the 3 dB match, the matching sign
 and the in-phase part within 0.5 dB. The dummies gain only 3.6 dB at tt,
 where the gate path dominates, and 20.5 dB at ff_hot.
+
+Cds,eff on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The architecture bounds Cds,eff, the net coupling of the inputs into a held
+plate, at 0.3 fF on the extracted block. ``benches/cds_eff.py`` reads it from
+a run of the hold bench on the extracted block as the feedthrough times
+C_total, where C_total is the sum of the MIM units on xp at the corner, found
+as in the hand check above (712.1 fF at ff_hot, 984.1 fF at the ss corners).
+``make build/reports/cds_eff.txt`` runs the bench at every corner (``signoff
+sim signoff/sampler.toml hold -j 2 --out build/signoff/hold``) and then the
+script, which prints each corner and the greatest figure. It fails above
+0.3 fF and on a missing corner or an unreadable figure. A phase near 0 degrees
+means that the switches couple more than the dummies, and a phase near 180
+degrees the reverse.
+
+The devices themselves add almost nothing. Each dummy is the same six 2 um
+fingers as its switch, so their model Cds cancels to about 2 aF, as the
+schematic with the dummies reads above. What is left is the wiring, which
+Magic extracts as C elements between the nets. On each plate the coupling to
+its own input is that of the switch and the coupling to the other input is
+that of the dummy, and Cds,eff is the mean of the two plates' differences.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted coupling (fF)
+     - Dummy buses on adjacent tracks
+     - Dummy buses one track apart
+   * - xp to inp (switch)
+     - 3.712
+     - 3.718
+   * - xp to inn (dummy)
+     - 4.256
+     - 3.807
+   * - xn to inn (switch)
+     - 4.025
+     - 4.028
+   * - xn to inp (dummy)
+     - 4.264
+     - 3.876
+   * - mean difference
+     - -0.391
+     - +0.031
+
+The dummy cell first had its source bus on the track next to its drain bus,
+with the drain port on the west side. The two buses then ran side by side
+over the whole finger row, and Magic gave the dummy cell alone 4.00 fF from
+source to drain against 3.63 fF for the input switch inside the bootstrap
+cell. Each dummy now has a free track between the buses and both ports on the
+east side, and the cell alone reads 3.61 fF. The ports, the nets and the
+routes of the block are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C_total (fF)
+     - Before, hold.feedthrough_db (dB)
+     - Before, Cds,eff (fF)
+     - Now, hold.feedthrough_db (dB)
+     - Now, Cds,eff (fF)
+   * - tt
+     - 840.9
+     - -67.437
+     - 0.3572
+     - -88.601
+     - 0.0312
+   * - ss_cold
+     - 984.1
+     - -68.697
+     - 0.3616
+     - -89.952
+     - 0.0313
+   * - ss_hot
+     - 984.1
+     - -68.700
+     - 0.3614
+     - -89.821
+     - 0.0318
+   * - ff_cold
+     - 712.1
+     - -66.120
+     - 0.3520
+     - -87.217
+     - 0.0310
+   * - ff_hot
+     - 712.1
+     - -66.116
+     - 0.3522
+     - -87.246
+     - 0.0309
+   * - sf_cold
+     - 840.9
+     - -67.424
+     - 0.3577
+     - -88.638
+     - 0.0311
+   * - sf_hot
+     - 840.9
+     - -67.426
+     - 0.3576
+     - -88.589
+     - 0.0313
+   * - fs_cold
+     - 840.9
+     - -67.448
+     - 0.3567
+     - -88.602
+     - 0.0312
+   * - fs_hot
+     - 840.9
+     - -67.444
+     - 0.3569
+     - -88.552
+     - 0.0314
+   * - ss_lv_cold
+     - 984.1
+     - -68.699
+     - 0.3615
+     - -89.895
+     - 0.0315
+
+The figures come from ``signoff sim signoff/sampler.toml hold -j 2`` at every
+corner on the block before and after the change of the dummy cell, read by
+``python3 benches/cds_eff.py RUN``. Cds,eff was over the bound at every corner
+before (0.352 to 0.362 fF) and is now 0.031 to 0.032 fF, greatest at ss_hot.
+The phase moved from 179 degrees to between 5 and 13 degrees, so the switches
+now couple a little more than the dummies.
+
+Note that the plate carries 79 fF of wiring beside its MIM units, which also
+divides the coupled charge. The figure over C_total alone is therefore about
+10 % below the coupling itself at ff_hot and 7 % below it at the ss corners.
+As a second method, the summed couplings over C_total plus that wiring
+(``--extracted`` prints both sums) give -66.12 dB at ff_hot and -68.69 dB at
+ss_cold for the old dummies, against -66.116 dB and -68.697 dB from the
+bench. For the present block they give -88.10 dB at ff_hot against
+-87.25 dB. The bench reads 10 % more there, because the 2 aF of the devices
+and the gate path at right angles to the input (phase 8 degrees) now count
+against a coupling of only 31 aF.
+
+On the extracted block the common-mode run of the hold deck no longer reads a
+floor. Its floor_db is -67 dB with the old dummies and -68.5 to -70 dB with
+the present ones, because the laid-out plates take a common tone unequally
+(in the table above xp takes 3.718 + 3.807 = 7.53 fF from the two inputs and
+xn 4.028 + 3.876 = 7.90 fF). That figure is a real
+common-mode to differential conversion of the block, not an error of the deck,
+so the schematic's argument above for floor_db holds only for the schematic.
 
 Monte Carlo
 ~~~~~~~~~~~
@@ -2799,11 +2977,12 @@ Every binding row measured is met after extraction, with less margin than on
 the schematic. THD loses 6 dB, and settling grows by about 100 times, because
 the routes, the arrays' lines and the supply meshes add resistance in series
 with the switches (the settle bench reads a time constant of 0.478 ns at tt on
-the own extraction). The feedthrough
-loses 43 dB, because the layout's in-to-out couplings no longer cancel: on the
-extracted block xp couples 3.71 fF to inp and 4.26 fF to inn, and xn 4.02 fF
-to inn and 4.26 fF to inp, so the dummies over-cancel by about 0.3 fF. That is
-also over the 0.3 fF bound on Cds,eff, which the next issue reads. The dac
+the own extraction). With the first dummy cells the feedthrough lost 43 dB,
+because the dummies' own wiring coupled more than the switches' (xp 3.71 fF to
+inp and 4.26 fF to inn, xn 4.02 fF to inn and 4.26 fF to inp), which was also
+over the 0.3 fF bound on Cds,eff. With a free track between each dummy's buses
+the couplings cancel to 0.031 fF, and the feedthrough reads -87.2 dB at worst
+(Cds,eff on the extracted block). The dac
 ratio is set by the lower row of drive lines. With a met4 vss strip under each
 met5 line alone, the fringe of the lines reached the summing metal between the
 strips and 20 to 85 aF more went into some units' own plates (dacn0, dacp3,
@@ -2821,6 +3000,40 @@ so the bench's check that a decade more band moves the integral by less than
 0.1 % fails at every corner. Folding the ports' dead-end lines into their
 nets was tried and did not help (the shares moved to the next resistors). The
 row stays a listed stretch miss with the schematic's figure.
+
+The step test of the THD row was repeated on the extracted block, with KLU as
+in CI. At the corner with the least THD margin, ss_lv_cold, the 50 ps figure
+may read at most 1 dB better than a 10 ps run. Each figure below is one
+``signoff sim signoff/sampler.toml thd --corner CORNER --at tmax=STEP`` alone
+on one core, on the 56-unit block that CI builds today.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 50 ps (dBc)
+     - 10 ps (dBc)
+     - 50 ps minus 10 ps (dB)
+     - Wall time, 50 ps and 10 ps (s)
+   * - ss_lv_cold
+     - -71.373
+     - -71.358
+     - -0.015
+     - 240 to 287 (CI budget), 1068
+   * - tt
+     - -78.365
+     - -78.268
+     - -0.097
+     - 295, 1189
+
+The 50 ps step reads 0.015 dB better than the 10 ps step at ss_lv_cold and
+0.097 dB better at tt, far inside the 1 dB allowed, so the step test passes on
+the extracted block and CI keeps 50 ps. The 10 ps figures are the ones to quote
+on a datasheet. A 10 ps run costs four times a 50 ps run, about 20 minutes of
+one core, so THD at 10 ps over the ten corners would by itself take about
+100 minutes on 2 cores. The architecture's 45 s bound on one run no
+longer applies, since finding 16 replaced it by the 60-minute CI total, which
+is still not met (CI budget).
 
 ``tests/test_sampler_block.py`` builds the block once and checks it. Every port
 must be labelled on metal with its pin shape on the block's bounding box, every
