@@ -3202,12 +3202,13 @@ ring of grid nodes around a shielded route free of other routes and shields
 (the array's own vss metal may stay there) and laid the shield on the second
 ring. Near the array's line ends, which sit 3.2 um apart in that copy, the
 shields stay at 0.4 um for up to five grid nodes, so that the routes can leave
-the channel. We tried routing rooms of 14 to 34 um beside the array and 16 to
-40 um below it, with the pin bars 5 to 9 tracks apart. Every try stopped on
-c1p, b1n or c1n, which either found no path or could not bring its two
-branches within 1 % of one length (best spreads 17.9 to 44.6 um), so this
-case has no extracted figure. The spreads shrink as the rooms grow, so the
-router's shields alone would likely need rooms two to three times today's.
+the channel. We tried routing rooms of 14 to 40 um beside the array and 16 to
+50 um below it, with the pin bars 5 to 11 tracks apart, in nine tries. Every
+try stopped on c1p, b1n or c1n, which either found no path or could not bring
+its two branches within 1 % of one length (best spreads 17.9 to 44.6 um), so
+this case has no extracted figure. The four largest rooms all stopped on c1n
+at the same spreads (17.9 and 19.5 um), so more room alone does not finish
+it, and the matched branches would need a different way out of the array.
 
 Moving the wires out lowers the vss figure far more than the whole load.
 The field that left the dummies ends on the substrate and the neighbouring
