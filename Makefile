@@ -34,7 +34,7 @@ all: build/signoff/primitives.verdict build/signoff/sampler.verdict build/report
      build/reports/dac_coupling.txt \
      build/reports/interconnect_corners.txt build/reports/dac_coupling_routed.txt build/reports/routes.txt \
      build/reports/ktc_channel.txt build/reports/overlap.txt build/reports/alpha.txt build/reports/node_cap.txt \
-     build/reports/alpha_block.txt build/reports/cds_eff.txt
+     build/reports/alpha_block.txt build/reports/cds_eff.txt build/reports/summing_node.txt
 
 cells: $(GDS) $(SPICE)
 
@@ -49,6 +49,11 @@ $(BLOCK_GDS): build/gds/%.gds: $(SOURCES) $(wildcard resin/blocks/*.py)
 build/own/sampler.spice: build/gds/sampler.gds build/spice/sampler.spice resin/extract/__init__.py \
     resin/extract/__main__.py resin/extract/extract.tcl
 	$(PYTHON) -m resin.extract build/gds/sampler.gds build/spice/sampler.spice sampler $@ --work build/own/work
+
+# the block's capacitance with its substrate kept apart from vss, for the summing-node table
+build/untied/sampler.spice: build/gds/sampler.gds build/spice/sampler.spice resin/extract/__init__.py \
+    resin/extract/untied.py resin/extract/untied.tcl
+	$(PYTHON) -m resin.extract.untied build/gds/sampler.gds build/spice/sampler.spice sampler $@ --work build/untied/work
 
 # pictures of the blocks for doc/sampler.rst, committed
 doc/cells/bootstrap.png doc/cells/sum_driver.png doc/cells/sampler.png: doc/cells/%.png: build/gds/%.gds resin/blocks/picture.py
@@ -161,6 +166,25 @@ build/reports/interconnect_corners.txt: $(BENCH_CELLS:%=build/extracted/%.spice)
     benches/mirror.sp benches/mirror_post.py benches/pair.sp benches/arrays.sp benches/arrays_post.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/interconnect_corners.py report > $@ || { cat $@; exit 1; }
+	cat $@
+
+# Magic's extraction of the whole block, as signoff simulates it
+build/extracted/sampler.spice: build/gds/sampler.gds build/spice/sampler.spice signoff/sampler.toml
+	$(SIGNOFF) extract signoff/sampler.toml sampler
+
+# each summing net's capacitance to vss, the substrate and the other summing nets, with the substrate
+# share of b1p against 0.9 fF a unit and against the drawn met3
+build/reports/summing_node.txt: build/untied/sampler.spice build/extracted/sampler.spice build/gds/sampler.gds \
+    benches/summing_node.py signoff/pending
+	@mkdir -p $(@D)
+	$(PYTHON) benches/summing_node.py report > $@ || { cat $@; exit 1; }
+	cat $@
+
+# the routed array's vss coupling with the wires beside its summing lines one and two tracks further out, by hand
+build/reports/summing_spacing.txt: build/extracted/mim_b1c1_routed.spice build/gds/mim_b1c1_routed.gds benches/summing_node.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/summing_node.py spacing $< --gds build/gds/mim_b1c1_routed.gds --cell mim_b1c1_routed \
+	  --nets b1p,c1p,b1n,c1n > $@ || { cat $@; exit 1; }
 	cat $@
 
 # Magic's extraction of the two blocks, as signoff makes it
