@@ -180,7 +180,8 @@ build/reports/summing_node.txt: build/untied/sampler.spice build/extracted/sampl
 	$(PYTHON) benches/summing_node.py report > $@ || { cat $@; exit 1; }
 	cat $@
 
-# the routed array's vss coupling with the wires beside its summing lines one and two tracks further out, by hand
+# the routed array's vss coupling by the sidewall law, with the wires beside its summing lines one and two
+# tracks further out
 build/reports/summing_spacing.txt: build/extracted/mim_b1c1_routed.spice build/gds/mim_b1c1_routed.gds benches/summing_node.py
 	@mkdir -p $(@D)
 	$(PYTHON) benches/summing_node.py spacing $< --gds build/gds/mim_b1c1_routed.gds --cell mim_b1c1_routed \

@@ -323,7 +323,7 @@ def spacing_lines(rows: dict, lengths: dict) -> list[str]:
                      if on == layer and length > 0]
             facing.append(f"{layer} {', '.join(parts) if parts else 'none'}")
         line = (f"{net}: vss {row['vss'] * 1e15:.2f} fF extracted; beside vss wires {'; '.join(facing)}; "
-                f"sidewall {now * 1e15:.2f} fF by hand")
+                f"by the sidewall law {now * 1e15:.2f} fF")
         for tracks in (1, 2):
             moved = sidewall(lengths[net], tracks * TRACK)
             line += (f"; {tracks} track{'s' if tracks > 1 else ''} out {moved * 1e15:.2f} fF "
@@ -333,7 +333,8 @@ def spacing_lines(rows: dict, lengths: dict) -> list[str]:
 
 
 def study_lines(rows: dict, lengths: dict, study_rows: dict, study_lengths: dict) -> tuple[list[str], bool]:
-    """The drop of each net's vss coupling from the drawn cell to the study, by hand and extracted."""
+    """The drop of each net's vss coupling from the drawn cell to the study, by the sidewall law and
+    extracted."""
     lines = []
     good = True
     for net, row in rows.items():
@@ -343,7 +344,7 @@ def study_lines(rows: dict, lengths: dict, study_rows: dict, study_lengths: dict
         good = good and ok
         ratio = f"{hand / extracted:.2f}" if extracted > 0 else "none"
         lines.append(f"{net} study: vss {study_rows[net]['vss'] * 1e15:.2f} fF extracted, drop {extracted * 1e15:.2f} fF "
-                     f"extracted, {hand * 1e15:.2f} fF by hand, ratio {ratio}: "
+                     f"extracted, {hand * 1e15:.2f} fF by the sidewall law, ratio {ratio}: "
                      f"{'within' if ok else 'outside'} a factor of {FACTOR:g}")
     return lines, good
 
@@ -407,7 +408,7 @@ def main(argv=None) -> int:
                        help="the pending list whose row may list a miss of the substrate share")
     whole.add_argument("--row", default=ROW, help=f"the row that lists that miss (default: {ROW})")
     wider = commands.add_parser("spacing", help="the vss coupling with the wires beside the summing lines one "
-                                                "and two tracks further out, by hand from the drawn lengths")
+                                                "and two tracks further out, by the sidewall law from the drawn lengths")
     wider.add_argument("netlist", type=Path, help="an extraction of the cell with the substrate apart")
     wider.add_argument("--gds", type=Path, required=True)
     wider.add_argument("--cell", required=True)

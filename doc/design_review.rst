@@ -268,8 +268,13 @@ taken off that list.
        measured figure, for the next release's integrator.
      - The summing-node table of ``doc/sampler.rst`` on the extracted
        sampler.
-     - Open. The architecture's hand budget carries both lines, and the
-       extracted sampler is not built yet.
+     - Open. On the extracted sampler b1p's substrate share is 16.65 fF over
+       8 units, 2.08 fF a unit, 2.31 times the budget and outside the factor
+       of 2. The routed array alone reads 1.50 fF a unit, and the met3 routes
+       from the pin bars to the sum-side switches add the rest. The
+       vss coupling reads 54.83 fF on b1p, 76.62 fF on c1p and 46.14 fF on
+       sump (``make build/reports/summing_node.txt``, Summing-node parasitics
+       in ``doc/sampler.rst``).
 
 Charge coupled into the summing node
 ------------------------------------

@@ -33,7 +33,7 @@ def totals_of(text):
     return {net: sum(summing_node.coupling(caps, net).values()) for net in summing_node.SUMMING}
 
 
-# met3 of b1p over open substrate, 10 fF by hand: 400 um2 area and 123 um of open edge
+# met3 of b1p over open substrate, a hand figure of 10 fF: 400 um2 area and 123 um of open edge
 DRAWN = {"area": 400.0, "shield_edge": 0.0, "plate_edge": 0.0, "open_edge": 123.0}
 
 
@@ -230,7 +230,7 @@ def test_spacing_prints_both_moves(line_gds):
     result = run("spacing", CASES / "summing_untied.spice", "--gds", line_gds, "--cell", "blk", "--nets", "b1p")
     assert result.returncode == 0, result.stderr
     assert result.stdout.startswith("b1p: vss 20.00 fF extracted; beside vss wires met1 none; met2 none; "
-                                    "met3 10.0 um at 0.3, 10.0 um at 0.4; sidewall 1.98 fF by hand")
+                                    "met3 10.0 um at 0.3, 10.0 um at 0.4; by the sidewall law 1.98 fF")
     assert "1 track out" in result.stdout and "2 tracks out" in result.stdout
 
 
