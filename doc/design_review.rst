@@ -207,13 +207,13 @@ taken off that list.
        extracted coupling (0.175 %, against 29 aF at the 0.1 % limit).
      - The [[fault]] entry dac_summing_coupling on the extracted sampler, with
        the extracted coupling in the fault table.
-     - Closed. The patch changes only ``resin/blocks/sampler.py``: a dacp0
+     - Closed. The patch changes only ``resin/blocks/sampler.py``, a dacp0
        piece whose extracted coupling to b1p is 76.8 aF, and LVS of the
-       patched copy passes. Planted on the extracted block it reads dac_ratio
-       0.248 to 0.345 %, dacp0 the worst unit at every corner, but the clean
-       block already misses the row (0.207 to 0.287 %, dacn2 worst), so the
-       fault is no catch until dac_ratio is met (``doc/sampler.rst``, Planted
-       faults).
+       patched copy passes. The clean block reads dac_ratio 0.0626 to
+       0.0868 %, and the faults check of ``signoff run
+       signoff/sampler.toml`` catches the fault at every corner (0.2236 to
+       0.31039 %, dacp0 the worst unit) in the ``.ci/run`` of commit 6a6dd71
+       (``doc/sampler.rst``, Planted faults).
    * - ``resin:review:fault_views``
      - Spec faults rebuild only the schematic, so the patched layout is never
        extracted.

@@ -491,18 +491,21 @@ alpha_block --corner ff_hot`` prints the figures and fails the target below
      - Extracted cells (``alpha.txt``)
      - Extracted sampler (``alpha_block.txt``)
    * - input switch, bottom of the range (alpha_lo)
-     - 0.90158
-     - 0.90054
+     - 0.90120
+     - 0.90055
    * - input switch, top of the range (alpha_hi)
-     - 0.90970
-     - 0.90795
+     - 0.90937
+     - 0.90794
    * - sum_gate (alpha_driver)
-     - 0.90161 (37 units, no sum_gate wiring)
-     - 0.90599 (56 units)
+     - 0.92539 (no sum_gate wiring)
+     - 0.90599
 
-The sampler takes about 0.001 off alpha_lo and 0.002 off alpha_hi, so the
-block's wiring to the bootstraps' out buses adds little to the boosted node, as
-expected. alpha_lo keeps only 0.0005 of margin at ff_hot.
+Both columns come from the ``.ci/run`` of commit 6a6dd71, with 21 Cboot units
+in each bootstrap and 56 in the driver. The sampler takes 0.0007 off
+alpha_lo and 0.0014 off alpha_hi, so the block's wiring to the bootstraps'
+out buses adds little to the boosted node, as expected, and it takes 0.019 off
+alpha_driver through the 38.0 fF of sum_gate wiring. alpha_lo keeps only
+0.0005 of margin at ff_hot.
 
 Clock timing
 ------------
@@ -2916,13 +2919,12 @@ Rows on the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives each row's worst figure on signoff's extraction with KLU,
-from the runs of CI budget (thd, settling, feedthrough and nine mc samples on
-commit b8ae5db, ``signoff sim`` with a scratch copy of ``signoff/sampler.toml``
-without the ``extracted`` line) and from ``signoff sim signoff/sampler.toml
-dac --corner ff_cold`` and ``stress -j 6`` on the final block (one vss plate
-under the lower DAC drives, stress on the sparse solver). The own extraction's
-figures from ``signoff run signoff/sampler.toml --only spec -j 3 --out
-build/signoff/spec_own1`` (3,618 s on three cores) are given beside them.
+from the spec check of ``signoff run signoff/sampler.toml`` in the
+``.ci/run`` of commit 6a6dd71 (the present block, dummy buses one track apart)
+on a clean clone. The own extraction's figures come from ``signoff run
+signoff/sampler.toml --only spec -j 3 --out build/signoff/spec_own1`` (3,618 s
+on three cores) on the block with the first dummy cells, and are given beside
+them as a study.
 
 .. list-table::
    :header-rows: 1
@@ -2935,7 +2937,7 @@ build/signoff/spec_own1`` (3,618 s on three cores) are given beside them.
    * - thd (50 ps)
      - <= -60 dBc
      - -77.630 dBc (fs_hot)
-     - -71.373 dBc (ss_lv_cold)
+     - -71.350 dBc (ss_lv_cold)
      - -74.393 dBc (fs_hot)
    * - settling
      - <= 0.05 %
@@ -2950,8 +2952,8 @@ build/signoff/spec_own1`` (3,618 s on three cores) are given beside them.
    * - feedthrough
      - <= -60 dB
      - -109.786 dB (fs_hot)
-     - -66.116 dB (ff_hot)
-     - -66.393 dB (ff_hot)
+     - -87.217 dB (ff_cold)
+     - -66.393 dB (ff_hot), first dummy cells
    * - dac_ratio
      - <= 0.1 %
      - 0.00000 %
@@ -2960,7 +2962,7 @@ build/signoff/spec_own1`` (3,618 s on three cores) are given beside them.
    * - mc_yield
      - >= 0.95 of 40
      - 40 of 40
-     - samples 1 to 9 met, the rest run in CI
+     - 40 of 40 (worst -70.655 dBc in sample 19, 0.00603 % in sample 39)
      - 40 of 40 (worst -74.415 dBc in sample 25, 0.0319 % in sample 39)
    * - ktc_snr (stretch)
      - >= 76 dB
@@ -3247,52 +3249,92 @@ the substrate are taken out.
 Planted faults
 --------------
 
-Three planted faults of ``signoff/sampler.toml`` are judged by spec rows. Each
-is a patch in ``tests/faults/`` that signoff applies to a copy of the project.
-Since the sampler is laid out, signoff judges the rows on the extracted block
-alone, so every one of these patches changes the layout generator, and each
-fault's build remakes the sampler GDS with ``make -B`` together with the
-netlists that the patch touches. signoff then extracts the patched block and
-runs the fault's row on it. A patch that changed one view alone would fail the
-match instead of the row, so each patch keeps the schematic and the layout
-alike, and ``signoff run signoff/sampler.toml --only drc,lvs,pex`` passes on a
-copy with any one of the three patches applied.
-``tests/test_sampler_faults.py`` checks that each patch applies to the present
-files and changes the views listed below, and reads the patched generator's
-switch gates, Cboot units and dacp0 metal from a drawn copy.
+Every planted fault of ``signoff/sampler.toml`` is a patch in ``tests/faults/``
+whose first lines say that it is a deliberate test bug. signoff applies it to a
+copy of the project, runs the entry's build there and then the check that
+must fail. Since the sampler is laid out, signoff judges the spec rows on the
+extracted block alone, so a fault meant for a spec row changes the layout
+generator as well as the schematic, and each build remakes the sampler GDS with
+``make -B`` together with the netlists that the patch touches. The layout
+faults change the generator alone. The own-check faults run the ring and
+centroid checks on ``build/gds/sampler.gds`` alone
+(``make build/reports/checks_sampler.txt``), because the patched primitive
+cells would fail the whole check anyway and so prove nothing about the block.
+
+The table gives each fault's verdict in the faults check of
+``signoff run signoff/sampler.toml`` in the
+``.ci/run`` of commit 6a6dd71 on a clean clone (8 of 8 caught, 348 s on six
+cores). The THD forms run only at a release, and their figures
+come from the runs named in the paragraphs below.
 
 .. list-table::
    :header-rows: 1
+   :widths: 18 34 14 34
 
    * - Fault
-     - Files changed
-     - Row
-     - Patched block (extracted)
+     - What the patch changes
+     - Caught by
+     - Figure or message
    * - sum_switch_open
-     - xschem/sampler.sch, resin/blocks/sampler.py
-     - settling
-     - 40.58 % (ff_cold) to 42.84 % (ss_hot), every corner out
+     - xschem/sampler.sch and resin/blocks/sampler.py: the gates of the b1
+       and c1 sum-side switches tied to vss
+     - spec row settling
+     - caught, 42.786 % at ss_hot, 40.512 to 42.786 % at every corner against 0.05 %
+   * - sum_switch_open_thd (release)
+     - the same patch
+     - spec row thd
+     - not caught on the extracted block: -68.73 dBc at tt, -67.00 dBc at
+       fs_hot, -68.50 dBc at ss_cold, the other corners not run
    * - bootstrap_quarter
-     - xschem/bootstrap.sch, resin/blocks/bootstrap.py
-     - settling
-     - 4.81 % at ss_lv_cold and 0.085 % at fs_cold, the other eight corners
-       within 0.05 %
+     - xschem/bootstrap.sch and resin/blocks/bootstrap.py: 5 of the 21 Cboot
+       units of each input bootstrap
+     - spec row settling
+     - caught, 4.495 % at ss_lv_cold, two corners outside 0.05 %, the least 0.00082 %
+   * - bootstrap_quarter_thd (release)
+     - the same patch
+     - spec row thd
+     - -29.93 dBc at ss_lv_cold on the own extraction, the other corners not
+       run on an extracted block
    * - dac_summing_coupling
-     - resin/blocks/sampler.py
-     - dac_ratio
-     - 0.248 % (ss corners) to 0.345 % (ff corners), unit dacp0 worst at
-       every corner
+     - resin/blocks/sampler.py: a dacp0 piece beside b1p's met3 port line,
+       76.8 aF of extracted coupling
+     - spec row dac_ratio
+     - caught, 0.31039 % at ff_cold, 0.2236 to 0.31039 % at every corner against 0.1 %
+   * - bulk_via_open
+     - resin/blocks/driver.py: the via1 that joins the isolated p-well's tap
+       ring to the bulk wiring left out, in the bootstrap
+     - lvs of bootstrap
+     - caught, "16 nets in the layout, 15 in the schematic; in the layout, port bulk lacks 2 nfet_01v8_lvt body"
+   * - dac_plate_short
+     - resin/blocks/sampler.py: a met4 strip and two via3 cuts join the capm
+       plate of the dacp3 unit to its own met3 plate (sump)
+     - lvs of sampler
+     - caught, "the ports dacp3 and sump are shorted"
+   * - met2_spacing
+     - resin/blocks/sampler.py: the met2 landing of the vdd route's via1 at
+       (194.02, -7.94) um widened east, 0.135 um from the vss route's landing
+     - drc of sampler (m2.2)
+     - caught, "KLayout: 1 of 'm2.2 : min. m2 spacing : 0.14um' at (194.567, -7.94)"
+   * - ring_segment
+     - resin/blocks/sampler.py (``sampler_ring_segment.patch``): 1 um of tap
+       cut across the west side of the clock inverters' vss ring, a ring
+       that only the sampler draws
+     - own ring check on the sampler
+     - caught, the command exits with 2 and prints "not one closed loop (0 holes)"
+   * - centroid_swap
+     - resin/cells/mim_array.py (the primitives' own patch): the third and
+       fourth units of the b1/c1 map's top row swapped, a b1p unit with a
+       c1p unit
+     - own centroid check on the sampler
+     - caught, the command exits with 2 and prints "off the array centre"
 
-The figures of the first two rows are the settling runs of each fault inside
-``signoff run signoff/sampler.toml --only faults -j 2``. The dac_ratio figures
-come from the same fault planted alone, in a copy of the project whose
-configuration lists only that fault. Neither run reached a verdict. Beside the
-planted copies, the faults check runs the specification on a clean copy on one
-core with an empty row list, so it began with the thd row, which no fault
-planted without ``--release`` names. Each THD run of the extracted block took
-about 21 minutes there. The run was stopped after 64 minutes, with the planted
-runs finished and the clean copy in its fourth THD corner, so the table
-compares each row with the clean block's own runs.
+``tests/test_sampler_faults.py`` checks that each patch applies to the present
+files and reads what it changes from a drawn copy (the switch gates, the Cboot
+units, the dacp0 metal, the via3 cuts on the dacp3 unit's met3 plate and the
+met2 gap at the vdd landing). ``tests/test_sampler_checks.py`` builds the
+sampler from a patched copy for each of the two own-check faults, runs the
+entry's command and requires the entry's message, and runs the same checks on
+the clean block, which pass.
 
 ``sum_switch_open.patch`` ties the gates of the b1 and c1 sum-side switches to
 vss in the schematic and in the generator. In the drawn b1/c1 bank the gate
@@ -3308,20 +3350,21 @@ faults run). The held fundamental falls from 0.495 V to 0.133 V across b1 and
 from 0.497 V to 0.073 V across c1, because the plates' parasitic capacitance
 now holds part of the charge, and the thd row reads only the harmonics against
 that fundamental. The THD form is thus not caught at tt, and the other corners
-have not run on the extracted block.
+have not run on the extracted block. These THD runs were made on the block
+with the first dummy cells.
 
 ``bootstrap_quarter.patch`` keeps 5 of the 21 units of each input bootstrap
 capacitor, a quarter rounded down, in xschem/bootstrap.sch and in the count of
 the bootstrap generator. The sampler draws its bootstraps with that generator,
 so the rebuilt sampler GDS holds 5 units in each. On the extracted bootstrap
 alpha falls to 0.75 to 0.83. The schematic with the patch still settled within
-0.00046 % at worst (fs_hot), but the extracted block misses the row at
-ss_lv_cold and fs_cold, where the clean extracted block reads 0.0157 % and
-0.00066 % (``signoff sim signoff/sampler.toml settle --corner ss_lv_cold``, and
-the same at fs_cold). The settling row thus catches this fault once the block
-is extracted. Its THD form is planted only at a release. On the schematic it
-read -77.32 dBc at worst (fs_hot) against -60 dBc, and on the extracted block
-it reads -29.93 dBc at ss_lv_cold, where the clean block reads -71.62 dBc
+0.00046 % at worst (fs_hot), but in the faults check of the CI run above the
+extracted block with the patch misses the row at ss_lv_cold (4.495 %) and
+fs_cold (0.0783 %), where the clean block reads 0.00484 % and 0.00073 %. The
+settling row thus catches this fault once the block is extracted. Its THD form is planted only at a release. On the schematic it
+read -77.32 dBc at worst (fs_hot) against -60 dBc, and on the own extraction
+of the block with the first dummy cells it read -29.93 dBc at ss_lv_cold,
+where the clean block read -71.62 dBc
 (``signoff sim signoff/sampler.toml thd --corner ss_lv_cold`` on a patched copy
 and on the clean tree). The other corners of the THD form have not run on the
 extracted block.
@@ -3338,10 +3381,41 @@ capacitors between the pieces of dacp0 and of b1p sum to 76.8 aF, against none
 in the clean block. dacp0 also gains 10.3 aF to sump and 20.3 aF to sumn. At
 tt the dac bench reads dacp0's weight as 25532.8 aF, 67 aF above the clean
 block's, which is the 76.8 aF to b1p plus 10.3 aF to sump less 20.3 aF to
-sumn. The clean extracted block already misses dac_ratio, at 0.207 % (ss
-corners) to 0.287 % (ff corners) with dacn2 the worst unit (``signoff sim
-signoff/sampler.toml dac -j 2``), so this fault cannot turn a passing row into
-a failing one until the row is met. ``tests/test_dac_bench.py`` keeps the
+sumn. These figures come from the block with the first dummy cells, whose
+drive lines and summing routes are the present ones. The clean block reads
+dac_ratio 0.0626 to 0.0868 %, and in the faults check of the CI run above the
+patched block reads 0.2236 to 0.31039 % with dacp0 the worst unit, so the
+fault is caught at every corner. ``tests/test_dac_bench.py`` keeps the
 schematic case as the bench's hand check. It adds 50 aF from dacp0 to b1p to
 the clean schematic netlist and compares the figure at tt with
 0.04375 fF / 24.9988 fF = 0.1750 %.
+
+``dac_plate_short.patch`` joins the two plates of one DAC unit, the one driven
+by dacp3 (lower row, fourth column from the west, its summing plate sump,
+centred at -73.055, -0.63 um in the sampler). A met4 strip runs from the
+unit's capm contact out over its met3 tab, and two via3 cuts land it on the
+tab 1.35 um clear of the capm, the way a dummy unit ties its plates. On a
+patched copy ``signoff run signoff/sampler.toml --only drc,lvs`` passes DRC on
+all three cells, and LVS finds the ports dacp3 and sump shorted.
+
+``met2_spacing.patch`` widens one met2 landing that the router drew. The vdd
+route from the clock inverters to boot_p climbs on met2 along x = 194.02 um,
+one track west of the vss route on the block's east edge, and turns west
+through a via1 at (194.02, -7.94) um. That via's 0.37 um landing is widened
+east to x = 194.5 um, which leaves 0.135 um to the vss route's landing against
+0.43 um in the clean block. No met2 of the router in the clean block stands
+closer than 0.4 um to other met2 (the 0.14 um gaps all lie inside the cells),
+so the landing grows by 0.295 um to break m2.2 by one grid step. The shapes
+do not touch, so LVS still matches and DRC alone catches it, in both of
+signoff's decks.
+
+``sampler_ring_segment.patch`` cuts 1 um of tap across the west side of the
+clock inverters' vss ring (cell sampler_clocks_vss), a ring that only the
+sampler draws, and leaves its li1, met1, implant and contacts in place. The
+check then prints "not one closed loop (0 holes)" for that ring alone and
+passes the other eleven. ``centroid_swap.patch`` is the primitives' own patch.
+It swaps the third (b1p) and fourth (c1p) units of the top row of the b1/c1
+map, which the sampler's array uses too, and the check prints "off the array
+centre" for b1p (0.6531 um) and c1p (0.2613 um), which is one pitch of
+5.225 um over 8 and over 20 units. The checks' block mode and the sampler's
+counts (12 rings, 5 capacitor arrays) are described in ``doc/checks.rst``.
