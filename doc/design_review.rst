@@ -77,11 +77,13 @@ taken off that list.
        sampler in part 6, and the CI wall time in every closing note after it.
      - Open. With the sampler laid out, every bench simulates signoff's RC
        extraction of the whole block. With KLU a THD run takes 240 to 287 s
-       and an mc sample 267 to 298 s on one core, so the spec check alone
-       takes over 2 hours on 2 cores. The own extraction with KLU would take
-       57.4 minutes for the spec check and about 71 minutes in all, but it
-       fails the judgement (``resin:review:solver_judgement``). Neither
-       remedy fits (CI budget in ``doc/sampler.rst``).
+       and an mc sample 267 to 298 s on one core, and ``.ci/run`` on a clean
+       clone pinned to 2 cores took 11,166 s (commit 4ed2306), with the spec
+       check at 10,024 s. The 10 ps comparison passed on the extracted block
+       (0.044 dB at ss_lv_cold, 0.120 dB at tt). The own extraction with KLU
+       would take about 71 minutes in all, but it fails the judgement
+       (``resin:review:solver_judgement``). Neither remedy fits (CI budget in
+       ``doc/sampler.rst``).
    * - ``resin:review:loop_coefficients``
      - The block's arrays do not realise the loop of Table III.
      - Sampling the input on both arrays gives an input coefficient of 28/22

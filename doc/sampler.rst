@@ -1652,6 +1652,46 @@ step (436 s on one core) against -85.882 dBc at 50 ps on the same netlist, and
 at fs_hot -74.314 dBc at 10 ps (463 s) against -74.393 dBc at 50 ps in the
 spec run, so there the 50 ps step reads 0.08 dB better than 10 ps.
 
+With signoff's extraction and KLU, ``.ci/run`` on a clean clone (empty HOME,
+``CI=true``) took the following wall time. The 2-core run was pinned with
+``taskset -c 0,1`` while other jobs used the machine's other six cores, among
+them the 6-core run, which was pinned to cores 2 to 7 and ran beside the
+2-core run for all of its time. Commit 4ed2306 holds the block with the first
+dummy cells and the layout faults but not yet the cds_eff and summing-node
+reports, which took 214 s and 12 s more in the 6-core run of 6a6dd71.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - 2 cores, commit 4ed2306 (s)
+     - 6 cores, commit 6a6dd71 (s)
+   * - unit tests
+     - 460 (915 tests)
+     - 490 (975 tests)
+   * - sampler spec check
+     - 10,024
+     - 3,923
+   * - sampler faults (8 planted)
+     - 361
+     - 348
+   * - the study reports after the sampler
+     - 257
+     - 453
+   * - whole ``.ci/run``
+     - 11,166 (3 h 6 min)
+     - 5,273 (1 h 28 min)
+
+On 2 cores CI therefore takes about 3 h 10 min with the two later reports,
+more than three times the 60 minutes of the architecture. The spec check alone
+is 2 h 47 min, and the 40 mc samples are most of it. One mc sample took 274 to
+484 s (median 334 s) in the 2-core run and 337 to 469 s (median 412 s) in the
+6-core run, against 267 to 298 s alone on one core. A 6-core run of commit
+360667b had taken 3,742 s with its spec check at 2,899 s. The slower runs
+here were not timed alone, and the machine was shared by both runs and by
+other jobs.
+resin:review:ci_budget stays open with these times.
+
 kT/C noise
 ~~~~~~~~~~
 
