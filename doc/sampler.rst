@@ -1689,7 +1689,13 @@ is 2 h 47 min, and the 40 mc samples are most of it. One mc sample took 274 to
 6-core run, against 267 to 298 s alone on one core. A 6-core run of commit
 360667b had taken 3,742 s with its spec check at 2,899 s. The slower runs
 here were not timed alone, and the machine was shared by both runs and by
-other jobs.
+other jobs. A later 6-core run of commit 533182c, which differs from 6a6dd71
+only in documents, comments and the wording of the spacing report's printed
+lines, and which had the machine to itself for its last 33 minutes, took
+4,136 s, with the spec check at 3,003 s and the faults at 275 s. Its thd row
+read -71.378 dBc at ss_lv_cold against -71.350 dBc in the run of 6a6dd71 on
+the same GDS, a spread of the kind that Magic's element order gives (see
+above).
 resin:review:ci_budget stays open with these times.
 
 kT/C noise
