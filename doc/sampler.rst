@@ -23,8 +23,9 @@ phi1e falls 0.3 ns before phi1. The sum-side switches open first, which fixes
 the charge on the sum-side plates and so sets the sampling instant. When the
 input switches open after them, their channel charge moves xp and xn, but the
 charge across an array can change only through the small parasitic capacitance
-of its floating sum-side plate. The smoke test below shows this as a step of
--2.6 mV across b1 and -1.1 mV across c1 for a 0.5 V differential sample at tt.
+of its floating sum-side plate. On signoff's extraction of the block the held
+voltage less the tracked one is -1.31 mV across b1 and -3.60 mV across c1 for a
+0.5 V differential sample at tt (Smoke test).
 
 In hold the boosted gates are pulled to vss, the p-well of each input switch is
 tied to vss, and both plates of every array float. The held output is the
@@ -119,10 +120,12 @@ The subcircuit is ``sampler`` with its ports in the order of the table.
      - sum-side reset level, VDD/2, and the input of the sum-side driver
    * - phi1
      - in
-     - track clock
+     - track clock, from an ideal source with 50 ps edges at the pin in the
+       benches that the rows are met with (Clock timing)
    * - phi1e
      - in
-     - early clock, the same as phi1 but falling 0.3 ns sooner
+     - early clock, the same as phi1 but falling 0.3 ns sooner, with the same
+       50 ps edges
    * - vdd, vss
      - supply
      - 1.2 V and ground
@@ -204,7 +207,7 @@ A sampler holds two bootstrap blocks, one for each input.
      - Mlink (pfet)
      - 1 x 2 um
      - 2 um
-     - raises the boosted node within 0.6 ns at every corner
+     - raises the boosted node at the start of track (Clock timing)
    * - bootstrap
      - Mlink_reset (pfet)
      - 1 x 0.42 um
@@ -276,7 +279,7 @@ A sampler holds two bootstrap blocks, one for each input.
      - Mcascode, Mpull_down
      - 2 x 2 um each
      - 4 um each
-     - turn the 30 sum-side fingers off within 0.3 ns of phi1e falling
+     - turn the 30 sum-side fingers off after phi1e falls (Clock timing)
    * - sum_driver
      - Mcharge (pfet)
      - 1 x 2 um
@@ -286,7 +289,7 @@ A sampler holds two bootstrap blocks, one for each input.
      - Mlink (pfet)
      - 2 x 2 um
      - 4 um
-     - raises sum_gate past 1.2 V within 1.2 ns at ss_lv_cold
+     - raises sum_gate at the start of track (Clock timing)
    * - sum_driver
      - Mlink_down, Mlink_reset
      - 1 um and 0.42 um (pfet)
@@ -516,16 +519,31 @@ inverters in series on each clock. phi1_b and phi1_d come from phi1 and drive
 the input switch bootstraps, and phi1e_b and phi1e_d come from phi1e and drive
 the sum-side driver. Both chains are the same, so the 0.3 ns offset is kept.
 
-The falling edges set the sampling instant. We count a switch as off once its
-gate is less than 0.7 V above its source. The sum-side switches are off 0.16 ns
-(ff_cold) to 0.29 ns (ss_lv_cold) after phi1e falls, and the input switch at
-the top of the range turns off 0.27 to 0.28 ns after them at every corner, so
-the sum side alone defines the sample.
+Every binding row of the specification is met with ideal clock sources of
+50 ps edges straight at the phi1 and phi1e pins, which is how the thd, settle,
+stress and mc benches clock the block. The clock generator is not part of this release, and no bench drives the pins
+through a gate. With the slower edges of a standard-cell buffer on the block's
+own supply, several ns at the pins, the settling row fails under mismatch at
+ss, 1.08 V, -40 C. A run outside the benches, with a sky130_fd_sc_hd__buf_4
+driving each pin, showed this, and the benches do not repeat it.
 
-The boosted gates need a short time to rise after the clock. The input switch
-gate passes 1.0 V 0.35 ns after phi1 rises at tt and 0.57 ns after at
-ss_lv_cold. sum_gate passes 1.2 V after 0.65 ns at tt and 1.20 ns at
-ss_lv_cold.
+The falling edges set the sampling instant. We count a switch as off once its
+gate is less than 0.7 V above its source. On signoff's extraction of the block
+(Smoke test) the sum-side switches are off 0.35 ns (ff_cold) to 0.68 ns
+(ss_lv_cold) after phi1e falls, and the input switch at the top of the range
+turns off 0.40 ns (ff_hot) to 0.66 ns (ss_lv_cold) after them. The sum side
+therefore opens first at every corner and alone defines the sample. The input
+switch at the top of the range still conducts until 1.34 ns after phi1e falls
+at ss_lv_cold, so a next stage must not start driving the in-side plates before
+then.
+
+The boosted gates take a while to rise after the clock. The input switch gate
+passes 1.0 V 1.17 ns (ff_cold) to 2.64 ns (ss_lv_cold) after phi1 rises, and
+sum_gate passes 1.2 V after 1.09 ns (ff_cold) to 2.69 ns (ss_lv_cold).
+On the schematic netlist, which has no wiring, each time above is a fifth to
+three quarters of the drawn block's (``signoff sim signoff/sampler_smoke.toml
+smoke`` at the ten corners), so the schematic's times are not the ones to
+design with.
 
 At the end of track the input bootstraps keep an order. phi1_b starts the
 pull-down of the boosted node one inverter delay after phi1 falls, phi1_d
@@ -551,14 +569,15 @@ Smoke test
 ----------
 
 ``benches/sampler_smoke.sp`` applies a full-scale step from -0.5 V to +0.5 V
-differential in a hold phase and reads the next track and hold phases. It runs
-through ``signoff sim signoff/sampler_smoke.toml smoke --corner CORNER`` on the
-schematic netlist, with a 10 ps step. The track error is read 0.2 ns before
-phi1e falls, the hold step at mid-hold against that, and the drift over the
-following 7 ns. The droop is the fall of the boosted gate from 3 ns into the
-track phase to its end. The table below was made with 8 Cboot units in each
-input bootstrap and 34 in the sum-side driver, before the counts were raised to
-21 and 37.
+differential in a hold phase and reads the next track and hold phases, with a
+10 ps step. ``signoff sim signoff/sampler.toml smoke --corner CORNER`` runs it
+on signoff's extraction of the drawn block, and ``signoff sim
+signoff/sampler_smoke.toml smoke --corner CORNER`` on the schematic netlist for
+design work. The track error is read 0.2 ns before phi1e falls, the hold step
+at mid-hold against that, and the drift over the following 7 ns. The deck also
+reads when each switch turns off after phi1e falls and when each boosted gate
+rises after phi1 (Clock timing). The table below is the extracted block's, from
+``signoff sim signoff/sampler.toml smoke -j 6`` at commit 64c9abf.
 
 .. list-table::
    :header-rows: 1
@@ -569,90 +588,130 @@ input bootstrap and 34 in the sum-side driver, before the counts were raised to
      - alpha of sum_gate
      - b1 hold step (mV)
      - c1 hold step (mV)
-     - gate droop (mV)
+     - sum side off (ns)
+     - input switch off after it (ns)
+     - input gate at 1.0 V (ns)
+     - sum_gate at 1.2 V (ns)
    * - tt
-     - 0.942
+     - 0.930
+     - 0.918
      - 0.927
-     - 0.936
-     - -2.62
-     - -1.06
-     - 0.1
+     - -1.31
+     - -3.60
+     - 0.44
+     - 0.47
+     - 1.45
+     - 1.36
    * - ss_cold
-     - 0.954
-     - 0.942
-     - 0.947
-     - -2.28
-     - -0.92
-     - 0.1
-   * - ss_hot
-     - 0.949
-     - 0.935
-     - 0.940
-     - -2.81
-     - -1.13
-     - 0.5
-   * - ff_cold
-     - 0.933
-     - 0.915
+     - 0.939
      - 0.926
-     - -2.84
-     - -1.15
-     - 0.1
-   * - ff_hot
-     - 0.915
-     - 0.894
-     - 0.910
-     - -3.40
-     - -1.37
-     - 9.4
-   * - sf_cold
-     - 0.944
-     - 0.930
      - 0.936
-     - -2.27
-     - -0.91
-     - 0.1
-   * - sf_hot
-     - 0.938
+     - -0.69
+     - -2.76
+     - 0.54
+     - 0.57
+     - 1.80
+     - 1.69
+   * - ss_hot
+     - 0.932
+     - 0.916
+     - 0.929
+     - -0.77
+     - -2.87
+     - 0.54
+     - 0.56
+     - 1.77
+     - 1.68
+   * - ff_cold
+     - 0.924
+     - 0.914
      - 0.922
-     - 0.928
-     - -2.69
-     - -1.08
-     - 0.4
-   * - fs_cold
-     - 0.944
+     - -1.94
+     - -4.49
+     - 0.35
+     - 0.41
+     - 1.17
+     - 1.09
+   * - ff_hot
+     - 0.911
+     - 0.897
+     - 0.906
+     - -1.86
+     - -4.54
+     - 0.36
+     - 0.40
+     - 1.26
+     - 1.22
+   * - sf_cold
      - 0.930
-     - 0.940
-     - -2.84
-     - -1.14
-     - 0.1
+     - 0.917
+     - 0.927
+     - -1.73
+     - -3.78
+     - 0.47
+     - 0.43
+     - 1.72
+     - 1.62
+   * - sf_hot
+     - 0.924
+     - 0.909
+     - 0.919
+     - -1.49
+     - -3.74
+     - 0.44
+     - 0.42
+     - 1.60
+     - 1.52
+   * - fs_cold
+     - 0.934
+     - 0.925
+     - 0.932
+     - -0.78
+     - -3.31
+     - 0.45
+     - 0.54
+     - 1.34
+     - 1.27
    * - fs_hot
-     - 0.922
+     - 0.917
      - 0.904
-     - 0.923
-     - -3.43
-     - -1.38
-     - 17.3
+     - 0.915
+     - -1.32
+     - -3.67
+     - 0.45
+     - 0.50
+     - 1.45
+     - 1.43
    * - ss_lv_cold
-     - 0.956
-     - 0.943
-     - 0.947
-     - -2.72
-     - -1.09
-     - 1.2
+     - 0.936
+     - 0.918
+     - 0.933
+     - 0.27
+     - -2.00
+     - 0.68
+     - 0.66
+     - 2.64
+     - 2.69
 
-At every corner the voltage across each array settles to the 0.5 V input within
-2 uV before phi1e falls, and it drifts by at most 0.02 mV over 7 ns of hold.
-The boosted gates reach about alpha (VDD + vin) as planned. The input switch's
-alpha falls toward the bottom of the input range, because more channel charge
-is drawn from Cboot there, and at ff_hot it reads 0.894 at vcm - 0.25 V, below
-the 0.9 that doc/sizing.rst holds at the top of the range. The gate droop at
-ff_hot and fs_hot is the off current of the lvt pfet Mcharge, about 0.9 uA at
-fs_hot, flowing from the top plate back to vdd.
+At every corner the voltage across each array is within 0.08 mV of the 0.5 V
+input 0.2 ns before phi1e falls (the most at fs_hot), and it drifts by at most
+0.0051 mV over 7 ns of hold. The boosted gates reach about alpha (VDD + vin)
+as planned. The input switch's alpha falls toward the bottom of the input
+range, because more channel charge is drawn from Cboot there, and at ff_hot it
+reads 0.897 at vcm - 0.25 V, below the 0.9 that doc/sizing.rst holds at the top
+of the range. The deck also prints a droop, the fall of each boosted gate from
+3 ns into the track phase to its end. On the extracted block the input switch
+gate is still rising 3 ns into track at nine of the ten corners (by 484 mV more
+at ss_lv_cold), so that figure is not tabulated.
 
-The same deck with a 2 ps maximum step gives a b1 hold step of -2.625 mV against
--2.618 mV at 10 ps at tt, and -2.721 mV against -2.718 mV at ss_lv_cold. Every
-alpha agrees to four digits between the two steps.
+The step was checked with copies of the deck that change only the ``tran``
+step and add a ``wrdata`` line, run through a configuration with the cells and
+solver of ``signoff/sampler.toml``. Every switching time agrees within 1.5 ps
+between 10 ps and 2 ps at all ten corners, and between 10 ps and 1 ps at tt
+and ss_lv_cold, and every alpha agrees to four digits. The c1 hold step
+agrees within 0.013 mV. The b1 hold step moves most at tt, where it reads
+-1.31 mV at 10 ps, -1.17 mV at 2 ps and -1.29 mV at 1 ps, so it is known to
+about 0.1 mV there. At the other corners it moves by 0.013 mV at most.
 
 Benches
 -------

@@ -43,7 +43,7 @@ Each generator is one file in `resin/cells/`: `nfet_unit.py`, `pfet_unit.py`, `m
 
 ## The sampler
 
-The sampler's reference schematic is `xschem/sampler.sch`, with its own blocks `xschem/bootstrap.sch` (one bootstrapped input switch) and `xschem/sum_driver.sch` (the shared gate driver of the sum-side switches). `make` netlists it with xschem in batch mode to `build/spice/sampler.spice`, and fails if an instance of one of our own subcircuits carries an m=. That netlist is the schematic of `signoff/sampler.toml`, where the thd, settle, stress, hold (feedthrough) and dac benches ran on it at every corner until the layout existed and now run on signoff's RC extraction of the drawn block (with ngspice's KLU solver, the stress and ktc decks on the sparse one), the mc bench runs 40 fixed-seed mismatch samples at ss_lv_cold, and the ktc bench prints the kT/C stretch row. The dac bench counts each drive's charge into sump, b1p and c1p less the opposite side's. `python3 benches/hold_check.py` is the one-path hand check of the hold feedthrough with the dummies disconnected. `make mc500` runs the mc bench on 500 samples outside CI (about 6 CPU hours, `MC_JOBS=N` sets the parallel runs) and `benches/mc_yield.py` writes the yield of each row to `build/reports/mc500.txt`. `doc/sampler.rst` describes the design, its devices, clocks and benches, and the CI time budget. The two driver blocks have layouts of their own, drawn by `resin/blocks/` from the cells above (`make build/gds/bootstrap.gds`, `make build/gds/sum_driver.gds`, or `python -m resin build bootstrap`). They write GDS only, and `signoff/sampler.toml` holds each to the netlist that xschem writes from its own schematic (`make build/spice/bootstrap.spice`), as the section Cell layouts of `doc/sampler.rst` describes. The whole block is drawn the same way (`make build/gds/sampler.gds`), with its floorplan and wiring in the section Block layout and its tests in `tests/test_sampler_block.py`. `make build/reports/overlap.txt`, part of `make`, runs the overlap bench (`benches/overlap.sp`) on the schematic over the ten corners and holds the charge that each input bootstrap's Minput passes after phi1 falls to 1 fC. signoff's goals cannot hold a figure of our own at every corner, so this report does, and a miss passes only while its row `resin:review:input_vss_contact` is on `signoff/pending`. `benches/sampler_smoke.sp` is a short step-and-hold deck for design work, run with `signoff sim signoff/sampler_smoke.toml smoke --corner tt`.
+The sampler's reference schematic is `xschem/sampler.sch`, with its own blocks `xschem/bootstrap.sch` (one bootstrapped input switch) and `xschem/sum_driver.sch` (the shared gate driver of the sum-side switches). `make` netlists it with xschem in batch mode to `build/spice/sampler.spice`, and fails if an instance of one of our own subcircuits carries an m=. That netlist is the schematic of `signoff/sampler.toml`, where the thd, settle, stress, hold (feedthrough) and dac benches ran on it at every corner until the layout existed and now run on signoff's RC extraction of the drawn block (with ngspice's KLU solver, the stress and ktc decks on the sparse one), the mc bench runs 40 fixed-seed mismatch samples at ss_lv_cold, and the ktc bench prints the kT/C stretch row. The dac bench counts each drive's charge into sump, b1p and c1p less the opposite side's. `python3 benches/hold_check.py` is the one-path hand check of the hold feedthrough with the dummies disconnected. `make mc500` runs the mc bench on 500 samples outside CI (about 6 CPU hours, `MC_JOBS=N` sets the parallel runs) and `benches/mc_yield.py` writes the yield of each row to `build/reports/mc500.txt`. `doc/sampler.rst` describes the design, its devices, clocks and benches, and the CI time budget. The two driver blocks have layouts of their own, drawn by `resin/blocks/` from the cells above (`make build/gds/bootstrap.gds`, `make build/gds/sum_driver.gds`, or `python -m resin build bootstrap`). They write GDS only, and `signoff/sampler.toml` holds each to the netlist that xschem writes from its own schematic (`make build/spice/bootstrap.spice`), as the section Cell layouts of `doc/sampler.rst` describes. The whole block is drawn the same way (`make build/gds/sampler.gds`), with its floorplan and wiring in the section Block layout and its tests in `tests/test_sampler_block.py`. `make build/reports/overlap.txt`, part of `make`, runs the overlap bench (`benches/overlap.sp`) on the schematic over the ten corners and holds the charge that each input bootstrap's Minput passes after phi1 falls to 1 fC. signoff's goals cannot hold a figure of our own at every corner, so this report does, and a miss passes only while its row `resin:review:input_vss_contact` is on `signoff/pending`. `benches/sampler_smoke.sp` is a short step-and-hold deck that also reads the switching times of Clock timing in `doc/sampler.rst`, run with `signoff sim signoff/sampler.toml smoke --corner tt` on signoff's extraction of the block and with `signoff sim signoff/sampler_smoke.toml smoke --corner tt` on the schematic.
 
 ## Sizing
 
