@@ -519,13 +519,14 @@ inverters in series on each clock. phi1_b and phi1_d come from phi1 and drive
 the input switch bootstraps, and phi1e_b and phi1e_d come from phi1e and drive
 the sum-side driver. Both chains are the same, so the 0.3 ns offset is kept.
 
-Every binding row of the specification is met with ideal clock sources of
-50 ps edges straight at the phi1 and phi1e pins, which is how the thd, settle,
-stress and mc benches clock the block. The clock generator is not part of this release, and no bench drives the pins
-through a gate. With the slower edges of a standard-cell buffer on the block's
-own supply, several ns at the pins, the settling row fails under mismatch at
-ss, 1.08 V, -40 C. A run outside the benches, with a sky130_fd_sc_hd__buf_4
-driving each pin, showed this, and the benches do not repeat it.
+Every binding row of the specification is met with ideal clock sources of 50 ps
+edges straight at the phi1 and phi1e pins, which is how the thd, settle, stress
+and mc benches clock the block. The clock generator is not part of this
+release, and no bench drives the pins through a gate. With the slower edges of
+a standard-cell buffer on the block's own supply, several ns at the pins, the
+settling row fails under mismatch at ss, 1.08 V, -40 C. A run outside the
+benches, with a sky130_fd_sc_hd__buf_4 driving each pin, showed this, and the
+benches do not repeat it.
 
 The falling edges set the sampling instant. We count a switch as off once its
 gate is less than 0.7 V above its source. On signoff's extraction of the block
@@ -542,8 +543,8 @@ passes 1.0 V 1.17 ns (ff_cold) to 2.64 ns (ss_lv_cold) after phi1 rises, and
 sum_gate passes 1.2 V after 1.09 ns (ff_cold) to 2.69 ns (ss_lv_cold).
 On the schematic netlist, which has no wiring, each time above is a fifth to
 three quarters of the drawn block's (``signoff sim signoff/sampler_smoke.toml
-smoke`` at the ten corners), so the schematic's times are not the ones to
-design with.
+smoke`` at the ten corners, commit 64c9abf), so the schematic's times are not
+the ones to design with.
 
 At the end of track the input bootstraps keep an order. phi1_b starts the
 pull-down of the boosted node one inverter delay after phi1 falls, phi1_d
@@ -575,8 +576,9 @@ on signoff's extraction of the drawn block, and ``signoff sim
 signoff/sampler_smoke.toml smoke --corner CORNER`` on the schematic netlist for
 design work. The track error is read 0.2 ns before phi1e falls, the hold step
 at mid-hold against that, and the drift over the following 7 ns. The deck also
-reads when each switch turns off after phi1e falls and when each boosted gate
-rises after phi1 (Clock timing). The table below is the extracted block's, from
+reads when the sum-side switches and the input switch at the top of the range
+turn off after phi1e falls, and when the boosted gates rise after phi1 (Clock
+timing). The table below is the extracted block's, from
 ``signoff sim signoff/sampler.toml smoke -j 6`` at commit 64c9abf.
 
 .. list-table::
