@@ -24,8 +24,9 @@ the charge on the sum-side plates and so sets the sampling instant. When the
 input switches open after them, their channel charge moves xp and xn, but the
 charge across an array can change only through the small parasitic capacitance
 of its floating sum-side plate. On signoff's extraction of the block the held
-voltage less the tracked one is -1.31 mV across b1 and -3.60 mV across c1 for a
-0.5 V differential sample at tt (Smoke test).
+voltage less the tracked one is about -1.3 mV across b1 and -3.60 mV across c1
+for a 0.5 V differential sample at tt (Smoke test, which gives each corner and
+the b1 figure at three time steps).
 
 In hold the boosted gates are pulled to vss, the p-well of each input switch is
 tied to vss, and both plates of every array float. The held output is the
@@ -706,9 +707,9 @@ of the range. The deck also prints a droop, the fall of each boosted gate from
 gate is still rising 3 ns into track at nine of the ten corners (by 484 mV more
 at ss_lv_cold), so that figure is not tabulated.
 
-The step was checked with copies of the deck that change only the ``tran``
-step and add a ``wrdata`` line, run through a configuration with the cells and
-solver of ``signoff/sampler.toml``. Every switching time agrees within 1.5 ps
+The step was checked at the same commit with copies of the deck that change
+only the ``tran`` step and add a ``wrdata`` line, run through a configuration
+with the cells and solver of ``signoff/sampler.toml``. Every switching time agrees within 1.5 ps
 between 10 ps and 2 ps at all ten corners, and between 10 ps and 1 ps at tt
 and ss_lv_cold, and every alpha agrees to four digits. The c1 hold step
 agrees within 0.013 mV. The b1 hold step moves most at tt, where it reads
